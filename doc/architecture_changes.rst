@@ -61,3 +61,61 @@ The following table lists each change with its reason.
        1 pF.  Both polarities of every bit and of TRIM come from rail
        inverters, and the half unit has a matched pair of foot switches, so
        the TRIM step is half an LSB.
+
+2 Changes for the corners
+-------------------------
+
+The runs of the first whole circuit at ss_cold and at the crossings showed
+four faults in the plan itself, listed in the project's review table as
+M2-1 to M2-4.  The changes below answer them.  Each keeps the detector law,
+the replica's match to the signal detector and every limit of the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Block
+     - Plan
+     - Change and reason
+   * - dac_reference, dac_string
+     - The string sits on REP.  ISRC enters its top and a matched ISNK
+       leaves REP, so the string adds no net current to the replica.
+     - A unity-gain buffer holds the string foot (FOOT) at REP and sinks
+       the string current.  REP then drives only the buffer's gate, so the
+       replica filter carries exactly the load and start-up of the signal
+       filter, and no difference of ISRC and ISNK, at start-up or from rail
+       ripple, reaches it.  ISNK is removed.  The buffer is an
+       nfet_01v8_lvt pair (REP lies between about 0.55 and 0.95 V over the
+       corners) with a pfet mirror load, driving an nfet sink whose drain is
+       FOOT, compensated at the sink gate.  FOOT = REP + the buffer offset,
+       which adds to the replica offset and is trimmed (budget 3 mV at
+       3 sigma, 1 LSB).  The THR capacitor moves from THR-REP to THR-FOOT,
+       so the charge of a code step is taken by the buffer.  Its phase
+       margin is printed by the reference_loop bench at every corner.
+   * - dac_string
+     - Code and TRIM inverters on the rail.
+     - The inverters run from a quiet supply VQ inside dac_string, the rail
+       through res_high_po (about 200 kohm) into cap_mim_m3_1 (about 5 pF),
+       a corner near 160 kHz.  The nfet switch gates that the inverters hold
+       high then no longer carry the rail ripple into the taps (0.14 to
+       0.17 V/V in the first cut).  The drop across the resistor is leakage
+       times R, under 20 mV at ff_hot with the L=0.5 logic.  A code step
+       draws its gate charge from the capacitor, and VQ recovers well
+       within the search's read delay.
+   * - trim_search
+     - 4 cycles from a code step to its read.
+     - 8 cycles (400 ns).  THR - FOOT settled in 276 ns for 0 to 63 at
+       ss_cold in the first cut, so 4 cycles left 0.55 to 0.62 LSB of
+       error.  The search grows from 64 to 88 cycles (4.4 us at 20 MHz).
+   * - amplifier
+     - Diode-connected nfet_01v8_lvt loads carry the whole device current.
+     - Each load diode shares its device current with an nfet sink of about
+       60 % of it, mirrored from the stage's own tail reference.  The gain
+       is gm(pair) / gm(diode).  For the same gain at 40 % of the current
+       the diode is 2.5 times wider, and its overdrive falls to about 0.4 of
+       the old one.  At ss, 1.62 V, 125 C the load took 1.25 V of VGS at
+       about 50 uA/um (stage-1 pair with 35 mV across it).  The change
+       returns about 0.3 V to the pair.  The gain then depends on the ratio
+       of the sink to the tail current as well as on gm/ID, and both are
+       ratios of IBIAS through matched mirrors.
