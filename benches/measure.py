@@ -133,6 +133,21 @@ def flatness_figures(log_text):
     }
 
 
+def crossing_figures(log_text):
+    """Low-range slope of the crossing bench from its three 'point low' lines."""
+    if tagged_lines(log_text, "error"):
+        raise MeasureError("the deck reported a failed measure")
+    points = []
+    for words in tagged_lines(log_text, "point"):
+        if len(words) != 3 or words[0] != "low":
+            raise MeasureError(f"garbled point line: {words}")
+        points.append((parse_number(words[1]) * 1e3, parse_number(words[2]) * 1e3))
+    if len(points) != 3:
+        raise MeasureError(f"expected three low-range points, found {len(points)}")
+    slope, intercept, deviation = fit_line([a for a, _ in points], [y for _, y in points])
+    return {"slope_low": slope, "intercept_low_mv": intercept, "deviation_low_pct": deviation}
+
+
 # ==============================================================================
 # Reads
 # ==============================================================================
@@ -197,13 +212,14 @@ def chain_figures(log_text, settle=1.5e-6):
     wrong, judged, _ = judge_reads(times, values, segments, threshold, settle)
     if judged < 5 * len(segments):
         raise MeasureError(f"only {judged} reads judged in {len(segments)} segments")
+    figures = {"wrong_reads": wrong, "judged_reads": judged}
     # A first segment that ends on a wrong read was never ready, so ready_ns
-    # takes the whole segment length.  No row is judged on this figure.
+    # is left out and the run says why.  No row is judged on this figure.
     try:
-        ready = ready_time(times, values, segments[0], threshold) * 1e9
-    except MeasureError:
-        ready = (segments[0][1] - segments[0][0]) * 1e9
-    return {"wrong_reads": wrong, "judged_reads": judged, "ready_ns": ready}
+        figures["ready_ns"] = ready_time(times, values, segments[0], threshold) * 1e9
+    except MeasureError as error:
+        print(f"measure.py chain: ready_ns not printed, {error}", file=sys.stderr)
+    return figures
 
 
 def first_fail_after(times, values, start, threshold):
@@ -318,8 +334,8 @@ def trim_figures(log_text):
 # ==============================================================================
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("transfer", "flatness", "chain", "trim"):
-        print("usage: measure.py transfer|flatness|chain|trim", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("transfer", "flatness", "crossing", "chain", "trim"):
+        print("usage: measure.py transfer|flatness|crossing|chain|trim", file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     log = folder / "run.log"
@@ -331,6 +347,8 @@ def main(argv):
             figures = transfer_figures(text)
         elif argv[1] == "flatness":
             figures = flatness_figures(text)
+        elif argv[1] == "crossing":
+            figures = crossing_figures(text)
         elif argv[1] == "chain":
             figures = chain_figures(text)
         else:

@@ -155,6 +155,48 @@ def test_chain_figures_end_to_end():
     assert figures["ready_ns"] == pytest.approx(200.0)
 
 
+def test_chain_figures_leave_out_ready_when_never_settled(capsys):
+    lines = ["threshold 0.9", "segment 0 2e-6 pass", "segment 2e-6 4e-6 fail"]
+    for k in range(80):
+        time = k * 50e-9
+        value = 1.8 if (time >= 2e-6 or k == 39) else 0.0
+        lines.append(f"read {time:.6e} {value}")
+    figures = measure.chain_figures("\n".join(lines))
+    assert "ready_ns" not in figures
+    assert figures["wrong_reads"] == 1
+    assert "ready_ns not printed" in capsys.readouterr().err
+
+
+# ==============================================================================
+# Crossing
+# ==============================================================================
+
+def crossing_log(points):
+    return "\n".join(f"point low {a / 1000:.3f} {y / 1000:.6f}" for a, y in points)
+
+
+def test_crossing_slope_known_answer():
+    figures = measure.crossing_figures(crossing_log([(10, 4.0), (30, 84.0), (50, 164.0)]))
+    assert figures["slope_low"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["intercept_low_mv"] == pytest.approx(-36.0, abs=1e-3)
+
+
+def test_crossing_slope_sign_follows_the_output():
+    figures = measure.crossing_figures(crossing_log([(10, 164.0), (30, 84.0), (50, 4.0)]))
+    assert figures["slope_low"] == pytest.approx(-4.0, rel=1e-6)
+
+
+def test_crossing_figures_reject_missing_garbled_or_failed_input():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_figures(crossing_log([(10, 4.0), (30, 84.0)]))
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_figures("point low 0.010 0.004\npoint low 0.030 x\npoint low 0.050 0.164")
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_figures("point high 0.010 0.004\npoint low 0.030 0.084\npoint low 0.050 0.164")
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_figures(crossing_log([(10, 4.0), (30, 84.0), (50, 164.0)]) + "\nerror a measure failed")
+
+
 # ==============================================================================
 # Trim error and command line
 # ==============================================================================
