@@ -5,7 +5,7 @@ CONFIG  := signoff/gotripplecheck.toml
 SIGNOFF := signoff
 PYTHON  := python3
 
-.PHONY: all build typ check test signoff tables clean
+.PHONY: all build typ check test signoff tables crossings mismatch clean
 
 all: build
 
@@ -32,10 +32,36 @@ check: test signoff
 	@cat signoff/pending
 
 # ==============================================================================
+# Records outside CI
+# ==============================================================================
+# Each block's shortest bench at the crossing corners, and the trim bench
+# over 24 fixed-seed mismatch samples at tt.
+crossings: build
+	scripts/crossings.sh
+
+mismatch: build
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 24 -j 4 --out build/mismatch
+	$(PYTHON) scripts/mismatch_record.py build/mismatch > doc/mismatch.rst
+
+# ==============================================================================
 # Sizing tables (generated, committed)
 # ==============================================================================
 tables:
 	$(PYTHON) tables/make_tables.py
+
+# ==============================================================================
+# Layout of sense_core (GDS built here, never committed)
+# ==============================================================================
+# Magic stays at its prompt after a script error, so stdin is closed and the
+# GDS is checked afterwards.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/sense_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_core.tcl < /dev/null
+	test -s build/layout/sense_core.gds
 
 clean:
 	rm -rf build

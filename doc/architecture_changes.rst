@@ -67,8 +67,9 @@ The following table lists each change with its reason.
 
 The runs of the first whole circuit at ss_cold and at the crossings showed
 four faults in the plan itself, listed in the project's review table as
-M2-1 to M2-4.  The changes below answer them.  Each keeps the detector law,
-the replica's match to the signal detector and every limit of the
+M2-1 to M2-4.  The changes below answer them, as amended after their own
+review (findings C1 to C7 of the review table).  Each keeps the detector
+law, the replica's match to the signal detector and every limit of the
 specification.
 
 .. list-table::
@@ -86,36 +87,56 @@ specification.
        replica filter carries exactly the load and start-up of the signal
        filter, and no difference of ISRC and ISNK, at start-up or from rail
        ripple, reaches it.  ISNK is removed.  The buffer is an
-       nfet_01v8_lvt pair (REP lies between about 0.55 and 0.95 V over the
-       corners) with a pfet mirror load, driving an nfet sink whose drain is
-       FOOT, compensated at the sink gate.  FOOT = REP + the buffer offset,
-       which adds to the replica offset and is trimmed (budget 3 mV at
-       3 sigma, 1 LSB).  The THR capacitor moves from THR-REP to THR-FOOT,
-       so the charge of a code step is taken by the buffer.  Its phase
-       margin is printed by the reference_loop bench at every corner.
+       nfet_01v8_lvt pair of long devices (L of about 2 um, at 0.1 to
+       0.3 uA/um, for REP between about 0.55 and 0.95 V) with a pfet mirror
+       load at 0.3 uA/um or less, driving an nfet sink whose drain is FOOT.
+       The sink stage is Miller-compensated from its gate to FOOT through a
+       nulling resistor, with a crossover of at least 5 MHz, so the
+       comparator's kickback on THR clears within a few nanoseconds.  A
+       sink-gate capacitor to a rail would put the second pole below
+       2 MHz and leave FOOT at tens of kilohms at 20 MHz.  FOOT = REP plus
+       the buffer's offset, systematic and random, which adds to the
+       replica offset and is trimmed.  The THR capacitor moves from THR-REP
+       to THR-FOOT.  The phase margin is printed at every corner, at codes
+       0 and 63 with TRIM low and high, and FOOT - REP at both ends of the
+       rail range and at 0 and 250 mVpp.
    * - dac_string
      - Code and TRIM inverters on the rail.
      - The inverters run from a quiet supply VQ inside dac_string, the rail
        through res_high_po (about 200 kohm) into cap_mim_m3_1 (about 5 pF),
        a corner near 160 kHz.  The nfet switch gates that the inverters hold
        high then no longer carry the rail ripple into the taps (0.14 to
-       0.17 V/V in the first cut).  The drop across the resistor is leakage
-       times R, under 20 mV at ff_hot with the L=0.5 logic.  A code step
-       draws its gate charge from the capacitor, and VQ recovers well
-       within the search's read delay.
+       0.17 V/V in the first cut).  The DC drop is leakage times R, under
+       1 mV.  A code step that raises the LSB line draws 0.1 to 0.3 pC and
+       droops VQ by 20 to 60 mV, which recovers with a 1 us time constant.
+       The droop only slows the switches, and the trials stay within their
+       settling margin.
    * - trim_search
      - 4 cycles from a code step to its read.
-     - 8 cycles (400 ns).  THR - FOOT settled in 276 ns for 0 to 63 at
+     - 8 cycles (400 ns).  THR - REP settled in 276 ns for 0 to 63 at
        ss_cold in the first cut, so 4 cycles left 0.55 to 0.62 LSB of
        error.  The search grows from 64 to 88 cycles (4.4 us at 20 MHz).
-   * - amplifier
+       thr_settling_mv stays measured as THR - REP, so that the buffer's
+       recovery is included.
+   * - amplifier, stage 1
      - Diode-connected nfet_01v8_lvt loads carry the whole device current.
-     - Each load diode shares its device current with an nfet sink of about
-       60 % of it, mirrored from the stage's own tail reference.  The gain
-       is gm(pair) / gm(diode).  For the same gain at 40 % of the current
-       the diode is 2.5 times wider, and its overdrive falls to about 0.4 of
-       the old one.  At ss, 1.62 V, 125 C the load took 1.25 V of VGS at
-       about 50 uA/um (stage-1 pair with 35 mV across it).  The change
-       returns about 0.3 V to the pair.  The gain then depends on the ratio
-       of the sink to the tail current as well as on gm/ID, and both are
-       ratios of IBIAS through matched mirrors.
+     - Each load diode shares its device current with an nfet sink (a
+       bleed) mirrored from the stage's own tail reference, so the diode
+       runs at a lower current and overdrive and returns about 0.35 V to
+       the pair at ss, 1.62 V, 125 C.  Stage 1 swings only about 50 mV a
+       side at full scale, so its diodes stay far from cut-off.  The pair
+       and the diode are sized together so that the stage gain keeps its
+       gm/ID ratio, and the tail reference sees the tail's own drain
+       voltage (or L of at least 1 um), because the bleed puts the tail's
+       mirror error onto the diode current 2.5-fold.
+   * - amplifier, stage 2
+     - As stage 1.
+     - No bleed.  Stage 2 swings 0.25 to 0.3 V a side at full scale, which
+       needs a diode gm/ID near 3 or less to stay linear, so its overdrive,
+       and with it VGS, cannot fall.  Its headroom comes instead from the
+       stack above the diode: a tail of low current density and long
+       length that stays saturated at about 0.15 V, the pair at the same
+       margin, and a rectifier run at the highest gm/ID that keeps the
+       law (less drive for the same output).  The transfer prints the
+       stage-2 output swing, and the crossing bench holds the slope at
+       every crossing.
