@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# test_mismatch_record.py : cases for the mismatch record
+# ------------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import mismatch_record  # noqa: E402
+
+
+def write_sample(root, name, code, error, wrong, tight=0):
+    run = root / "spec" / "trim" / name
+    run.mkdir(parents=True)
+    run.joinpath("post.log").write_text(
+        f"trim_code = {code}\nuntrimmed_error_mvpp = {error}\nwrong_reads = {wrong}\nwrong_reads_tight = {tight}\n")
+
+
+def test_spread_known_answer():
+    mean, sigma, least, greatest = mismatch_record.spread([28.0, 30.0, 32.0])
+    assert mean == pytest.approx(30.0)
+    assert sigma == pytest.approx(2.0)
+    assert (least, greatest) == (28.0, 32.0)
+
+
+def test_spread_order_does_not_matter():
+    assert mismatch_record.spread([3.0, -1.0, 7.0]) == mismatch_record.spread([7.0, 3.0, -1.0])
+
+
+def test_record_lists_misses_and_failures(tmp_path):
+    write_sample(tmp_path, "tt_sample_1", 31, 0.5, 0)
+    write_sample(tmp_path, "tt_sample_2", 27, -1.5, 3)
+    (tmp_path / "spec" / "trim" / "tt_sample_3").mkdir()
+    (tmp_path / "spec" / "trim" / "tt").mkdir()
+    samples = mismatch_record.collect(tmp_path)
+    assert set(samples) == {"tt_sample_1", "tt_sample_2", "tt_sample_3"}
+    assert samples["tt_sample_3"] is None
+    text = mismatch_record.record(samples)
+    assert "Samples with wrong reads: 1 (tt_sample_2)" in text
+    assert "Samples that gave no figures: 1 (tt_sample_3)" in text
+    assert "     - 29.000\n     - 2.828\n     - 27.000\n     - 31.000" in text
+
+
+def test_garbled_or_missing_input_fails(tmp_path):
+    with pytest.raises(mismatch_record.RecordError):
+        mismatch_record.read_figures("trim_code = thirty\n")
+    with pytest.raises(mismatch_record.RecordError):
+        mismatch_record.collect(tmp_path)
+    assert mismatch_record.main(["mismatch_record.py", str(tmp_path)]) == 1
