@@ -123,3 +123,129 @@ that covers it.
        comes from the chip's non-volatile trim store, outside this IP.
      - Covered now: the trim_logic testbench searches, resets, reloads the
        code and checks CODE and TRIM.
+
+2 Findings after the first whole circuit
+----------------------------------------
+
+The first whole circuit was run again at tt, ss_cold, ff_hot and the
+crossings.  Its faults carry the ids M2-1 to M2-6.  The changes that answer
+them (doc "Changes to the plan", section 2) were reviewed in turn by one
+reviewer who read only the specification, the plan and the change and
+worked the failing cases through it by hand.  Its findings carry the ids C1
+to C7.  The following table gives each finding, its severity, the fix and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2-1
+     - REP is the replica's high-impedance output and also the junction of
+       ISRC and ISNK.  At ss_cold and zero ripple DET - REP read 82.7, 25.5
+       and 9.3 mV at 2, 3 and 4 us after EN, so the search stored code 34
+       where about 31 was due, and the chain's first reads failed.
+     - serious
+     - A unity-gain buffer holds the string foot at REP and sinks the
+       string current, so REP drives only a gate.
+     - trim prints rep_drift_mv at every corner, transfer prints
+       zero_output_mv, function (chain) at every corner.
+   * - M2-2
+     - At 50 mVpp and tt, DET - REP carried 8.8 mVpp of ripple, mostly
+       from the DAC into REP (code-line drivers at 0.14 to 0.17 V/V), and
+       THR - REP about 30 mVpp of comparator kickback.
+     - serious
+     - Quiet supply for the code and TRIM drivers, and the buffer of M2-1
+       with Miller compensation.
+     - threshold_ripple (rail to THR - REP, 5 to 50 MHz), and trim printing
+       the ripple of DET - THR at the rising CLK edges.
+   * - M2-3
+     - The search read 200 ns after a code step, and THR - REP settled in
+       276 ns at ss_cold (0.55 to 0.62 LSB of error at the read).
+     - minor
+     - The search reads 8 cycles after a step.
+     - trim prints thr_settling_mv at every corner (limit of the design
+       0.25 LSB).
+   * - M2-4
+     - At ss, 1.62 V, 125 C both amplifier pairs were in triode and the
+       chain read nothing.  At ff, 1.62 V, 125 C the slope fell to 2.46.
+     - serious
+     - Stage 1 load diodes share their current with bleed sinks.  Stage 2
+       gets its headroom from a low-drop tail and pair (C1).
+     - crossing_slope (12 runs a whole run), and the crossing runs of
+       doc "Crossings".
+   * - M2-5
+     - flatness_low -2.43 dB at ss_cold and linearity 4.25 and 4.78 % at
+       tt left little room for extraction.
+     - minor
+     - Design targets on the schematic (flatness within 2 dB, linearity
+       at most 4 %, slopes 3.4 to 5.0 and 0.68 to 1.0, detection at most
+       700 ns).
+     - The whole run on the extracted core.
+   * - M2-6
+     - The whole run took 131 CPU minutes before extraction, model and
+       flow.
+     - minor
+     - Benches no longer than the circuit needs once it settles.
+     - doc "Run time" and the CI log.
+   * - C1
+     - A 60 % bleed on stage 2 cuts its load diode off before the top of
+       each range.  Stage 2 swings 0.25 V a side at 50 mVpp, which needs a
+       diode gm/ID of about 3 or less, so the bled diode (x of 1.35 to 2.3)
+       gives only 0.27 to 0.43 V of the 0.5 V differential needed.
+     - serious
+     - Bleed on stage 1 only.  Stage 2 keeps a full-current diode and gets
+       its headroom from a low-drop tail and pair.
+     - transfer (slopes and linearity at every corner) and crossing_slope.
+   * - C2
+     - A buffer compensated by a capacitor from the sink gate to a rail has
+       its second pole at 0.07 to 1.8 MHz and leaves FOOT at 40 to
+       80 kohm at 20 MHz, so the comparator's kickback (about 9 fC an
+       edge) moves THR by 50 to 78 mV for 0.15 to 2 us.
+     - serious
+     - Miller compensation with a nulling resistor, crossover at least
+       5 MHz.
+     - buffer_stability (phase margin at codes 0 and 63, TRIM low and
+       high, every corner) and the DET - THR ripple at the CLK edges.
+   * - C3
+     - At ss_cold on a 1.49 V rail with REP near 0.95 V the buffer's
+       FOOT-side input device has 0.1 V or less of VDS, and a triode edge
+       in the rail trough would rectify ripple into FOOT.
+     - minor
+     - Input pair at 0.1 to 0.3 uA/um and pfet mirror at 0.3 uA/um or
+       less.
+     - FOOT - REP printed at 0 and 250 mVpp.
+   * - C4
+     - The buffer's systematic offset (-3 to +13 mV at L of 0.5 um) was not
+       budgeted, and at the edge of the code window it moves the trimmed
+       code outside 10 to 50.
+     - minor
+     - Input pair of about 2 um length; FOOT - REP printed over the rail
+       range.
+     - trim_code at every corner and mismatch sample.
+   * - C5
+     - The quiet supply's time constant (1 us) does not recover a 20 to
+       60 mV droop within the 400 ns read delay, as the change first said.
+     - minor
+     - Text corrected.  The droop only slows the switches, and each trial
+       keeps its settling margin.
+     - thr_settling_mv at every corner.
+   * - C6
+     - With a bleed, the tail mirror's error lands on the diode current
+       2.5-fold, and the diode's gm/ID tracks the pair's less well at
+       125 C.
+     - minor
+     - Pair and diode sized together; the tail reference sees the tail's
+       own drain voltage, or L of at least 1 um.
+     - transfer at every corner and crossing_slope.
+   * - C7
+     - The longer search and the extracted core take the run past its 200
+       CPU minutes unless benches shrink.
+     - minor
+     - Benches trimmed to what the circuit needs, measured in doc "Run
+       time".
+     - The CI log.
