@@ -2,6 +2,7 @@
 # Makefile : build, sign-off and sizing tables of the ripple monitor
 # ------------------------------------------------------------------------------
 CONFIG  := signoff/gotripplecheck.toml
+CORE    := signoff/sense_core.toml
 SIGNOFF := signoff
 PYTHON  := python3
 
@@ -24,8 +25,11 @@ typ: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run even when the first one fails.
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG); chain=$$?; \
+	$(SIGNOFF) run $(CORE); core=$$?; \
+	test $$chain -eq 0 -a $$core -eq 0
 
 check: test signoff
 	@echo "--- signoff/pending"
@@ -57,6 +61,8 @@ tables:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
+build: layout
+
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/sense_core.gds
