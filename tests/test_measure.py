@@ -143,25 +143,25 @@ def test_samples_from_log_garbled_and_unordered():
     assert measure.samples_from_log("read 0 0\nnoise\nread 5e-08 1.8\n") == ([0.0, 5e-08], [0.0, 1.8])
 
 
-def test_chain_figures_end_to_end():
+def chain_log(stray_read):
+    """Pass then fail segments, with one stray fail read in the first."""
     lines = ["threshold 0.9", "segment 0 2e-6 pass", "segment 2e-6 4e-6 fail"]
     for k in range(80):
         time = k * 50e-9
-        value = 1.8 if (time >= 2e-6 or k == 3) else 0.0
+        value = 1.8 if (time >= 2e-6 or k == stray_read) else 0.0
         lines.append(f"read {time:.6e} {value}")
-    figures = measure.chain_figures("\n".join(lines))
+    return "\n".join(lines)
+
+
+def test_chain_figures_end_to_end():
+    figures = measure.chain_figures(chain_log(stray_read=3))
     assert figures["wrong_reads"] == 0
     assert figures["judged_reads"] == 20
     assert figures["ready_ns"] == pytest.approx(200.0)
 
 
 def test_chain_figures_leave_out_ready_when_never_settled(capsys):
-    lines = ["threshold 0.9", "segment 0 2e-6 pass", "segment 2e-6 4e-6 fail"]
-    for k in range(80):
-        time = k * 50e-9
-        value = 1.8 if (time >= 2e-6 or k == 39) else 0.0
-        lines.append(f"read {time:.6e} {value}")
-    figures = measure.chain_figures("\n".join(lines))
+    figures = measure.chain_figures(chain_log(stray_read=39))
     assert "ready_ns" not in figures
     assert figures["wrong_reads"] == 1
     assert "ready_ns not printed" in capsys.readouterr().err
