@@ -3,23 +3,23 @@
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
-* amplifier_stage : PMOS pair, diode lvt loads, rail-tracking tail
+* amplifier_stage : PMOS pair, lvt diode loads, rail-tracking tail
 * ==============================================================================
 * The tail gate comes from a local PMOS diode on the same rail, so the tail
 * current does not follow the ripple.  The pair body is its own n-well, tied
 * to the common source.
 .subckt amplifier_stage ina inb outa outb ib en vdd vss wload=2
 
-* tail, 10 uA sink into a 1:16 mirror
+* tail, 10 uA sink into a 1:16 mirror (133 uA at 0.3 V drop, tt)
 XMTD  ib    ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
 XMT   tail  ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=80    l=0.5  nf=8  ad=23.2  as=23.2  pd=160   ps=160
 XMEN  ib    en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* input pair, 0.65 uA/um, gm/ID 15.1 (tt), 17.5 (ss_cold), 12.6 (ff_hot), pfet L=0.35 table
+* input pair, 0.67 uA/um, gm/ID 15 (tt), pfet L=0.35 table
 XMA   outa  ina   tail tail sky130_fd_pr__pfet_01v8     w=100   l=0.35 nf=10 ad=29    as=29    pd=200   ps=200
 XMB   outb  inb   tail tail sky130_fd_pr__pfet_01v8     w=100   l=0.35 nf=10 ad=29    as=29    pd=200   ps=200
 
-* diode loads, gain is the pfet/lvt gm/ID ratio, lvt L=1 table
+* diode loads, gain is gm(pair) / gm(diode), lvt L=1
 XLA   outa  outa  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
 XLB   outb  outb  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
 
@@ -28,16 +28,60 @@ CWA   outa  vss   15f
 CWB   outb  vss   15f
 .ends amplifier_stage
 
+
+* ==============================================================================
+* amplifier_stage_bled : PMOS pair, lvt diode loads with bleed sinks
+* ==============================================================================
+* A sink beside each lvt diode takes part of the device current, so the diode
+* reaches the same gm at a lower overdrive and returns that voltage to the
+* pair.  The sink copies the tail through a replica whose drain is held at the
+* tail level by a cascode on VB, so bleed and tail keep their ratio at any
+* supply.  The bleed also sets how far the output can fall before the diode
+* cuts off, so only stage 1, whose swing is small, is bled.
+.subckt amplifier_stage_bled ina inb outa outb ib vb en vdd vss wload=2 wbleed=8 nfbleed=4 wtail=80 nftail=8
+
+* tail, 10 uA sink into a 1:wtail/5 mirror
+XMTD  ib    ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
+XMT   tail  ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w={wtail} l=0.5 nf={nftail} ad={0.29*wtail} as={0.29*wtail} pd={2*wtail} ps={2*wtail}
+XMEN  ib    en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* input pair, 1 uA/um, gm/ID 14 (tt)
+XMA   outa  ina   tail tail sky130_fd_pr__pfet_01v8     w=100   l=0.35 nf=10 ad=29    as=29    pd=200   ps=200
+XMB   outb  inb   tail tail sky130_fd_pr__pfet_01v8     w=100   l=0.35 nf=10 ad=29    as=29    pd=200   ps=200
+
+* diode loads, gain is gm(pair) / gm(diode), lvt L=1
+XLA   outa  outa  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
+XLB   outb  outb  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
+
+* bleed reference, one tail unit at the tail's own drop
+XBRP  bsrc  ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
+XBRC  bref  vb    bsrc bsrc sky130_fd_pr__pfet_01v8     w=8     l=0.35 nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XBRN  bref  bref  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* bleed sinks, wbleed / 2 units of the reference each (7 for 64 uA at tt)
+XBLA  outa  bref  vss  vss  sky130_fd_pr__nfet_01v8     w={wbleed} l=1 nf={nfbleed} ad={0.29*wbleed} as={0.29*wbleed} pd={2*wbleed+0.58*nfbleed} ps={2*wbleed+0.58*nfbleed}
+XBLB  outb  bref  vss  vss  sky130_fd_pr__nfet_01v8     w={wbleed} l=1 nf={nfbleed} ad={0.29*wbleed} as={0.29*wbleed} pd={2*wbleed+0.58*nfbleed} ps={2*wbleed+0.58*nfbleed}
+
+* wire load
+CWA   outa  vss   15f
+CWB   outb  vss   15f
+.ends amplifier_stage_bled
+
+
 * ==============================================================================
 * amplifier : stage 1, coupling to VB2, stage 2, coupling to VR
 * ==============================================================================
 * Outputs are the rectifier gates.  Each coupling network is 2 pF into about
 * 165 kohm (high-pass near 0.42 MHz), and a settle switch shorts every re-bias
 * resistor while SETTLE is high.
-.subckt amplifier ina inb outa outb vb2 vr ib1 ib2 settle en vdd vss
+.subckt amplifier ina inb outa outb vb1 vb2 vr ib1 ib2 settle en vdd vss
 
-* stage 1, lvt at 43 uA/um (gm/ID 3.1), gain near 4.4
-X1    ina   inb   o1a   o1b   ib1   en    vdd   vss   amplifier_stage wload=1.5
+* stage 1, 200 uA tail, bleed 64 % (64 of 100 uA a side), diode 36 uA at VGS 0.83 V (tt)
+* Its swing is small, so the deep bleed costs no linearity.  The pair keeps
+* 0.24 V of drain margin at ss, 1.62 V, 125 C and 0.30 V at a 1.49 V rail.
+* Stage 1 carries the larger share of the gain (gm ratio 7.2 at tt), and the
+* larger tail keeps its output pole near 100 MHz against the stage-2 gates.
+X1    ina   inb   o1a   o1b   ib1   vb1   en    vdd   vss   amplifier_stage_bled wload=2.4 wbleed=14 nfbleed=7 wtail=120 nftail=12
 
 * coupling into stage 2
 XC1A  g2a   o1a   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -49,8 +93,11 @@ XS1B  g2b   settle vb2  vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as
 CW1A  g2a   vss   10f
 CW1B  g2b   vss   10f
 
-* stage 2, lvt at 38 uA/um (gm/ID 3.2), gain near 4.2
-X2    g2a   g2b   o2a   o2b   ib2   en    vdd   vss   amplifier_stage wload=1.7
+* stage 2, unbled diode at 24 uA/um and VGS 0.92 V (tt), gain near 3.5
+* Any bleed here cuts the diode off on the falling half of a full-scale swing,
+* and the sink then pulls the output low, so the low range bends upwards.
+* The lower gain gives the wide diode 0.13 V less VGS than at gain 4.4.
+X2    g2a   g2b   o2a   o2b   ib2   en    vdd   vss   amplifier_stage wload=2.8
 
 * coupling into the rectifier
 XC2A  outa  o2a   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
