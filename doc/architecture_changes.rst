@@ -121,22 +121,20 @@ specification.
    * - amplifier, stage 1
      - Diode-connected nfet_01v8_lvt loads carry the whole device current.
      - Each load diode shares its device current with an nfet sink (a
-       bleed) mirrored from the stage's own tail reference, so the diode
-       runs at a lower current and overdrive and returns about 0.35 V to
-       the pair at ss, 1.62 V, 125 C.  Stage 1 swings only about 50 mV a
-       side at full scale, so its diodes stay far from cut-off.  The pair
-       and the diode are sized together so that the stage gain keeps its
-       gm/ID ratio, and the tail reference sees the tail's own drain
-       voltage (or L of at least 1 um), because the bleed puts the tail's
-       mirror error onto the diode current 2.5-fold.
+       bleed) that takes 64 % of it.  The sink copies one tail unit whose
+       drain a pfet cascode on VB1 holds at the tail's own level, so bleed
+       and tail keep their ratio when the rail moves.  The diode then runs
+       at 36 uA and 0.83 V of VGS at tt, against 1.11 V unbled.  Stage 1
+       swings only about 60 mV a side at full scale, so its diodes stay far
+       from cut-off.  The stage carries most of the gain (gm ratio about
+       7.2) at a 200 uA tail, which keeps its output pole near 100 MHz.
    * - amplifier, stage 2
      - As stage 1.
-     - No bleed.  Stage 2 swings 0.25 to 0.3 V a side at full scale, which
+     - No bleed.  Stage 2 swings about 0.2 V a side at full scale, which
        needs a diode gm/ID near 3 or less to stay linear, so its overdrive,
-       and with it VGS, cannot fall.  Its headroom comes instead from the
-       stack above the diode: a tail of low current density and long
-       length that stays saturated at about 0.15 V, the pair at the same
-       margin, and a rectifier run at the highest gm/ID that keeps the
-       law (less drive for the same output).  The transfer prints the
-       stage-2 output swing, and the crossing bench holds the slope at
-       every crossing.
+       and with it VGS, cannot fall by a bleed (a 60 % bleed cut the diode
+       off and read 13.6 % FS of deviation at tt).  It runs at a lower gain
+       (about 3.5) with a wider diode, at 0.92 V of VGS at tt against
+       1.06 V before.  The stage-2 pair keeps 0.14 V of drain margin at
+       ss, 1.62 V, 125 C.  The bias tree's sinks are W=4, L=2 units, which
+       halves the pull of the rail on the tail currents.

@@ -44,8 +44,11 @@ that covers it.
      - serious
      - Each stage gain is a pfet/lvt gm/ID ratio at a fixed current
        density, so temperature and process terms largely cancel.
-     - Covered now: transfer at ss_cold and ff_hot.  The hand run with the
-       load diodes moved to 0.88 and 1.12 of their gain has not been made.
+     - Covered now: transfer at ss_cold and ff_hot, and crossing_slope.
+       The hand run at tt with every lvt diode width scaled so that the
+       rail-to-rectifier gain moves to 0.88 and 1.12 of its value gave
+       slope_low 3.51 and 4.85 (4.18 nominal), schematic (design note on
+       amplifier headroom, section 4).
    * - R3
      - Slope 5.5 with 3 sigma offsets needs code 64, and "result plus one"
        wrapped to 0, so every read after trim failed.
