@@ -273,21 +273,53 @@ def trim_samples(log_text):
     return samples
 
 
-def settling_error(samples, lsb, read_offset=3):
-    """Largest THR - REP error against (code + 1/2) LSB at each search read."""
+def settling_error(samples, lsb, base=0.0):
+    """Largest THR - REP error against BASE + (code + 1/2) LSB at each search read.
+
+    A trial holds its code until the edge after its read, so the read is
+    judged on the last falling-edge sample before the comparator's edge,
+    which is the second last sample of the trial.
+    """
     worst = None
-    for index in range(1, len(samples) - read_offset):
+    for index in range(1, len(samples)):
         _, _, code, _, trim, _ = samples[index]
         if trim < 0.5 or code == samples[index - 1][2]:
             continue
-        read = samples[index + read_offset]
-        if read[4] < 0.5 or read[2] != code:
+        last = index
+        while (last + 1 < len(samples) and samples[last + 1][2] == code
+               and samples[last + 1][4] > 0.5):
+            last += 1
+        if last + 1 >= len(samples) or last - 1 <= index:
             continue
-        error = abs(read[3] - (code + 0.5) * lsb)
+        read = samples[last - 1]
+        error = abs(read[3] - base - (code + 0.5) * lsb)
         worst = error if worst is None else max(worst, error)
     if worst is None:
         raise MeasureError("no search read found")
     return worst
+
+
+def base_drift(log_text):
+    """Largest excursion of REP from its value at the end of the search (V)."""
+    end, high, low = single_value(log_text, "rep_span", 3)
+    if high < low or not low <= end <= high:
+        raise MeasureError("inconsistent rep_span line")
+    return max(high - end, end - low)
+
+
+def sampled_ripple(log_text):
+    """Peak-to-peak of DET - THR over the rising-edge samples of the ripple window (V)."""
+    start, end = single_value(log_text, "ripple_window", 2)
+    values = []
+    for words in tagged_lines(log_text, "edge"):
+        if len(words) != 2:
+            raise MeasureError(f"garbled edge line: {words}")
+        time, value = parse_number(words[0]), parse_number(words[1])
+        if start <= time < end:
+            values.append(value)
+    if len(values) < 16:
+        raise MeasureError("fewer than 16 edges in the ripple window")
+    return max(values) - min(values)
 
 
 def trim_figures(log_text):
@@ -295,7 +327,7 @@ def trim_figures(log_text):
     threshold = single_value(log_text, "threshold")[0]
     step = single_value(log_text, "step")[0]
     search_end = single_value(log_text, "search_end")[0]
-    out28, out32, thr28 = single_value(log_text, "levels", 3)
+    out28, out32, thr28, base = single_value(log_text, "levels", 4)
     times = [sample[0] for sample in samples]
     fails = [sample[1] for sample in samples]
     main_windows = windows(log_text, "segment")
@@ -310,15 +342,19 @@ def trim_figures(log_text):
     trim_code = before[-1][2]
     if trim_code < 1:
         raise MeasureError("trimmed code 0 leaves the LSB unmeasured")
-    lsb = thr28 / trim_code
+    # THR - REP holds the buffer's offset (FOOT - REP) besides the code
+    lsb = (thr28 - base) / trim_code
     figures = {
         "wrong_reads": wrong,
         "wrong_reads_tight": wrong_tight,
         "trim_code": trim_code,
         "out_of_range": before[-1][5],
         "lsb_mv": lsb * 1e3,
-        "untrimmed_error_mvpp": untrimmed_error(out28 * 1e3, out32 * 1e3, 29 * lsb * 1e3),
-        "thr_settling_mv": settling_error(samples, lsb) * 1e3,
+        "untrimmed_error_mvpp": untrimmed_error(out28 * 1e3, out32 * 1e3, (base + 29 * lsb) * 1e3),
+        "thr_settling_mv": settling_error(samples, lsb, base) * 1e3,
+        "foot_offset_mv": base * 1e3,
+        "rep_drift_mv": base_drift(log_text) * 1e3,
+        "det_thr_ripple_mv": sampled_ripple(log_text) * 1e3,
     }
     # A step that is never detected leaves detect_ns unprinted, so its row
     # reads as not measured while the other figures still stand.

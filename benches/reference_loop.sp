@@ -1,6 +1,6 @@
-reference_loop: phase margin of the DAC reference current loop
+reference_loop: phase margins of the DAC reference loop and the foot buffer
 * ------------------------------------------------------------------------------
-* reference_loop.sp : DAC reference loop gain, broken at the OTA output
+* reference_loop.sp : DAC reference and foot buffer loop gains
 * ------------------------------------------------------------------------------
 .include ../cells/dac_reference.sp
 .include ../cells/dac_string.sp
@@ -44,8 +44,6 @@ XMREP  repd   repd   0      0      sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 
 XCREPD repd   0      sky130_fd_pr__cap_mim_m3_1 w=89 l=89
 XRREP  repd   rep    0      sky130_fd_pr__res_high_po w=0.35 l=19.6
 XCREP  rep    0      sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-* comparator INN gate
-CINN   rep    0      5f
 
 * ==============================================================================
 * Reference, with a probe between the OTA output and the force gates
@@ -54,12 +52,19 @@ XBIAS  vref   ib     en     half   biasp  enb    eni    vdd    0      dac_refere
 XOTA   half   feedback ota  biasp  enb    vdd    0      dac_reference_ota
 Vprobe gate   ota    dc 0 ac 1
 Iprobe 0      gate   dc 0 ac 0
-XOUT   gate   feedback isrc rep    ib     eni    vdd    0      dac_reference_output
-XDAC   isrc   rep    thr    code5  code4  code3  code2  code1  code0  trim   vdd    0      dac_string
+XOUT   gate   feedback isrc ib     eni    vdd    0      dac_reference_output
+
+* ==============================================================================
+* Foot buffer, broken at its FOOT-side gate
+* ==============================================================================
+XBUF   rep    sense  foot   biasp  enb    vdd    0      dac_reference_buffer
+Vbreak sense  foot   dc 0 ac 0
+XDAC   isrc   foot   thr    code5  code4  code3  code2  code1  code0  trim   vdd    0      dac_string
+CINN   thr    0      5f
 
 .control
 set num_threads=1
-save ota gate vprobe#branch
+save ota gate vprobe#branch foot sense ens
 
 * voltage injection, then current injection into the gate side
 ac dec 20 100 1g
@@ -90,6 +95,57 @@ if ugf > 0
   end
 else
   echo "error loop gain never crossed unity"
+end
+
+* Buffer loop at codes 0 and 63, TRIM low and high.  The break is at a
+* gate, so voltage injection alone gives the loop gain.
+alter iprobe acmag = 0
+alter vbreak acmag = 1
+op
+let buffer_phase_margin_deg = 999
+let buffer_cases = 0
+let logic_high = v(ens)
+set summary = $curplot
+foreach setting 0 1 2 3
+  let level = 0
+  let trim_level = 0
+  if $setting > 1
+    let level = logic_high
+  end
+  if $setting = 1 | $setting = 3
+    let trim_level = logic_high
+  end
+  alter vc5 dc = level
+  alter vc4 dc = level
+  alter vc3 dc = level
+  alter vc2 dc = level
+  alter vc1 dc = level
+  alter vc0 dc = level
+  alter vtrs dc = trim_level
+  ac dec 20 1k 1g
+  set sweep = $curplot
+  let buffer_loop_db = db(-v(foot) / v(sense))
+  let buffer_loop_deg = 180 / pi * cph(-v(foot) / v(sense))
+  let buffer_ugf = -1
+  let buffer_phase = -999
+  meas ac buffer_ugf when buffer_loop_db = 0 fall=1
+  meas ac buffer_phase find buffer_loop_deg at=buffer_ugf
+  setplot $summary
+  let ugf_case = {$sweep}.buffer_ugf
+  let phase_case = {$sweep}.buffer_phase
+  if ugf_case > 0 & phase_case > -360
+    let margin = 180 + phase_case
+    echo "buffer case $setting margin $&margin ugf $&ugf_case"
+    let buffer_cases = buffer_cases + 1
+    if margin < buffer_phase_margin_deg
+      let buffer_phase_margin_deg = margin
+    end
+  else
+    echo "error buffer loop case $setting was not measured"
+  end
+end
+if buffer_cases = 4
+  print buffer_phase_margin_deg
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* dac_reference.sp : DAC current reference, string source and sink
+* dac_reference.sp : DAC current reference and string foot buffer
 * ------------------------------------------------------------------------------
 
 .subckt dac_reference_bias VREF IB EN HALF BIASP ENB ENI VDD VSS
@@ -72,30 +72,22 @@ XCC    OUT      VSS      sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XMOFF  OUT      ENB      VSS      VSS      sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac_reference_ota
 
-.subckt dac_reference_output GATE FEEDBACK ISRC ISNK CASCODE ENI VDD VSS
+.subckt dac_reference_output GATE FEEDBACK ISRC CASCODE ENI VDD VSS
 
 * ==============================================================================
-* Force and sink
+* Force
 * ==============================================================================
 * 10 uA in 90/4: 0.11 uA/um, gm/ID 22.5 (l200 table at tt), so gm Rs is
-* 6.8 at 0.3 V and each copy is degenerated eightfold.  L=4 holds the
-* drain-voltage error between force and sink to 1 % over the corners.
+* 6.8 at 0.3 V and the device is degenerated eightfold
 XMF1   diode     GATE      FEEDBACK  VSS      sky130_fd_pr__nfet_01v8_lvt w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMF2   diode     GATE      FEEDBACK  VSS      sky130_fd_pr__nfet_01v8_lvt w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMF3   diode     GATE      FEEDBACK  VSS      sky130_fd_pr__nfet_01v8_lvt w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMS1   ISNK      sink_gate sink      VSS      sky130_fd_pr__nfet_01v8_lvt w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMS2   ISNK      sink_gate sink      VSS      sky130_fd_pr__nfet_01v8_lvt w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMS3   ISNK      sink_gate sink      VSS      sky130_fd_pr__nfet_01v8_lvt w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* About 350 kohm on the sink gates, which carry no DC current.  At enable
-* it holds ISNK back while the rail mirror slews, so that ISNK does not
-* drain REP long before ISRC arrives.
-XRLAG  GATE      sink_gate VSS      sky130_fd_pr__res_high_po w=0.35 l=350
 
 * ==============================================================================
 * Rref
 * ==============================================================================
-* two halves of 100 string units, each at VREF / 2, so Idac x Runit is
-* VREF / 200 at any resistor corner
+* 100 string units at VREF / 2, so Idac x Runit is VREF / 200 at any
+* resistor corner
 XRF1   FEEDBACK force1   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 XRF2   force1   force2   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 XRF3   force2   force3   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
@@ -196,106 +188,6 @@ XRF97  force96  force97  VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 XRF98  force97  force98  VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 XRF99  force98  force99  VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 XRF100 force99  VSS      VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS1   sink     sink1    VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS2   sink1    sink2    VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS3   sink2    sink3    VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS4   sink3    sink4    VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS5   sink4    sink5    VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS6   sink5    sink6    VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS7   sink6    sink7    VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS8   sink7    sink8    VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS9   sink8    sink9    VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS10  sink9    sink10   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS11  sink10   sink11   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS12  sink11   sink12   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS13  sink12   sink13   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS14  sink13   sink14   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS15  sink14   sink15   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS16  sink15   sink16   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS17  sink16   sink17   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS18  sink17   sink18   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS19  sink18   sink19   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS20  sink19   sink20   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS21  sink20   sink21   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS22  sink21   sink22   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS23  sink22   sink23   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS24  sink23   sink24   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS25  sink24   sink25   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS26  sink25   sink26   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS27  sink26   sink27   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS28  sink27   sink28   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS29  sink28   sink29   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS30  sink29   sink30   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS31  sink30   sink31   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS32  sink31   sink32   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS33  sink32   sink33   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS34  sink33   sink34   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS35  sink34   sink35   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS36  sink35   sink36   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS37  sink36   sink37   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS38  sink37   sink38   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS39  sink38   sink39   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS40  sink39   sink40   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS41  sink40   sink41   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS42  sink41   sink42   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS43  sink42   sink43   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS44  sink43   sink44   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS45  sink44   sink45   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS46  sink45   sink46   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS47  sink46   sink47   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS48  sink47   sink48   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS49  sink48   sink49   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS50  sink49   sink50   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS51  sink50   sink51   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS52  sink51   sink52   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS53  sink52   sink53   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS54  sink53   sink54   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS55  sink54   sink55   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS56  sink55   sink56   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS57  sink56   sink57   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS58  sink57   sink58   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS59  sink58   sink59   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS60  sink59   sink60   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS61  sink60   sink61   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS62  sink61   sink62   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS63  sink62   sink63   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS64  sink63   sink64   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS65  sink64   sink65   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS66  sink65   sink66   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS67  sink66   sink67   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS68  sink67   sink68   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS69  sink68   sink69   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS70  sink69   sink70   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS71  sink70   sink71   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS72  sink71   sink72   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS73  sink72   sink73   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS74  sink73   sink74   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS75  sink74   sink75   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS76  sink75   sink76   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS77  sink76   sink77   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS78  sink77   sink78   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS79  sink78   sink79   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS80  sink79   sink80   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS81  sink80   sink81   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS82  sink81   sink82   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS83  sink82   sink83   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS84  sink83   sink84   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS85  sink84   sink85   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS86  sink85   sink86   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS87  sink86   sink87   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS88  sink87   sink88   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS89  sink88   sink89   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS90  sink89   sink90   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS91  sink90   sink91   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS92  sink91   sink92   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS93  sink92   sink93   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS94  sink93   sink94   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS95  sink94   sink95   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS96  sink95   sink96   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS97  sink96   sink97   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS98  sink97   sink98   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS99  sink98   sink99   VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRS100 sink99   VSS      VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 
 * ==============================================================================
 * Rail mirror
@@ -303,8 +195,8 @@ XRS100 sink99   VSS      VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 * 20 x 100/0.5 at 10 uA: 0.005 uA/um keeps VSG near 0.95 V at ss_cold,
 * so the diode node stays 0.15 V above FEEDBACK at a 1.49 V rail.  gm/ID
 * is 20 (p050 table at tt); with the degeneration below, the area gives
-* ISRC against ISNK 0.26 % sigma in 40 mismatch samples.  The gate
-* capacitance returns to the rail.
+* the copy 0.26 % sigma in 40 mismatch samples.  The gate capacitance
+* returns to the rail.
 XMD1   diode_top  diode    diode_source  VDD      sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XMD2   diode_top  diode    diode_source  VDD      sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XMD3   diode_top  diode    diode_source  VDD      sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -403,8 +295,48 @@ XMCC   ISRC       CASCODE  copy_top   VDD      sky130_fd_pr__pfet_01v8 w=100 l=0
 XMOFF  diode      ENI      VDD      VDD      sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac_reference_output
 
-.subckt dac_reference VREF IB ISRC ISNK EN VDD VSS
+.subckt dac_reference_buffer REP SENSE FOOT BIASP ENB VDD VSS
+
+* ==============================================================================
+* Tail bias
+* ==============================================================================
+* 2 uA, half the IB diode
+XMBC   nbias    BIASP    VDD      VDD      sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 0.1 uA/um, so the tail holds its current down to 0.1 V at ff_hot, where
+* REP sits near 0.55 V and the tail near 0.15 V
+XMBN   nbias    nbias    VSS      VSS      sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT    tail     nbias    VSS      VSS      sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ==============================================================================
+* Input pair and mirror
+* ==============================================================================
+* 0.1 uA/um.  FOOT must sit on the diode side for negative feedback.  L=4
+* holds the systematic offset to -0.5 to -9.5 mV over the corners and the
+* rail range, because the two drains sit 0.3 to 1.0 V apart.
+XMIS   mirror   SENSE    tail     VSS      sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMIR   out      REP      tail     VSS      sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt at 0.25 uA/um: the pfet_01v8 diode left the FOOT-side device 0.07 V
+* at ss_cold on a 1.49 V rail; this one leaves 0.36 V at REP = 0.95 V
+XMLD   mirror   mirror   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLO   out      mirror   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ==============================================================================
+* Sink and compensation
+* ==============================================================================
+* carries Idac; gm about 200 uS sets the pole at FOOT (about 2 pF of
+* switches and well)
+XMS    FOOT     out      VSS      VSS      sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Miller from the sink gate to FOOT.  About 60 kohm puts the zero near the
+* FOOT pole: 5 kohm (1/gm) left 46 to 51 degrees.  Crossover 6.9 to 10 MHz.
+XRZ    out      null     VSS      sky130_fd_pr__res_high_po w=0.35 l=60
+XCC    null     FOOT     sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* holds the sink off while EN is low, so FOOT starts above REP
+XMOFF  out      ENB      VSS      VSS      sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends dac_reference_buffer
+
+.subckt dac_reference VREF IB ISRC REP FOOT EN VDD VSS
 XBIAS  VREF     IB       EN       half     biasp    enb      eni      VDD      VSS      dac_reference_bias
 XOTA   half     feedback gate     biasp    enb      VDD      VSS      dac_reference_ota
-XOUT   gate     feedback ISRC     ISNK     IB       eni      VDD      VSS      dac_reference_output
+XOUT   gate     feedback ISRC     IB       eni      VDD      VSS      dac_reference_output
+XBUF   REP      FOOT     FOOT     biasp    enb      VDD      VSS      dac_reference_buffer
 .ends dac_reference

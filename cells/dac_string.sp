@@ -7,7 +7,7 @@
 * ==============================================================================
 * Both devices sit on WELL: the pfet in its n-well, the nfet in a p-well
 * inside a deep n-well, all tied to the string foot.  Without the nfet body
-* effect the gate conducts through THR = REP + 0.1 V at ss_cold, where a
+* effect the gate conducts through THR = FOOT + 0.1 V at ss_cold, where a
 * grounded p-well left a dead band.  Widths come from the 0 to 32 step at
 * ss_cold: 178 ns with this taper against 181 to 195 ns for the others
 * tried, and about 10 ns more with the nfet body on VSS.
@@ -36,42 +36,58 @@ XMN    A        ON       B        WELL     sky130_fd_pr__nfet_01v8_lvt w=100 l=0
 XMP    A        ON_B     B        WELL     sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 .ends dac_string_switch_foot
 
-.subckt dac_string TOP REP THR CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM VDD VSS
+.subckt dac_string TOP FOOT THR CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM VDD VSS
+
+* ==============================================================================
+* Quiet supply
+* ==============================================================================
+* The nfet switch gates held high by the inverters carried rail ripple
+* into the taps at 0.14 to 0.17 V/V.  About 25 kohm into 20 pF, a corner
+* near 320 kHz.  A 0 to 63 step draws about 0.9 pC, which drooped a 5 pF
+* supply by 185 mV and held THR off by millivolts for a microsecond at
+* ss_cold.  20 pF keeps the droop near 60 mV.
+XRQ     VDD      vq       VSS      sky130_fd_pr__res_high_po w=0.35 l=22.5
+XCQ     vq       VSS      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* The TRIM drivers get their own supply.  The foot switches carry Idac, so
+* their drop (about 0.8 mV at ss_cold) follows their gate drive, and on VQ
+* the droop of each code step held THR up to 1 mV high through the search.
+XRT     VDD      vt       VSS      sky130_fd_pr__res_high_po w=0.35 l=45
+XCT     vt       VSS      sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ==============================================================================
 * Complements
 * ==============================================================================
-* Both polarities come from inverters on the rail, so the gates of each
-* pair swing alike and the 1 kohm inputs see one gate.  Each inverter
-* drives up to 64 switch gates.
-XMI0P   code0_b  CODE0    VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both polarities come from inverters on VQ, so the gates of each pair
+* swing alike and the 1 kohm inputs see one gate.  Each inverter drives up
+* to 64 switch gates.
+XMI0P   code0_b  CODE0    vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI0N   code0_b  CODE0    VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR0P   code0_r  code0_b  VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR0P   code0_r  code0_b  vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR0N   code0_r  code0_b  VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1P   code1_b  CODE1    VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI1P   code1_b  CODE1    vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI1N   code1_b  CODE1    VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR1P   code1_r  code1_b  VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR1P   code1_r  code1_b  vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR1N   code1_r  code1_b  VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI2P   code2_b  CODE2    VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI2P   code2_b  CODE2    vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI2N   code2_b  CODE2    VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2P   code2_r  code2_b  VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR2P   code2_r  code2_b  vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR2N   code2_r  code2_b  VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI3P   code3_b  CODE3    VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI3P   code3_b  CODE3    vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI3N   code3_b  CODE3    VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR3P   code3_r  code3_b  VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR3P   code3_r  code3_b  vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR3N   code3_r  code3_b  VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI4P   code4_b  CODE4    VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI4P   code4_b  CODE4    vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI4N   code4_b  CODE4    VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR4P   code4_r  code4_b  VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR4P   code4_r  code4_b  vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR4N   code4_r  code4_b  VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI5P   code5_b  CODE5    VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI5P   code5_b  CODE5    vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI5N   code5_b  CODE5    VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR5P   code5_r  code5_b  VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR5P   code5_r  code5_b  vq       vq       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR5N   code5_r  code5_b  VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMITP   trim_b   TRIM     VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMITP   trim_b   TRIM     vt       vt       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMITN   trim_b   TRIM     VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* TRIM again at rail level, so both foot switches get the same gate drive
-XMIUP   trim_r   trim_b   VDD      VDD      sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* TRIM again at VT level, so both foot switches get the same gate drive
+XMIUP   trim_r   trim_b   vt       vt       sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMIUN   trim_r   trim_b   VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==============================================================================
@@ -80,8 +96,8 @@ XMIUN   trim_r   trim_b   VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf
 * the unit of Rref, 300 ohm at tt; at 5.73 um width the model gives about
 * 0.6 % sigma a unit
 * half unit, two units in parallel
-XRH1    base     foot     VSS      sky130_fd_pr__res_high_po w=5.73 l=4
-XRH2    base     foot     VSS      sky130_fd_pr__res_high_po w=5.73 l=4
+XRH1    base     half_foot VSS      sky130_fd_pr__res_high_po w=5.73 l=4
+XRH2    base     half_foot VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 XR1     base     tap1     VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 XR2     tap1     tap2     VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 XR3     tap2     tap3     VSS      sky130_fd_pr__res_high_po w=5.73 l=4
@@ -156,8 +172,8 @@ XR64    tap63    TOP      VSS      sky130_fd_pr__res_high_po w=5.73 l=4
 * that the trim absorbs.  Each switch has one device on trim_b and one on
 * trim_r, so the closing one conducts before the opening one lets go and
 * the string is never left open.
-XSHORT  base     REP      trim_b   trim_r   base     VSS      dac_string_switch_foot
-XFOOT   foot     REP      trim_r   trim_b   base     VSS      dac_string_switch_foot
+XSHORT  base      FOOT     trim_b   trim_r   base     VSS      dac_string_switch_foot
+XFOOT   half_foot FOOT     trim_r   trim_b   base     VSS      dac_string_switch_foot
 
 * ==============================================================================
 * Switch tree
@@ -304,8 +320,8 @@ XS6_1     level5_1    THR         code5_r   code5_b   base     VSS      dac_stri
 * Filter and parasitic loads
 * ==============================================================================
 * 0.6 pF: 1 pF left the 0 to 32 step near 255 ns at ss_cold.  The bottom
-* plate is on REP, so the charge of a code step returns to the string.
-XCTHR   THR      REP      sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+* plate is on FOOT, so the charge of a code step returns to the string.
+XCTHR   THR      FOOT      sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 * estimated wire loads
 CWTHR   THR      VSS      20f
 CWTOP   TOP      VSS      20f

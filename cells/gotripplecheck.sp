@@ -11,12 +11,13 @@
 
 XBIAS IBIAS EN settle ib1 ib2 vb1 vb2 ibvr ibdac VDD VSS bias_tree
 XCORE det rep RANGE settle EN ib1 ib2 vb1 vb2 ibvr VDD VSS sense_core
-XREF  VREF ibdac isrc rep EN VDD VSS dac_reference
-XDAC  isrc rep thr CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM VDD VSS dac_string
+XREF  VREF ibdac isrc rep foot EN VDD VSS dac_reference
+XDAC  isrc foot thr CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM VDD VSS dac_string
 XCMP  det thr CLK EN FAIL VDD VSS latch_comparator
 
 * wire loads between blocks
 CWDET det   VSS   30f
 CWREP rep   VSS   30f
 CWTHR thr   VSS   20f
+CWFOOT foot  VSS   20f
 .ends gotripplecheck

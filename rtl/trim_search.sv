@@ -24,7 +24,9 @@ module trim_search (
     localparam logic [5:0] DEFAULT_CODE  = 6'd29;
     localparam logic [5:0] MSB_TRIAL     = 6'b100000;
     localparam logic [5:0] SETTLE_CYCLES = 6'd40;
-    localparam logic [5:0] READ_DELAY    = 6'd4;
+    // 8 cycles: THR - REP took 276 ns to settle after a 0 to 63 step at
+    // ss_cold, which 4 cycles (200 ns) did not cover
+    localparam logic [5:0] READ_DELAY    = 6'd8;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -67,8 +69,8 @@ module trim_search (
     // A trial code applied on rising edge n is judged by the comparator on
     // edge n + READ_DELAY, captured on the falling edge after it and acted on
     // at edge n + READ_DELAY + 1, where the next trial code is applied. One
-    // bit therefore takes five cycles, and the MSB trial is applied exactly
-    // SETTLE_CYCLES after TRIM rises.
+    // bit therefore takes READ_DELAY + 1 cycles, and the MSB trial is applied
+    // exactly SETTLE_CYCLES after TRIM rises.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

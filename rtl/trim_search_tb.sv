@@ -22,9 +22,9 @@ module trim_search_tb;
     localparam real FAIL_VALID_NS     = 10.0;
     localparam real GUARD_MV          = 0.1;
 
-    localparam int  SEARCH_CYCLES     = 70;
-    localparam int  ZERO_CHECK_CYCLES = 5;
-    localparam int  SEARCH_LIMIT      = 120;
+    localparam int  SEARCH_CYCLES     = 94;
+    localparam int  ZERO_CHECK_CYCLES = 9;
+    localparam int  SEARCH_LIMIT      = 150;
     localparam int  HOLD_CYCLES       = 20;
     localparam int  RANDOM_CASES      = 200;
     localparam int  DEFAULT_CODE      = 29;

@@ -218,19 +218,29 @@ def test_main_fails_without_run_log(tmp_path, monkeypatch):
 # Trim
 # ==============================================================================
 
-def trim_log(fail_after_step=True, search_done=True, lsb=0.003, code=30, thr_error=0.0):
+def ripple_lines(values, start=0.0, step=50e-9):
+    lines = [f"ripple_window {start} {start + len(values) * step}"]
+    lines += [f"edge {start + k * step:.6e} {value}" for k, value in enumerate(values)]
+    return lines
+
+
+def trim_log(fail_after_step=True, search_done=True, lsb=0.003, code=30, thr_error=0.0,
+             hold=5, base=0.0):
     lines = ["threshold 0.9", "step 2.0e-6", "search_end 1.0e-6",
-             f"levels 0.076 0.092 {code * lsb}",
-             "segment 1.0e-6 1.5e-6 pass", "tight 1.5e-6 2.0e-6 fail"]
-    trial = [32, 32, 32, 32, 32, 16, 16, 16, 16, 16]
+             f"levels 0.076 0.092 {base + code * lsb} {base}",
+             "segment 1.0e-6 1.5e-6 pass", "tight 1.5e-6 2.0e-6 fail",
+             "rep_span 0.8 0.8004 0.7999"]
+    lines += ripple_lines([0.05 + 0.001 * (k % 4) for k in range(32)])
+    trial = [32] * hold + [16] * hold
+    read = 2 * hold - 2
     for k in range(60):
         time = k * 50e-9
-        if k < 10:
+        if k < 2 * hold:
             value, trimming = trial[k], 1
-            thr = (value + 0.5) * lsb + (thr_error if k == 8 else 0.0)
+            thr = base + (value + 0.5) * lsb + (thr_error if k == read else 0.0)
             fail = 0.0
         else:
-            value, trimming, thr = code, 0 if search_done else 1, code * lsb
+            value, trimming, thr = code, 0 if search_done else 1, base + code * lsb
             fail = 1.8 if (1.5e-6 <= time < 2.0e-6 or (time >= 2.2e-6 and fail_after_step)) else 0.0
         lines.append(f"sample {time:.6e} {fail} {value} {thr} {trimming} 0")
     return "\n".join(lines)
@@ -259,3 +269,77 @@ def test_trim_figures_fail_on_unfinished_search_and_omit_missing_detection():
     assert "detect_ns" not in measure.trim_figures(trim_log(fail_after_step=False))
     with pytest.raises(measure.MeasureError):
         measure.trim_figures(trim_log().replace("levels", "levelz"))
+
+
+def test_trim_settling_error_follows_the_read_delay():
+    # 9 samples a trial (8 cycles to the read): the read is the eighth
+    log = trim_log(thr_error=0.0009, hold=9)
+    assert measure.trim_figures(log)["thr_settling_mv"] == pytest.approx(0.9)
+    # an error on the last sample of the trial, after the read, is not judged
+    lines = trim_log(hold=9).splitlines()
+    index = next(k for k, line in enumerate(lines) if line.startswith(f"sample {17 * 50e-9:.6e} "))
+    words = lines[index].split()
+    words[4] = str(float(words[4]) + 0.002)
+    lines[index] = " ".join(words)
+    assert measure.trim_figures("\n".join(lines))["thr_settling_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_base_drift_picks_the_larger_excursion():
+    figures = measure.trim_figures(trim_log())
+    # REP ends at 0.8 V, 0.4 mV above and 0.1 mV below
+    assert figures["rep_drift_mv"] == pytest.approx(0.4)
+    below = trim_log().replace("rep_span 0.8 0.8004 0.7999", "rep_span 0.8 0.8001 0.7992")
+    assert measure.trim_figures(below)["rep_drift_mv"] == pytest.approx(0.8)
+
+
+def test_base_drift_rejects_missing_garbled_or_inconsistent_span():
+    for line in ("", "rep_span 0.8 0.8004", "rep_span 0.8 high 0.7999",
+                 "rep_span 0.8 0.7999 0.8004", "rep_span 0.81 0.8004 0.7999"):
+        log = trim_log().replace("rep_span 0.8 0.8004 0.7999", line)
+        with pytest.raises(measure.MeasureError):
+            measure.trim_figures(log)
+
+
+def test_sampled_ripple_peak_to_peak_of_the_window():
+    # edges cycle through 50, 51, 52 and 53 mV
+    assert measure.trim_figures(trim_log())["det_thr_ripple_mv"] == pytest.approx(3.0)
+    values = [0.05] * 20 + [0.056, 0.044] + [0.05] * 10
+    text = "\n".join(ripple_lines(values))
+    assert measure.sampled_ripple(text) == pytest.approx(0.012)
+    assert measure.sampled_ripple("\n".join(ripple_lines(values[::-1]))) == pytest.approx(0.012)
+
+
+def test_sampled_ripple_ignores_edges_outside_the_window():
+    lines = ripple_lines([0.05] * 32)
+    lines.append("edge 1.0e-5 0.2")
+    assert measure.sampled_ripple("\n".join(lines)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_sampled_ripple_rejects_missing_or_garbled_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_ripple("\n".join(ripple_lines([0.05] * 10)))
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_ripple("\n".join(ripple_lines([0.05] * 32)[1:]))
+    garbled = ripple_lines([0.05] * 32)
+    garbled[5] = "edge 2.0e-7 nan"
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_ripple("\n".join(garbled))
+
+
+def test_trim_figures_take_the_buffer_offset_out_of_the_lsb():
+    # FOOT 6 mV below REP: the LSB is still 3 mV and the reads settled
+    figures = measure.trim_figures(trim_log(base=-0.006))
+    assert figures["lsb_mv"] == pytest.approx(3.0)
+    assert figures["foot_offset_mv"] == pytest.approx(-6.0)
+    assert figures["thr_settling_mv"] == pytest.approx(0.0, abs=1e-9)
+    # threshold at code 29 is 81 mV: trip at 28 + (81 - 76) / 4 = 29.25 mVpp
+    assert figures["untrimmed_error_mvpp"] == pytest.approx(-0.75)
+    figures = measure.trim_figures(trim_log(base=0.006, thr_error=0.0005))
+    assert figures["foot_offset_mv"] == pytest.approx(6.0)
+    assert figures["thr_settling_mv"] == pytest.approx(0.5)
+
+
+def test_trim_figures_need_the_offset_on_the_levels_line():
+    log = trim_log().replace("levels 0.076 0.092 0.09 0.0", "levels 0.076 0.092 0.09")
+    with pytest.raises(measure.MeasureError):
+        measure.trim_figures(log)

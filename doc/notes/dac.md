@@ -64,3 +64,89 @@ The following items were measured and are not yet met or not yet judged.
 | Multi-bit steps | REP dips 34 to 62 mV for a few nanoseconds; after 31 to 32 it is 0.39 mV off 200 ns later |
 
 The rail ripple reaches the tree through the nfet gates that the rail-level inverters hold high. With the code drivers moved to an ideal quiet supply in a scratch run, the transfer fell to 0.015 to 0.045 V/V into THR - REP and to 0.004 to 0.009 V/V into REP, so a quiet supply for the code drivers is the likely fix. It needs a supply that the block does not have today.
+
+## 4 Foot buffer and quiet supplies
+
+The string no longer sits on REP. A unity-gain buffer in dac_reference holds the string foot (FOOT) at REP and sinks the string current, so REP drives one gate and the replica filter carries the same load as the signal filter. ISNK and the sink half of Rref are removed, and the force half alone sets Idac, still VREF / 200 per unit at any resistor corner. The THR capacitor runs from THR to FOOT.
+
+The buffer is an nfet_01v8_lvt pair (10/4, 1 uA a side) with a pfet_01v8_lvt mirror (4/2), which drives an nfet_01v8 sink (20/0.5) whose drain is FOOT. FOOT sits on the mirror's diode side. The sink is Miller-compensated from its gate to FOOT by 0.45 pF through about 60 kohm of res_high_po, which puts the zero near the pole at FOOT (about 2 pF of foot switches and tree well). An nfet holds the sink gate low while EN is low, so FOOT starts above REP and reads pass until REP is up. The tail takes 2 uA from a copy of the reference's IB diode.
+
+The code drivers run from VQ (about 25 kohm into 20 pF, a corner near 320 kHz), and the TRIM drivers from their own VT (about 50 kohm into 10 pF), both inside dac_string. The trim search waits 8 cycles (400 ns) from a code step to its read.
+
+The following table gives the buffer's figures (schematic). The phase margin is the worst of codes 0 and 63 with TRIM low and high, from `signoff sim signoff/gotripplecheck.toml reference_loop --corner CORNER --out build/dac/reference_loop_CORNER`. The other rows come from `signoff sim signoff/gotripplecheck.toml threshold_ripple --corner CORNER --out build/dac/threshold_ripple_CORNER`, whose operating point is the whole top cell at code 29 with EN high and the clock stopped.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Buffer phase margin, worst case (deg) | 75.3 | 78.0 | 68.1 |
+| Buffer crossover (MHz) | 8.3 to 8.5 | 10.2 to 10.4 | 6.9 to 7.1 |
+| Reference loop phase margin (deg) | 73.6 | 71.3 | 75.1 |
+| FOOT - REP at a 1.62 V rail (mV) | -3.73 | -1.73 | -7.05 |
+| FOOT - REP at a 1.98 V rail (mV) | -6.48 | -4.74 | -9.62 |
+| FOOT - REP at 250 mVpp, 20.625 MHz, mean (mV) | -5.23 | -1.78 | -9.75 |
+| Shift of that mean from 0 mVpp (mV) | -0.10 | -0.05 | -0.13 |
+| Rail to THR - REP, worst from 5 to 50 MHz (V/V) | 0.021 | 0.021 | 0.027 |
+| Rail to FOOT - REP, worst from 5 to 50 MHz (V/V) | 0.009 | 0.012 | 0.014 |
+
+The input stage was checked at both ends of REP in a scratch copy of the reference_loop bench with REP forced (schematic, plain ngspice). At ss_cold on a 1.49 V rail with REP at 0.95 V, the FOOT-side input device keeps 0.36 V across it and the REP-side one 0.30 V. At ff_hot with REP at 0.55 V the tail keeps 0.15 V (0.11 V at 0.50 V) at 0.1 uA/um.
+
+The following table gives the trim bench's figures at each corner, from `signoff sim signoff/gotripplecheck.toml trim --corner CORNER --samples 0 --out build/dac/trim_CORNER` (schematic). thr_settling_mv compares THR - REP just before each search read with FOOT - REP plus (code + 1/2) LSB, both taken at the trimmed reads. rep_drift_mv is the largest excursion of REP from its value at the end of the search, over the search trials. det_thr_ripple_mv is the peak-to-peak of DET - THR at the rising CLK edges over one 1.6 us beat at the trimmed code and 30 mVpp.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Wrong reads, 28 and 32 mVpp | 0 | 0 | 0 |
+| Wrong reads, 29 and 31 mVpp | 0 | 0 | 0 |
+| Trimmed code | 33 | 34 | 34 |
+| FOOT - REP at the trimmed reads (mV) | -4.93 | -1.50 | -9.49 |
+| thr_settling_mv (mV) | 0.69 | 0.54 | 0.96 |
+| rep_drift_mv (mV) | 1.71 | 1.11 | 2.06 |
+| det_thr_ripple_mv (mV) | 0.55 | 0.72 | 0.75 |
+| detect_ns (ns) | 400 | 450 | 350 |
+
+In the 6 fixed-seed mismatch samples at tt (`signoff sim signoff/gotripplecheck.toml trim --corner tt --samples 6 -j 2 --out build/dac/trim_mismatch`, schematic) every sample reads no wrong decision at 28 and 32 mVpp or at 29 and 31 mVpp. The trimmed code runs from 31 to 38, FOOT - REP from -8.8 to -2.6 mV and thr_settling_mv from 0.62 to 0.74 mV.
+
+The chain bench reads no wrong decision at any corner with the buffer (`signoff sim signoff/gotripplecheck.toml chain --corner CORNER --samples 0 --out build/dac/chain_CORNER`, schematic: 0 of 69 judged reads wrong at tt, ss_cold and ff_hot).
+
+## 5 Failures met with the foot buffer
+
+### 5.1 Mirror headroom
+
+With a pfet_01v8 mirror at 0.25 uA/um the diode node sat at 0.455 V at ss_cold on a 1.62 V rail, which left the FOOT-side input device 0.2 V, and 0.07 V on a 1.49 V rail. A pfet_01v8_lvt mirror at the same density needs about 0.74 V at ss_cold and leaves 0.36 V at a 1.49 V rail with REP at 0.95 V.
+
+### 5.2 Nulling resistor
+
+With the nulling resistor near 1/gm of the sink (about 13 kohm) and 0.45 pF, the phase margin was 46 to 51 degrees at a 5.5 MHz crossover, because the pole at FOOT sits near 16 MHz. About 60 kohm moves the zero onto that pole and gives 68 to 80 degrees with the crossover at 7 to 10 MHz.
+
+### 5.3 Systematic offset
+
+The lvt mirror puts the diode node 0.5 to 1.1 V above the output node, which sits at the sink's VGS. With the input pair at L=2 FOOT - REP was -6.4 mV at tt and -11.3 mV at ff_hot. L=4 brings it to -5.1 and -9.5 mV. A mirror with matched drains would need either the pfet_01v8 diode, which fails 5.1, or a cascode, for which there is no headroom at ss_cold. The offset is a fixed part of the trimmed error and moves the trimmed code by about 3 LSB.
+
+### 5.4 Droop of VQ
+
+The first VQ was 200 kohm into 5 pF. A 0 to 63 step draws about 0.9 pC from it, not 0.1 to 0.3 pC, because every line that rises charges up to 64 gates. VQ drooped by 185 mV and recovered with a 1 us time constant, and at ss_cold a 63 to 16 step left THR - REP 16 mV high after 400 ns. 25 kohm into 20 pF keeps the droop near 60 mV and the same step within 0.3 mV of its final value after 400 ns.
+
+### 5.5 Foot switches on VQ
+
+With the TRIM drivers also on VQ, the search reads at ss_cold stood 0.6 to 1.1 mV high. The foot switches carry Idac, about 80 ohm each at ss_cold, so their drop follows their gate drive, and every code step lowered it for a microsecond. The TRIM drivers now have their own VT, which only moves at the start and end of the search.
+
+### 5.6 Threshold level taken as an average
+
+The trim bench first took the threshold at the trimmed reads as the average of THR - REP over the read window. That average includes the dip of THR for a few nanoseconds after each decision and reads about 1 mV below the value at the sampling instants, so every search read looked about 1 mV high. The bench now samples THR - REP and FOOT - REP at the same instants as the search samples.
+
+### 5.7 Stale co-simulation module
+
+A bench run does not rebuild build/rtl/trim_search.vvp, so the first runs after the read delay changed still searched with 4 cycles. `make rtl_cosim` must run after every change to trim_search.sv.
+
+### 5.8 Ripple window during filter settling
+
+The sampled DET - THR was first taken over the filter settling time of the search (1.95 to 3.55 us at code 29). DET was still rising there by 6.7 mV at tt, so the figure measured settling, not ripple. The window now lies after the search, at the trimmed code.
+
+## 6 Open items of the foot buffer
+
+The following items were measured and are not yet met or not yet judged.
+
+| Item | Measured |
+|---|---|
+| thr_settling_mv at most 0.75 mV with margin | tt 0.69 mV, ss_cold 0.54 mV, ff_hot 0.96 mV. At ff_hot a 0 to 63 step droops VQ by about 100 mV, which recovers with a time constant near 400 ns, and THR - FOOT follows VQ by about 20 mV/V at code 63, so THR - REP still moves by about 0.1 mV every 50 ns at the read (scratch copy of the reference_loop bench with a code step, plain ngspice). A larger VQ capacitor or a lower VQ resistance would trade against the rail ripple of the next row |
+| rep_drift_mv as DET - REP at zero ripple | the trim bench runs at 30 mVpp through the search, so it prints the drift of REP alone; a zero-ripple run of the search span would double its length |
+| Rail to THR - REP | 0.021 to 0.027 V/V from 5 to 50 MHz, against 0.14 to 0.17 V/V before; 200 kohm into 5 pF gave 0.013 to 0.017 V/V but drooped as in 5.4 |
+| FOOT - REP within a few mV | -1.5 to -9.5 mV over the corners; trimmed, but it varies with the rail by several mV |
