@@ -30,6 +30,10 @@ Rrg    rgs    range  1k
 .include code_inputs.sp
 Vhalf  half   0      {vdd/2}
 
+* Trapezoidal integration gives false alternating decisions in long
+* comparator runs; gear is the cheapest cure.
+.option method=gear
+
 .control
 set num_threads=1
 save fail half xdut.xcore.ga xdut.xcore.gb
