@@ -22,10 +22,6 @@ XMB   outb  inb   tail tail sky130_fd_pr__pfet_01v8     w=100   l=0.35 nf=10 ad=
 * diode loads, gain is gm(pair) / gm(diode), lvt L=1
 XLA   outa  outa  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
 XLB   outb  outb  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
-
-* wire load
-CWA   outa  vss   15f
-CWB   outb  vss   15f
 .ends amplifier_stage
 
 
@@ -61,10 +57,6 @@ XBRN  bref  bref  vss  vss  sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=
 * bleed sinks, wbleed / 2 units of the reference each (7 for 64 uA at tt)
 XBLA  outa  bref  vss  vss  sky130_fd_pr__nfet_01v8     w={wbleed} l=1 nf={nfbleed} ad={0.29*wbleed} as={0.29*wbleed} pd={2*wbleed+0.58*nfbleed} ps={2*wbleed+0.58*nfbleed}
 XBLB  outb  bref  vss  vss  sky130_fd_pr__nfet_01v8     w={wbleed} l=1 nf={nfbleed} ad={0.29*wbleed} as={0.29*wbleed} pd={2*wbleed+0.58*nfbleed} ps={2*wbleed+0.58*nfbleed}
-
-* wire load
-CWA   outa  vss   15f
-CWB   outb  vss   15f
 .ends amplifier_stage_bled
 
 
@@ -90,8 +82,6 @@ XR1A  g2a   vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=176.7
 XR1B  g2b   vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=176.7
 XS1A  g2a   settle vb2  vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS1B  g2b   settle vb2  vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CW1A  g2a   vss   10f
-CW1B  g2b   vss   10f
 
 * stage 2, unbled diode at 24 uA/um and VGS 0.92 V (tt), gain near 3.5
 * Any bleed here cuts the diode off on the falling half of a full-scale swing,
@@ -106,6 +96,4 @@ XR2A  outa  vr    vss   sky130_fd_pr__res_high_po w=0.35 l=176.7
 XR2B  outb  vr    vss   sky130_fd_pr__res_high_po w=0.35 l=176.7
 XS2A  outa  settle vr   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2B  outb  settle vr   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CW2A  outa  vss   10f
-CW2B  outb  vss   10f
 .ends amplifier

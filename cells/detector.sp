@@ -32,5 +32,4 @@ XC2   out   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XMPB  boost rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=20  l=0.35 nf=4 ad=5.8  as=5.8  pd=40 ps=40
 XSB   boost settle filt vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSR2  filt  settle out  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWO   out   vss   20f
 .ends detector

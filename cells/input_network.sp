@@ -39,8 +39,4 @@ XI1P  rb    range vdd   vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29
 XI1N  rb    range vss   vss   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XI2P  high  rb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2N  high  rb    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-CWGA  ga    vss   20f
-CWGB  gb    vss   20f
 .ends input_network

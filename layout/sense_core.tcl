@@ -22,6 +22,20 @@ set unit_size {
     vren      pfet_01v8        1     0.15  {sense_core MVRE}
     inv1p     pfet_01v8        1     0.15  {input_network I1P}
     inv2p     pfet_01v8        2     0.15  {input_network I2P}
+    pair      pfet_01v8        10    0.35  {amplifier_stage MA MB, both stages}
+    tail      pfet_01v8        10    0.5   {amplifier_stage MT}
+    tref      pfet_01v8        5     0.5   {amplifier_stage MTD, BRP}
+    casc      pfet_01v8        8     0.35  {amplifier_stage_bled BRC}
+    aen       pfet_01v8        1     0.15  {amplifier_stage MEN, sense_core ENP}
+    vbsw      pfet_01v8        4     0.15  {sense_core MV1S MV2S}
+    vb1d      pfet_01v8        5     0.35  {sense_core MV1}
+    vb2d      pfet_01v8        7.75  0.35  {sense_core MV2}
+    load1     nfet_01v8_lvt    2.4   1     {amplifier_stage_bled LA LB}
+    load2     nfet_01v8_lvt    2.8   1     {amplifier_stage LA LB}
+    bleed     nfet_01v8        2     1     {amplifier_stage_bled BLA BLB BRN}
+    asw       nfet_01v8        4     0.15  {amplifier S1A S1B S2A S2B}
+    vbdis     nfet_01v8        1     0.15  {sense_core MV1D MV2D}
+    enn       nfet_01v8        0.5   0.15  {sense_core ENN}
 }
 
 # Resistors are straight res_high_po bars in series.
@@ -29,22 +43,32 @@ set unit_size {
 set bar_size {
     rbias     30.725             4     {input_network RA RB RTA RTB, 122.9 um}
     rfilt     21.05              2     {detector R2, 42.1 um}
+    rcoup     29.45              6     {amplifier R1A R1B R2A R2B, 176.7 um}
+    rvb       15.65              2     {sense_core RV1 RV2, 31.3 um}
 }
 
-# MIM capacitors, square, top plate net first, stacked from the bottom.
-# The VSS plates of the attenuator and filter capacitors lie over the rows
-# as a shield, and CC with its VDD plate sits at the top, away from them.
-#   name      side   top      bottom   edge
+# MIM capacitors, square, top plate net first, in tiers stacked from the
+# bottom.  The first plate of a tier sits at the outer edge of its column and
+# a second one beside it, inwards.  The VSS plates of the attenuator and
+# filter capacitors lie over the rows as a shield, and CC with its VDD plate
+# sits above them.
+#   name      side   tier  top      bottom   edge
 set mim_list {
-    CAA       left   atta     vss      79.8
-    CF_s      left   filt_s   vss      50
-    C2_s      left   det      vss      50
-    CC        left   ga       vdd      38.73
-    CAB       right  attb     vss      79.8
-    CF_r      right  filt_r   vss      50
-    C2_r      right  rep      vss      50
-    CD        right  gb       vss      38.73
-    CVR       right  vr       vss      31.6
+    CAA       left   1     atta     vss      79.8
+    CF_s      left   2     filt_s   vss      50
+    C2_s      left   3     det      vss      50
+    CC        left   4     ga       vdd      38.73
+    C1A       left   5     g2a      o1a      31.6
+    C1B       left   5     g2b      o1b      31.6
+    C2A       left   6     ra       o2a      31.6
+    C2B       left   6     rb       o2b      31.6
+    CAB       right  1     attb     vss      79.8
+    CF_r      right  2     filt_r   vss      50
+    C2_r      right  3     rep      vss      50
+    CD        right  4     gb       vss      38.73
+    CVR       right  4     vr       vss      31.6
+    CV2       right  5     vb2      vss      50
+    CV1       right  5     vb1      vss      22.4
 }
 
 # ==============================================================================
@@ -127,21 +151,101 @@ set row_resistor {
     {rfilt  filt_r rep}
 }
 
+# lvt loads of both stages and the bleed sinks of stage 1 with their
+# reference in the middle.  The right half of the bleed group is the left
+# half mirrored with A and B exchanged, so both sides share one centroid.
+proc load_row {} {
+    set half {a b b a a b b}
+    set row {{bleed vss vss vss}}
+    foreach side $half {lappend row [list bleed bref o1$side vss]}
+    lappend row {load1 o1a o1a vss} {bleed bref bref vss} {load1 o1b o1b vss}
+    foreach side [lreverse $half] {
+        lappend row [list bleed bref o1[string map {a b b a} $side] vss]
+    }
+    lappend row {bleed vss vss vss}
+    lappend row {load2 vss vss vss} {load2 o2a o2a vss} {load2 o2b o2b vss} \
+        {load2 vss vss vss}
+    lappend row {asw settle g2a vb2} {asw settle g2b vb2} \
+        {asw settle ra vr} {asw settle rb vr}
+    lappend row {vbdis enb vb1 vss} {vbdis enb vb2 vss} {enn en enb vss}
+    return $row
+}
+set row_load [load_row]
+
+# input pairs ABBA, each in its own n-well on its tail
+proc pair_row {stage gate_a gate_b} {
+    set row [list [list pair tail$stage tail$stage tail$stage]]
+    foreach side {a b b a a b b a a b b a a b b a a b b a} {
+        set gate [expr {$side eq "a" ? $gate_a : $gate_b}]
+        lappend row [list pair $gate o$stage$side tail$stage]
+    }
+    lappend row [list pair tail$stage tail$stage tail$stage]
+    return $row
+}
+set row_pair1 [pair_row 1 ga gb]
+set row_pair2 [pair_row 2 g2a g2b]
+
+# bleed cascode, bulk on its own source
+set row_cascode {
+    {casc bsrc bsrc bsrc}
+    {casc vb1  bref bsrc}
+    {casc bsrc bsrc bsrc}
+}
+
+# tail mirrors with their diodes and the bleed reference in the middle,
+# then enables and the VB1 and VB2 diodes
+proc tail_row {} {
+    set row {{tail vdd vdd vdd}}
+    lappend row {*}[lrepeat 6 {tail ib1 tail1 vdd}]
+    lappend row {tref ib1 ib1 vdd} {tref ib1 bsrc vdd}
+    lappend row {*}[lrepeat 6 {tail ib1 tail1 vdd}]
+    lappend row {tail vdd vdd vdd}
+    lappend row {*}[lrepeat 4 {tail ib2 tail2 vdd}]
+    lappend row {tref ib2 ib2 vdd}
+    lappend row {*}[lrepeat 4 {tail ib2 tail2 vdd}]
+    lappend row {tail vdd vdd vdd}
+    lappend row {aen en ib1 vdd} {aen en ib2 vdd} {aen en enb vdd}
+    lappend row {vbsw enb s1 vdd} {vb1d x1 x1 s1} {vb1d x1 x1 s1}
+    lappend row {vbsw enb s2 vdd} {vb2d x2 x2 s2} {vb2d x2 x2 s2}
+    return $row
+}
+set row_tail [tail_row]
+
+# coupling re-bias resistors side by side, then the VB1 and VB2 drops
+set row_coupling {
+    {rcoup  g2a    vb2}
+    {rcoup  g2b    vb2}
+    {rcoup  ra     vr}
+    {rcoup  rb     vr}
+    {rvb    x1     vb1}
+    {rvb    x2     vb2}
+}
+
+# kind, net of the ring, units
 set rows [list \
-    nmos $row_rectifier \
-    nmos $row_switch \
-    pmos $row_mirror \
-    res  $row_resistor]
+    nmos vss   $row_rectifier \
+    nmos vss   $row_switch \
+    pmos vdd   $row_mirror \
+    res  {}    $row_resistor \
+    nmos vss   $row_load \
+    pmos tail1 $row_pair1 \
+    pmos tail2 $row_pair2 \
+    pmos bsrc  $row_cascode \
+    pmos vdd   $row_tail \
+    res  {}    $row_coupling]
 
 # nets that reach the right-hand channel, all others use the left one
 set right_nets {attb gb filt_r rep vr vss}
 set left_also  {vss}
 
-set ports {det rep range settle en vb1 ibvr vdd vss}
+# Nets of the amplifier in one phase of the signal and in the other.  A
+# coupling between the two costs gain twice over, and one across a stage
+# acts as a Miller capacitance, so their tracks and columns are kept two
+# quiet nets apart.
+set phase_plus  {ga o1b g2b o2a ra}
+set phase_minus {gb o1a g2a o2b rb}
 
-# The amplifier is not drawn yet, so its input and output nets are pins of
-# the drawn part for now.
-lappend ports ga gb ra rb
+set ports {det rep range settle en ib1 ib2 vb1 vb2 ibvr vdd vss}
 
 # ==============================================================================
 # Rules and pitches (um)
@@ -160,6 +264,7 @@ set channel_gap   3.0
 set mim_gap       4.0
 set mim_plate     0.3
 set tab_width     1.2
+set lane_gap      1.5
 
 # ==============================================================================
 # Drawing helpers
@@ -239,7 +344,7 @@ proc draw_mos_row {index kind units y0} {
     array set size {}
     foreach {key device w l note} $unit_size {set size($key) [list $device $w $l]}
 
-    set x $::row_x0
+    set x [expr {$::row_x0 + $::row_shift($index)}]
     set top $y0
     set count 0
     foreach unit $units {
@@ -276,7 +381,7 @@ proc draw_res_row {index chains y0} {
     array set size {}
     foreach {key length bars note} $bar_size {set size($key) [list $length $bars]}
 
-    set x [expr {$::row_x0 + 0.7}]
+    set x [expr {$::row_x0 + 0.7 + $::row_shift($index)}]
     set top $y0
     set count 0
     foreach chain $chains {
@@ -307,7 +412,7 @@ proc draw_res_row {index chains y0} {
     return [list $x $top]
 }
 
-# tap ring of the row, psub to vss or ntap in an n-well to vdd
+# tap ring of the row, psub to vss or ntap in an n-well to its net
 proc draw_ring {kind x1 y1 x2 y2} {
     global ring_width
     if {$kind eq "nmos"} {
@@ -366,9 +471,80 @@ set band_base {}
 set row_x0    0.0
 set row_index 0
 set row_list {}
-foreach {kind units} $rows {
-    lappend row_list [list $row_index $kind $units]
+foreach {kind net units} $rows {
+    lappend row_list [list $row_index $kind $net $units]
+    set row_shift($row_index) 0.0
     incr row_index
+}
+
+# A net of one phase that would come too soon after a net of the other
+# waits until enough quiet nets have been placed.
+proc phase_of {net} {
+    if {[lsearch $::phase_plus $net] >= 0} {return 1}
+    if {[lsearch $::phase_minus $net] >= 0} {return -1}
+    return 0
+}
+
+proc spread {nets} {
+    set result {}
+    set waiting {}
+    set last 0
+    set quiet 2
+    foreach net $nets {
+        set phase [phase_of $net]
+        if {$phase != 0 && $phase == -$last && $quiet < 2} {
+            lappend waiting $net
+            continue
+        }
+        lappend result $net
+        if {$phase == 0} {
+            incr quiet
+            if {$quiet >= 2 && [llength $waiting]} {
+                lappend result {*}$waiting
+                set last [phase_of [lindex $waiting 0]]
+                set waiting {}
+                set quiet 0
+            }
+        } else {
+            set last $phase
+            set quiet 0
+        }
+    }
+    return [concat $result $waiting]
+}
+
+# A source or drain stub that comes down past the track of a gate stub of
+# the row below, and within reach of it, would short.  That happens only
+# between nets that have both kinds of stub in the band, so the row is moved
+# right in small steps until no such pair is close.
+proc stubs_collide {index first} {
+    global band_stubs
+    set up {}
+    set down {}
+    foreach stub $band_stubs {
+        lassign $stub band net x y direction
+        if {$band != $index} continue
+        if {$direction eq "up"} {lappend up $net} else {lappend down $net}
+    }
+    set shared {}
+    foreach net [lsort -unique $up] {
+        if {[lsearch $down $net] >= 0} {lappend shared $net}
+    }
+    set shared [spread $shared]
+    foreach a [lrange $band_stubs 0 [expr {$first - 1}]] {
+        lassign $a band net_a x_a y direction
+        if {$band != $index || $direction ne "up"} continue
+        set slot_a [lsearch $shared $net_a]
+        if {$slot_a < 0} continue
+        foreach b [lrange $band_stubs $first end] {
+            lassign $b band net_b x_b y direction
+            if {$band != $index || $direction ne "down"} continue
+            set slot_b [lsearch $shared $net_b]
+            if {$slot_b < 0 || $slot_b >= $slot_a} continue
+            if {abs($x_a - $x_b) < 0.5} {return 1}
+        }
+    }
+    return 0
 }
 
 proc layout_rows {heights} {
@@ -378,16 +554,23 @@ proc layout_rows {heights} {
     set band_base {}
     set y 0.0
     foreach entry $row_list {
-        lassign $entry index kind units
+        lassign $entry index kind net units
         lappend band_base $y
         set y [expr {$y + [lindex $heights $index]}]
         set y0 [expr {$y + $ring_gap + $ring_width}]
-        if {$kind eq "res"} {
-            lassign [draw_res_row $index $units $y0] x_end top
-        } else {
-            lassign [draw_mos_row $index $kind $units $y0] x_end top
+        set first [llength $band_stubs]
+        while 1 {
+            if {$kind eq "res"} {
+                lassign [draw_res_row $index $units $y0] x_end top
+            } else {
+                lassign [draw_mos_row $index $kind $units $y0] x_end top
+            }
+            if {$::drawing || ![stubs_collide $index $first]} break
+            set band_stubs [lrange $band_stubs 0 [expr {$first - 1}]]
+            set ::row_shift($index) [expr {$::row_shift($index) + 0.1}]
+            if {$::row_shift($index) > 3.0} {error "no clear place for row $index"}
         }
-        lappend row_boxes [list $kind [expr {$::row_x0 - 1.0}] $y $x_end [expr {$top + $ring_gap + $ring_width}]]
+        lappend row_boxes [list $kind $net [expr {$::row_x0 - 1.0}] $y $x_end [expr {$top + $ring_gap + $ring_width}]]
         set y [expr {$top + $ring_gap + $ring_width}]
     }
     lappend band_base $y
@@ -404,15 +587,19 @@ for {set band 0} {$band <= [llength $row_list]} {incr band} {
 }
 
 # MIM columns set the width, and the rows are centred between them
-set left_edge  0.0
-set right_edge 0.0
-foreach {name side top bottom edge} $mim_list {
-    if {$side eq "left"} {set left_edge [expr {max($left_edge, $edge)}]} \
-    else {set right_edge [expr {max($right_edge, $edge)}]}
+set tier_span {}
+foreach {name side tier top bottom edge} $mim_list {
+    set span $edge
+    if {[dict exists $tier_span $side $tier]} {
+        set span [expr {[dict get $tier_span $side $tier] + 2 * $mim_plate + $mim_gap + $edge}]
+    }
+    dict set tier_span $side $tier $span
 }
+set left_edge  [tcl::mathfunc::max {*}[dict values [dict get $tier_span left]]]
+set right_edge [tcl::mathfunc::max {*}[dict values [dict get $tier_span right]]]
 set rows_width 0.0
 foreach box_entry $row_boxes {
-    set rows_width [expr {max($rows_width, [lindex $box_entry 3] - [lindex $box_entry 1])}]
+    set rows_width [expr {max($rows_width, [lindex $box_entry 4] - [lindex $box_entry 2])}]
 }
 set mim_left_x  0.0
 set mim_right_x [expr {$mim_left_x + $left_edge + $mim_gap}]
@@ -427,35 +614,56 @@ set rows_top [expr {$rows_top + [lindex $heights $last_band]}]
 # rings
 set ring_taps {}
 foreach box_entry $row_boxes {
-    lassign $box_entry kind x1 y1 x2 y2
+    lassign $box_entry kind net x1 y1 x2 y2
     if {$kind eq "res"} continue
     set x1 [expr {$x1 - $ring_gap - $ring_width}]
     set x2 [expr {$x2 + $ring_gap + $ring_width}]
     draw_ring $kind $x1 $y1 $x2 $y2
-    lappend ring_taps [list [expr {$kind eq "nmos" ? "vss" : "vdd"}] \
+    lappend ring_taps [list $net \
         [expr {$x1 + $ring_width / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # ==============================================================================
 # Tracks and channels
 # ==============================================================================
+# A net needs a column where it is a port, a ring, a plate, or reaches more
+# than one band.  Nets of one band are joined by their track alone.
 set all_nets {}
-foreach stub $band_stubs {lappend all_nets [lindex $stub 1]}
-foreach {name side top bottom edge} $mim_list {lappend all_nets $top $bottom}
-foreach port $ports {lappend all_nets $port}
-lappend all_nets vss vdd
-set all_nets [lsort -unique $all_nets]
+set net_bands {}
+foreach stub $band_stubs {
+    lassign $stub band net
+    lappend all_nets $net
+    dict lappend net_bands $net $band
+}
+set needs_column [concat $ports vss vdd]
+foreach box_entry $row_boxes {lappend needs_column [lindex $box_entry 1]}
+dict for {net bands} $net_bands {
+    if {[llength [lsort -unique $bands]] > 1} {lappend needs_column $net}
+}
+set plate_side {}
+foreach {name side tier top bottom edge} $mim_list {
+    lappend all_nets $top $bottom
+    dict lappend plate_side $side $top $bottom
+}
+set all_nets [lsort -unique [concat $all_nets $ports vss vdd]]
 
 # channel columns, innermost first
 set column_x {}
 set left_nets {}
 set right_list {}
 foreach net $all_nets {
-    if {[lsearch $right_nets $net] >= 0} {lappend right_list $net}
-    if {[lsearch $right_nets $net] < 0 || [lsearch $left_also $net] >= 0} {
+    set needed [expr {[lsearch $needs_column $net] >= 0}]
+    set right [expr {[lsearch $right_nets $net] >= 0}]
+    if {($needed && $right) || [lsearch [dict get $plate_side right] $net] >= 0} {
+        lappend right_list $net
+    }
+    if {($needed && !$right) || [lsearch $left_also $net] >= 0 ||
+            [lsearch [dict get $plate_side left] $net] >= 0} {
         lappend left_nets $net
     }
 }
+set left_nets [spread $left_nets]
+set right_list [spread $right_list]
 set x [expr {$mim_left_x - $mim_plate - $channel_gap}]
 foreach net $left_nets {
     dict set column_x $net left $x
@@ -505,10 +713,14 @@ for {set band 0} {$band <= $last_band} {incr band} {
     }
     set up_nets [lsort -unique $up_nets]
     set down_nets [lsort -unique $down_nets]
-    set order {}
-    foreach net $up_nets {if {[lsearch $down_nets $net] < 0} {lappend order $net}}
-    foreach net $up_nets {if {[lsearch $down_nets $net] >= 0} {lappend order $net}}
-    foreach net $down_nets {if {[lsearch $up_nets $net] < 0} {lappend order $net}}
+    set up_only {}
+    set shared {}
+    set down_only {}
+    foreach net $up_nets {
+        if {[lsearch $down_nets $net] < 0} {lappend up_only $net} else {lappend shared $net}
+    }
+    foreach net $down_nets {if {[lsearch $up_nets $net] < 0} {lappend down_only $net}}
+    set order [concat [spread $up_only] [spread $shared] [spread $down_only]]
 
     set base [lindex $band_base $band]
     set top [expr {$base + [lindex $heights $band]}]
@@ -598,45 +810,115 @@ proc clear_y {y} {
     return $y
 }
 
-set stack_y {left 0.0 right 0.0}
-foreach {name side top bottom edge} $mim_list {
-    set base [dict get $stack_y $side]
-    if {$side eq "left"} {
-        set x1 $mim_left_x
-    } else {
-        set x1 $mim_right_x
-    }
-    set x2 [expr {$x1 + $edge}]
-    set y1 [expr {$base + $mim_plate}]
-    set y2 [expr {$y1 + $edge}]
-    dict set stack_y $side [expr {$y2 + $mim_plate + $mim_gap}]
+proc is_clear {y} {
+    return [expr {[clear_y $y] == $y}]
+}
 
+proc draw_plate {x1 y1 edge} {
+    global mim_plate
+    set x2 [expr {$x1 + $edge}]
+    set y2 [expr {$y1 + $edge}]
     rect m3 [expr {$x1 - $mim_plate}] [expr {$y1 - $mim_plate}] \
         [expr {$x2 + $mim_plate}] [expr {$y2 + $mim_plate}]
     rect mimcap $x1 $y1 $x2 $y2
     rect m4 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     rect mimcc [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
-
-    set top_y    [clear_y [expr {$y1 + 2.0}]]
-    set bottom_y [clear_y [expr {$top_y + $tab_width + 2.0}]]
-    if {$bottom_y > $y2 - 2.0} {error "no clear tab height beside $name"}
-    set edge_x [expr {$side eq "left" ? $x1 : $x2}]
-    set plate_x [expr {$side eq "left" ? $x1 - $mim_plate : $x2 + $mim_plate}]
-
-    set tx [dict get $column_x $top $side]
-    rect m4 $tx [expr {$top_y - $tab_width / 2.0}] \
-        [expr {$side eq "left" ? $x1 + 0.5 : $x2 - 0.5}] [expr {$top_y + $tab_width / 2.0}]
-    via3_at $tx $top_y
-    via2_at $tx $top_y
-    via1_at $tx $top_y
-    extend_span $top $side $top_y
-
-    set bx [dict get $column_x $bottom $side]
-    rect m3 $bx [expr {$bottom_y - $tab_width / 2.0}] $plate_x [expr {$bottom_y + $tab_width / 2.0}]
-    via2_at $bx $bottom_y
-    via1_at $bx $bottom_y
-    extend_span $bottom $side $bottom_y
 }
+
+# via stacks of a top plate (m4) and a bottom plate (m3) on their columns
+proc top_stack {net side y} {
+    set x [dict get $::column_x $net $side]
+    via3_at $x $y
+    via2_at $x $y
+    via1_at $x $y
+    extend_span $net $side $y
+    return $x
+}
+
+proc bottom_stack {net side y} {
+    set x [dict get $::column_x $net $side]
+    via2_at $x $y
+    via1_at $x $y
+    extend_span $net $side $y
+    return $x
+}
+
+set tiers {}
+foreach {name side tier top bottom edge} $mim_list {
+    set caps {}
+    if {[dict exists $tiers $side $tier]} {set caps [dict get $tiers $side $tier]}
+    dict set tiers $side $tier [linsert $caps end [list $name $top $bottom $edge]]
+}
+
+set stack_top {}
+foreach side {left right} {
+    set base 0.0
+    dict for {tier caps} [dict get $tiers $side] {
+        set height 0.0
+        foreach cap $caps {set height [expr {max($height, [lindex $cap 3])}]}
+
+        # A second plate has no free edge towards the channel, so its tabs
+        # drop into two lanes below the tier and run out beneath the first.
+        if {[llength $caps] > 1} {
+            while 1 {
+                set lane_top    [expr {$base + $tab_width / 2.0}]
+                set lane_bottom [expr {$lane_top + $tab_width + $lane_gap}]
+                if {[is_clear $lane_top] && [is_clear $lane_bottom]} break
+                set base [expr {$base + 0.5}]
+            }
+            set base [expr {$lane_bottom + $tab_width / 2.0 + $lane_gap}]
+        }
+        set y1 [expr {$base + $mim_plate}]
+
+        set x_outer [expr {$side eq "left" ? $mim_left_x : $core_right - $mim_plate}]
+        set index 0
+        foreach cap $caps {
+            lassign $cap name top bottom edge
+            if {$side eq "left"} {
+                set x1 $x_outer
+                set x_outer [expr {$x1 + $edge + 2 * $mim_plate + $mim_gap}]
+            } else {
+                set x1 [expr {$x_outer - $edge}]
+                set x_outer [expr {$x1 - 2 * $mim_plate - $mim_gap}]
+            }
+            set x2 [expr {$x1 + $edge}]
+            set y2 [expr {$y1 + $edge}]
+            draw_plate $x1 $y1 $edge
+            set inward  [expr {$side eq "left" ? 1 : -1}]
+            set near_x  [expr {$side eq "left" ? $x1 : $x2}]
+
+            if {$index == 0} {
+                set top_y    [clear_y [expr {$y1 + 2.0}]]
+                set bottom_y [clear_y [expr {$top_y + $tab_width + 2.0}]]
+                if {$bottom_y > $y2 - 2.0} {error "no clear tab height beside $name"}
+                set tx [top_stack $top $side $top_y]
+                rect m4 $tx [expr {$top_y - $tab_width / 2.0}] \
+                    [expr {$near_x + $inward * 0.5}] [expr {$top_y + $tab_width / 2.0}]
+                set bx [bottom_stack $bottom $side $bottom_y]
+                rect m3 $bx [expr {$bottom_y - $tab_width / 2.0}] \
+                    [expr {$near_x - $inward * $mim_plate}] [expr {$bottom_y + $tab_width / 2.0}]
+            } else {
+                set top_x    [expr {$near_x + $inward * 1.0}]
+                set bottom_x [expr {$top_x + $inward * ($tab_width + $lane_gap)}]
+                set far      [expr {$inward * $tab_width}]
+                rect m4 $top_x [expr {$lane_top - $tab_width / 2.0}] \
+                    [expr {$top_x + $far}] [expr {$y1 + 0.5}]
+                rect m3 $bottom_x [expr {$lane_bottom - $tab_width / 2.0}] \
+                    [expr {$bottom_x + $far}] $y1
+                set tx [top_stack $top $side $lane_top]
+                rect m4 $tx [expr {$lane_top - $tab_width / 2.0}] \
+                    [expr {$top_x + $far}] [expr {$lane_top + $tab_width / 2.0}]
+                set bx [bottom_stack $bottom $side $lane_bottom]
+                rect m3 $bx [expr {$lane_bottom - $tab_width / 2.0}] \
+                    [expr {$bottom_x + $far}] [expr {$lane_bottom + $tab_width / 2.0}]
+            }
+            incr index
+        }
+        set base [expr {$y1 + $height + $mim_plate + $mim_gap}]
+    }
+    dict set stack_top $side $base
+}
+puts "mim stacks: $stack_top, rows to $rows_top"
 
 # columns, and a label at the foot of each port
 foreach net [dict keys $column_span] {
