@@ -43,11 +43,12 @@ XMP    A        ON_B     B        WELL     sky130_fd_pr__pfet_01v8 w=100 l=0.15 
 * ==============================================================================
 * The nfet switch gates held high by the inverters carried rail ripple
 * into the taps at 0.14 to 0.17 V/V.  About 25 kohm into 20 pF, a corner
-* near 320 kHz.  A 0 to 63 step draws about 0.9 pC, which drooped a 5 pF
+* near 160 kHz.  A 0 to 63 step draws about 0.9 pC, which drooped a 5 pF
 * supply by 185 mV and held THR off by millivolts for a microsecond at
-* ss_cold.  20 pF keeps the droop near 60 mV.
+* ss_cold.  40 pF keeps the droop near 25 mV, and the search reads at
+* ff_hot within 0.75 mV (20 pF left 0.96 mV).
 XRQ     VDD      vq       VSS      sky130_fd_pr__res_high_po w=0.35 l=22.5
-XCQ     vq       VSS      sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCQ     vq       VSS      sky130_fd_pr__cap_mim_m3_1 w=141 l=141
 * The TRIM drivers get their own supply.  The foot switches carry Idac, so
 * their drop (about 0.8 mV at ss_cold) follows their gate drive, and on VQ
 * the droop of each code step held THR up to 1 mV high through the search.

@@ -11,7 +11,7 @@
 #   key       device           w     l     schematic devices
 set unit_size {
     rect      nfet_01v8        5     0.5   {detector MRA MRB, sense_core MVRN}
-    fdio      nfet_01v8        1.4   2     {detector MF}
+    fdio      nfet_01v8        1.0   2     {detector MF}
     dsw       nfet_01v8        2     0.15  {detector SB SR2}
     isw       nfet_01v8        1     0.15  {input_network SA SB}
     hsw       nfet_01v8        5     0.15  {input_network HA HB}
