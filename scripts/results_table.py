@@ -2,11 +2,11 @@
 # ------------------------------------------------------------------------------
 # results_table.py : results table from sign-off's spec records
 # ------------------------------------------------------------------------------
-"""Usage: results_table.py CONFIG RUN_FOLDER [CONFIG RUN_FOLDER ...]
+"""Usage: results_table.py [--markdown] CONFIG RUN_FOLDER [CONFIG RUN_FOLDER ...]
 
 Reads each configuration's [[spec]] rows (with its include) and the
 spec/values.csv and spec/table.md that `signoff run` left in RUN_FOLDER, and
-prints one reStructuredText table: every value at each corner as it was
+prints one reStructuredText (or Markdown) table: every value at each corner as it was
 printed, the netlist it came from, and sign-off's own status of the row.
 A corner with several values (crossings or mismatch samples) shows their
 range.
@@ -87,11 +87,9 @@ def cell_text(entries):
     return f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} runs)"
 
 
-def table(pairs):
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Limit", "     - Unit"]
-    lines += [f"     - {corner}" for corner in CORNERS]
-    lines += ["     - Netlist", "     - Status"]
+def table_rows(pairs):
+    """Header and one list of cells for each row of each configuration."""
+    rows = [["Row", "Limit", "Unit", *CORNERS, "Netlist", "Status"]]
     for config_path, folder in pairs:
         spec = pathlib.Path(folder) / "spec"
         values = read_values((spec / "values.csv").read_text())
@@ -100,20 +98,39 @@ def table(pairs):
             found = values.get(row["name"], {})
             netlists = sorted({netlist for entries in found.values() for _, netlist in entries})
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            lines += [f"   * - {name}", f"     - {limit_text(row)}", f"     - {row.get('unit', '')}"]
-            lines += [f"     - {cell_text(found.get(corner, []))}" for corner in CORNERS]
-            lines += [f"     - {', '.join(netlists)}",
-                      f"     - {status.get(row.get('about', ''), 'not in the run')}"]
+            rows.append([name, limit_text(row), row.get("unit", ""),
+                         *[cell_text(found.get(corner, [])) for corner in CORNERS],
+                         ", ".join(netlists), status.get(row.get("about", ""), "not in the run")])
+    return rows
+
+
+def table(pairs):
+    rows = table_rows(pairs)
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def markdown(pairs):
+    rows = table_rows(pairs)
+    lines = ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows[1:]]
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
-    if len(argv) < 3 or len(argv) % 2 == 0:
+    arguments = argv[1:]
+    write = table
+    if arguments[:1] == ["--markdown"]:
+        arguments, write = arguments[1:], markdown
+    if len(arguments) < 2 or len(arguments) % 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    pairs = list(zip(argv[1::2], argv[2::2]))
+    pairs = list(zip(arguments[::2], arguments[1::2]))
     try:
-        text = table(pairs)
+        text = write(pairs)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

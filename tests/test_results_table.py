@@ -49,6 +49,8 @@ def test_whole_table(tmp_path, monkeypatch):
     text = results_table.table([("own.toml", "run")])
     assert "   * - slope\n     - 3 to 5.5\n     - mV/mVpp\n     - 4.2\n     - 3.1 to 4.9 (2 runs)\n     - \n" in text
     assert "     - extracted, schematic\n     - met on the extracted core" in text
+    rows = results_table.markdown([("own.toml", "run")]).splitlines()
+    assert rows[2] == "| slope | 3 to 5.5 | mV/mVpp | 4.2 | 3.1 to 4.9 (2 runs) |  | extracted, schematic | met on the extracted core |"
 
 
 def test_garbled_or_missing_input_fails(tmp_path):
@@ -59,3 +61,4 @@ def test_garbled_or_missing_input_fails(tmp_path):
     with pytest.raises(results_table.TableError):
         results_table.read_status("nothing here\n")
     assert results_table.main(["results_table.py", "missing.toml", str(tmp_path)]) == 1
+    assert results_table.main(["results_table.py", "--markdown", "missing.toml"]) == 2
