@@ -102,15 +102,17 @@ specification.
        rail range and at 0 and 250 mVpp.
    * - dac_string
      - Code and TRIM inverters on the rail.
-     - The inverters run from a quiet supply VQ inside dac_string, the rail
-       through res_high_po (about 200 kohm) into cap_mim_m3_1 (about 5 pF),
-       a corner near 160 kHz.  The nfet switch gates that the inverters hold
-       high then no longer carry the rail ripple into the taps (0.14 to
-       0.17 V/V in the first cut).  The DC drop is leakage times R, under
-       1 mV.  A code step that raises the LSB line draws 0.1 to 0.3 pC and
-       droops VQ by 20 to 60 mV, which recovers with a 1 us time constant.
-       The droop only slows the switches, and the trials stay within their
-       settling margin.
+     - The code inverters run from a quiet supply VQ inside dac_string,
+       the rail through res_high_po (about 25 kohm) into cap_mim_m3_1
+       (40 pF), a corner near 160 kHz.  The nfet switch gates that the
+       inverters hold high then no longer carry the rail ripple into the
+       taps (rail to THR - REP 0.14 to 0.17 V/V in the first cut, 0.021 to
+       0.027 V/V with 20 pF).  A 0 to 63 step draws about 0.9 pC from VQ,
+       more than the review's estimate, which is why the capacitor is
+       large and the resistor small.  The TRIM inverters have their own
+       quiet supply VT (about 50 kohm into 10 pF), because the foot
+       switches carry Idac and their drop followed the droop of VQ at
+       every code step.
    * - trim_search
      - 4 cycles from a code step to its read.
      - 8 cycles (400 ns).  THR - REP settled in 276 ns for 0 to 63 at
