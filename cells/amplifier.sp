@@ -68,12 +68,14 @@ XBLB  outb  bref  vss  vss  sky130_fd_pr__nfet_01v8     w={wbleed} l=1 nf={nfble
 * resistor while SETTLE is high.
 .subckt amplifier ina inb outa outb vb1 vb2 vr ib1 ib2 settle en vdd vss
 
-* stage 1, 200 uA tail, bleed 64 % (64 of 100 uA a side), diode 36 uA at VGS 0.83 V (tt)
+* stage 1, 200 uA tail, bleed 64 % (64 of 100 uA a side), diode 36 uA.  The
+* diode was narrowed from W=2.4 to 1.9 for about 12 % more gain once the core
+* was extracted, because the wiring on the coupling nodes costs that much.
 * Its swing is small, so the deep bleed costs no linearity.  The pair keeps
 * 0.24 V of drain margin at ss, 1.62 V, 125 C and 0.30 V at a 1.49 V rail.
 * Stage 1 carries the larger share of the gain (gm ratio 7.2 at tt), and the
 * larger tail keeps its output pole near 100 MHz against the stage-2 gates.
-X1    ina   inb   o1a   o1b   ib1   vb1   en    vdd   vss   amplifier_stage_bled wload=2.4 wbleed=14 nfbleed=7 wtail=120 nftail=12
+X1    ina   inb   o1a   o1b   ib1   vb1   en    vdd   vss   amplifier_stage_bled wload=1.9 wbleed=14 nfbleed=7 wtail=120 nftail=12
 
 * coupling into stage 2
 XC1A  g2a   o1a   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -16,10 +16,10 @@ XMRB  rect  inb   vss   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=2.9  as
 XMPD  rect  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=25  l=0.35 nf=5 ad=7.25 as=7.25 pd=50 ps=50
 XMPM  filt  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* filter diode at 4 uA/um and 5 pF, a first pole near 160 ns.  W=1.4 lost
-* about 15 % of slope once the core was extracted (amplifier wiring), and
-* the higher overdrive wins it back at every crossing.
-XMF   filt  filt  vss   vss  sky130_fd_pr__nfet_01v8 w=1   l=2   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* filter diode at 3.4 uA/um and 5 pF, a first pole near 150 ns.  W=1.2
+* rather than 1.4 wins back part of the slope that the extracted amplifier
+* wiring costs; W=1.0 won it all but cost 0.45 % FS of high-range linearity.
+XMF   filt  filt  vss   vss  sky130_fd_pr__nfet_01v8 w=1.2 l=2   nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 XCF   filt  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * second pole, 42 kohm and 5 pF, about 210 ns

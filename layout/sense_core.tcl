@@ -11,7 +11,7 @@
 #   key       device           w     l     schematic devices
 set unit_size {
     rect      nfet_01v8        5     0.5   {detector MRA MRB, sense_core MVRN}
-    fdio      nfet_01v8        1.0   2     {detector MF}
+    fdio      nfet_01v8        1.2   2     {detector MF}
     dsw       nfet_01v8        2     0.15  {detector SB SR2}
     isw       nfet_01v8        1     0.15  {input_network SA SB}
     hsw       nfet_01v8        5     0.15  {input_network HA HB}
@@ -30,7 +30,7 @@ set unit_size {
     vbsw      pfet_01v8        4     0.15  {sense_core MV1S MV2S}
     vb1d      pfet_01v8        5     0.35  {sense_core MV1}
     vb2d      pfet_01v8        7.75  0.35  {sense_core MV2}
-    load1     nfet_01v8_lvt    2.4   1     {amplifier_stage_bled LA LB}
+    load1     nfet_01v8_lvt    1.9   1     {amplifier_stage_bled LA LB}
     load2     nfet_01v8_lvt    2.8   1     {amplifier_stage LA LB}
     bleed     nfet_01v8        2     1     {amplifier_stage_bled BLA BLB BRN}
     asw       nfet_01v8        4     0.15  {amplifier S1A S1B S2A S2B}
