@@ -1,0 +1,115 @@
+.. ------------------------------------------------------------------------------
+.. crossings.rst : block benches at the crossings of the corners
+.. ------------------------------------------------------------------------------
+
+Crossings
+=========
+
+Before the corners were closed, the shortest bench of each block was run
+once at the crossings that the specification's ranges allow, outside CI.
+The corners are those of the sign-off configuration and five crossings,
+kept in tests/cases/crossing_corners.toml.  Every figure below comes from
+``scripts/crossings.sh`` (``make crossings``) at commit 94bd1c2, with
+sense_core extracted from its layout and every other block as schematic.
+
+1 Crossing corners
+------------------
+
+The following table gives the crossing corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Rail (V)
+     - Temperature (C)
+     - R and C
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ss_hot_low
+     - ss
+     - 1.62
+     - 125
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 125
+     - low
+   * - ss_cold_lowrc
+     - ss
+     - 1.62
+     - -40
+     - low
+   * - ff_hot_highrc
+     - ff
+     - 1.98
+     - 125
+     - high
+
+2 Results
+---------
+
+The crossing bench (bias_tree and sense_core, 10, 30 and 50 mVpp at
+20 MHz on the low range) gives the slope of sense_core.  The reference_loop
+bench gives the phase margins of the DAC reference loop and of the threshold
+buffer (worst of codes 0 and 63 with TRIM low and high).  The
+threshold_ripple bench gives the worst gain from the rail to THR - REP from
+5 to 50 MHz, and the shift of FOOT - REP from 0 to 250 mVpp.  The following
+table gives each figure at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - slope_low (mV/mVpp, limit 3.0 to 5.5)
+     - 4.06
+     - 3.36
+     - 3.82
+     - 3.94
+     - 4.82
+   * - deviation of the three points (% FS)
+     - 2.6
+     - 5.5
+     - 6.5
+     - 2.4
+     - 6.2
+   * - reference loop phase margin (deg, limit 60)
+     - 71.3
+     - 74.5
+     - 75.7
+     - 72.9
+     - 73.7
+   * - buffer phase margin (deg, limit 60)
+     - 78.4
+     - 75.2
+     - 67.9
+     - 74.0
+     - 73.7
+   * - rail to THR - REP, 5 to 50 MHz (V/V)
+     - 0.016
+     - 0.015
+     - 0.023
+     - 0.019
+     - 0.016
+   * - FOOT - REP shift, 0 to 250 mVpp (mV)
+     - -0.03
+     - -0.09
+     - -0.11
+     - -0.04
+     - -0.09
+
+Every block works at every crossing, and every figure with a limit meets
+it.  The slope at ss_hot_low (3.36) is the lowest of all the runs, because
+stage 2 compresses the top of the low range there (design note on amplifier
+headroom).  The deviation of three points is printed for information only,
+because linearity is specified at tt.
