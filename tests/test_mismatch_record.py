@@ -36,7 +36,14 @@ def test_record_lists_misses_and_failures(tmp_path):
     samples = mismatch_record.collect(tmp_path)
     assert set(samples) == {"tt_sample_1", "tt_sample_2", "tt_sample_3"}
     assert samples["tt_sample_3"] is None
-    text = mismatch_record.record(samples)
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "bias_tree.schematic.spice").write_text("* bias_tree\n")
+    (netlists / "sense_core.spice").write_text("* sense_core, extracted by Magic\n")
+    kinds = mismatch_record.netlist_kinds(tmp_path)
+    assert kinds == ["bias_tree schematic", "sense_core extracted"]
+    text = mismatch_record.record(samples, kinds)
+    assert "with bias_tree schematic, sense_core extracted." in text
     assert "Samples with wrong reads: 1 (tt_sample_2)" in text
     assert "Samples that gave no figures: 1 (tt_sample_3)" in text
     assert "     - 29.000\n     - 2.828\n     - 27.000\n     - 31.000" in text
@@ -48,3 +55,9 @@ def test_garbled_or_missing_input_fails(tmp_path):
     with pytest.raises(mismatch_record.RecordError):
         mismatch_record.collect(tmp_path)
     assert mismatch_record.main(["mismatch_record.py", str(tmp_path)]) == 1
+    with pytest.raises(mismatch_record.RecordError):
+        mismatch_record.netlist_kinds(tmp_path)
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "odd.spice").write_text("* hand-made\n")
+    with pytest.raises(mismatch_record.RecordError):
+        mismatch_record.netlist_kinds(tmp_path)
