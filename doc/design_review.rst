@@ -155,8 +155,12 @@ the run that covers it.
      - serious
      - A unity-gain buffer holds the string foot at REP and sinks the
        string current, so REP drives only a gate.
-     - trim prints rep_drift_mv at every corner, transfer prints
-       zero_output_mv, function (chain) at every corner.
+     - trim prints rep_drift_mv at every corner (the excursion of REP
+       itself over the search, 1.0 mV at ss_cold, extracted sense_core).
+       It is not DET - REP at zero ripple, because the search runs at
+       30 mVpp and a zero-ripple window over its span would double the
+       bench.  transfer prints zero_output_mv (-0.9 mV at tt), and function
+       (chain) reads no wrong read at ss_cold, extracted sense_core.
    * - M2-2
      - At 50 mVpp and tt, DET - REP carried 8.8 mVpp of ripple, mostly
        from the DAC into REP (code-line drivers at 0.14 to 0.17 V/V), and
@@ -164,23 +168,27 @@ the run that covers it.
      - serious
      - Quiet supply for the code and TRIM drivers, and the buffer of M2-1
        with Miller compensation.
-     - threshold_ripple (rail to THR - REP, 5 to 50 MHz), and trim printing
-       the ripple of DET - THR at the rising CLK edges.
+     - threshold_ripple (rail to THR - REP, 5 to 50 MHz: 0.015 to
+       0.023 V/V at the crossings, against 0.14 to 0.17 before), and trim
+       printing the ripple of DET - THR at the rising CLK edges (0.27 mV
+       at ss_cold, extracted sense_core).
    * - M2-3
      - The search read 200 ns after a code step, and THR - REP settled in
        276 ns at ss_cold (0.55 to 0.62 LSB of error at the read).
      - minor
      - The search reads 8 cycles after a step.
-     - trim prints thr_settling_mv at every corner (limit of the design
-       0.25 LSB).
+     - trim prints thr_settling_mv at every corner (design limit 0.25 LSB,
+       0.75 mV): 0.24 mV at ss_cold (extracted sense_core) and 0.73 mV at
+       ff_hot (schematic, before extraction), where the ripple on THR at
+       the read sets the floor.
    * - M2-4
      - At ss, 1.62 V, 125 C both amplifier pairs were in triode and the
        chain read nothing.  At ff, 1.62 V, 125 C the slope fell to 2.46.
      - serious
      - Stage 1 load diodes share their current with bleed sinks.  Stage 2
        gets its headroom from a low-drop tail and pair (C1).
-     - crossing_slope (12 runs a whole run), and the crossing runs of
-       doc "Crossings".
+     - crossing_slope (12 runs a whole run, 3.36 to 5.23 mV/mVpp on the
+       extracted core), and the crossing runs of doc "Crossings".
    * - M2-5
      - flatness_low -2.43 dB at ss_cold and linearity 4.25 and 4.78 % at
        tt left little room for extraction.
