@@ -109,7 +109,11 @@ that covers it.
      - The OTA drives an NMOS whose current flows through a PMOS diode on
        the rail, and the copy's gate comes from that diode.
      - Covered now: transfer prints rep_shift_mv (REP at 250 mVpp high
-       less REP at zero ripple).
+       less REP at zero ripple).  It reads -6.1 mV at tt with the extracted
+       sense_core, over the 2 mV of the plan.  The DAC no longer reaches
+       REP (the threshold buffer), so the shift arises in the replica
+       detector itself on a rippling rail.  It was not analysed further.
+       The chain's reads at 250 mVpp stay right at every corner run.
    * - R11
      - Catt of 8 pF gave a range ratio of 0.216.  res_high_po sheet
        resistance was misquoted.
