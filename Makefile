@@ -44,7 +44,7 @@ crossings: build
 	scripts/crossings.sh
 
 mismatch: build
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 24 -j 4 --out build/mismatch
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 24 -j 5 --out build/mismatch
 	$(PYTHON) scripts/mismatch_record.py build/mismatch > doc/mismatch.rst
 
 # ==============================================================================
