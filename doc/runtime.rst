@@ -6,80 +6,102 @@ Run time
 ========
 
 Each bench run is one single-threaded ngspice process.  The times below are
-the wall time of each run in the whole ``signoff run`` made by ``.ci/run`` on
-a clean clone (8 cores, eight runs at a time), taken from the run folders'
-file times.  With eight runs sharing the machine, a wall time overstates the
-CPU time of a run alone by a few per cent.
+the wall time of each run in the whole ``signoff run`` that ``.ci/run`` made
+on a clean clone at commit 2efd5f3 (8 cores, eight runs at a time, sense_core
+extracted from its layout), taken from the run folders' file times.  With
+eight runs sharing the machine, a wall time overstates the CPU time of a run
+alone by a few per cent.  For the last 20 minutes of that run a mismatch run
+shared the machine as well, which lengthened the chain runs at ss_cold and
+ff_hot and the planted faults.
 
 1 Benches
 ---------
 
-The following table gives the time of each run at tt and ss_cold against the
-budget of the block plan.
+The following table gives the time of each bench against the budget of the
+block plan.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - tt
-     - ss_cold
-     - Budget a run
      - Runs
+     - Longest run
      - Total
+     - Budget
    * - transfer
      - 15.6 us
-     - 4.7 min
-     - 4.8 min
-     - 5 min
      - 3
-     - 14.0 min
+     - 10.1 min
+     - 29.7 min
+     - 15 min
    * - flatness
      - 8.2 us, 0.2 ns steps
-     - 4.6 min
-     - 4.3 min
-     - 4 min
      - 3
-     - 13.4 min
+     - 9.8 min
+     - 27.0 min
+     - 12 min
    * - chain
      - 14.2 us
-     - 4.4 min
-     - 4.3 min
-     - 5 min
      - 3
-     - 12.8 min
+     - 11.0 min
+     - 31.2 min
+     - 15 min
    * - trim
-     - 14.6 us
-     - 4.7 min
-     - 4.3 min
-     - 5 min
+     - 17.4 us
      - 3 + 6 samples
-     - 42.1 min
+     - 14.0 min
+     - 111.7 min
+     - 45 min
+   * - crossing
+     - 5.5 us, bias_tree and sense_core
+     - 12
+     - 0.5 min
+     - 5.0 min
+     -
    * - power
      - 2.5 us
-     - 0.8 min
-     - not run
-     - 1 min
      - 1
-     - 0.8 min
+     - 1.6 min
+     - 1.6 min
+     - 4 min with reference_loop
    * - reference_loop
      - AC
-     - 3 s
-     - 3 s
-     - 1 min
      - 3
-     - 0.1 min
+     - 0.2 min
+     - 0.5 min
+     -
    * - planted faults
-     - chain at tt, trim_logic
-     -
-     -
-     -
+     - chain at tt with the layout drawn again, trim_logic
      - 2
-     - 3.9 min
+     -
+     - 9.7 min
+     - 25 min
+   * - sense_core sign-off
+     - DRC, LVS, extraction, core_output, layout fault
+     - 1
+     -
+     - 1.4 min
+     - 15 min with the logic
 
-The simulated benches come to about 87 CPU minutes with the two planted
-faults, against 191 in the plan, which also counts the model, the flow and
-the extracted runs that are not built yet.  The whole sign-off took 17
-minutes on 8 cores.  flatness is over its per-run budget by up to 15 %,
-because its first step was lengthened to let the enable transient of the
-threshold DAC settle before the 5 MHz point.
+The simulated benches come to about 206 CPU minutes, and the whole CI run
+took 43 minutes on 8 cores (spec 32 minutes, planted faults 10 minutes).
+That misses the aim of 30 minutes on 8 cores and the budget of 200 CPU
+minutes, which also has to hold the model and the flow that are not built
+yet.  The extracted core costs about 1.7 times the schematic in every
+transient (trim went from about 5 to 12.4 minutes a run, partly from its
+longer search), more than the 1.5 of the plan.
+
+2 Cuts not yet made
+-------------------
+
+The following cuts were identified and not made, because each changes a
+bench whose figures are judged and needs a whole run to confirm.
+
+- trim: trimmed read segments of 1.4 us instead of 1.8 us (16 reads still
+  judged in each), about 9 % of the bench.
+- flatness: a first step of 2.0 us instead of 2.9 us, now that the
+  threshold's base no longer drifts after EN.
+- transfer: settles sized to the extracted filter's time constants.
+- The range fault draws the layout again before its chain run, which is
+  the cheapest bench that shows it.
