@@ -88,9 +88,12 @@ The simulated benches come to about 206 CPU minutes, and the whole CI run
 took 43 minutes on 8 cores (spec 32 minutes, planted faults 10 minutes).
 That misses the aim of 30 minutes on 8 cores and the budget of 200 CPU
 minutes, which also has to hold the model and the flow that are not built
-yet.  The extracted core costs about 1.7 times the schematic in every
-transient (trim went from about 5 to 12.4 minutes a run, partly from its
-longer search), more than the 1.5 of the plan.
+yet.  Every transient takes about twice its time of the first whole run
+(transfer 4.7 to 9.9 minutes a run, chain 4.4 to 10.4, trim 4.5 to 12.4
+with its longer search), against the factor of 1.5 that the plan allowed
+for the extracted core.  The extracted core, the threshold buffer and gear
+integration in the chain bench all add to it, and their shares were not
+measured apart.
 
 2 Cuts not yet made
 -------------------
