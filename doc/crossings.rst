@@ -108,8 +108,42 @@ table gives each figure at each crossing.
      - -0.04
      - -0.09
 
-Every block works at every crossing, and every figure with a limit meets
-it.  The slope at ss_hot_low (3.36) is the lowest of all the runs, because
-stage 2 compresses the top of the low range there (design note on amplifier
-headroom).  The deviation of three points is printed for information only,
-because linearity is specified at tt.
+Every figure with a limit in this table meets it.  The slope at
+ss_hot_low (3.36) is the lowest of all the runs, because stage 2 compresses
+the top of the low range there (design note on amplifier headroom).  The
+deviation of three points is printed for information only, because
+linearity is specified at tt.
+
+3 Whole circuit
+---------------
+
+The chain bench (whole circuit from EN, both ranges, reads at code 20) is
+the shortest bench that exercises latch_comparator.  It was run by
+``scripts/crossings.sh chain power`` at the same commit.  The following
+table gives its wrong reads (function, limit 0) at each crossing that was
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Wrong reads
+     - Judged reads
+   * - ss_cold
+     - 0
+     - 69
+   * - ss_hot_low
+     - 5
+     - 69
+   * - ff_hot_low
+     - 0
+     - 69
+
+At ss_hot_low the five wrong reads lie at 7.70 to 7.90 us, in the
+zero-ripple segment that follows 250 mVpp on the low range (a five-fold
+overload).  The reads from 7.95 us are right, so the chain recovers from
+the overload in about 1.75 us there, against the 1.5 us after which the
+bench judges reads.  The case is listed in signoff/pending and was not
+mended.  The chain at ss_cold_lowrc and ff_hot_highrc and the power bench
+at the crossings were not run to completion, because the whole CI run took
+the machine.
