@@ -118,32 +118,38 @@ linearity is specified at tt.
 ---------------
 
 The chain bench (whole circuit from EN, both ranges, reads at code 20) is
-the shortest bench that exercises latch_comparator.  It was run by
-``scripts/crossings.sh chain power`` at the same commit.  The following
-table gives its wrong reads (function, limit 0) at each crossing that was
-run.
+the shortest bench that exercises latch_comparator, and the power bench
+gives the rail power.  Both were run by ``scripts/crossings.sh chain power``
+at the same commit.  The following table gives the chain's wrong reads
+(function, limit 0) and the power at each crossing.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Wrong reads
-     - Judged reads
+     - Wrong reads of 69
+     - Power (mW)
    * - ss_cold
      - 0
-     - 69
+     - 0.794
    * - ss_hot_low
      - 5
-     - 69
+     - 0.837
    * - ff_hot_low
      - 0
-     - 69
+     - 0.842
+   * - ss_cold_lowrc
+     - not measured
+     - 0.791
+   * - ff_hot_highrc
+     - 10
+     - 1.089
 
-At ss_hot_low the five wrong reads lie at 7.70 to 7.90 us, in the
-zero-ripple segment that follows 250 mVpp on the low range (a five-fold
-overload).  The reads from 7.95 us are right, so the chain recovers from
-the overload in about 1.75 us there, against the 1.5 us after which the
-bench judges reads.  The case is listed in signoff/pending and was not
-mended.  The chain at ss_cold_lowrc and ff_hot_highrc and the power bench
-at the crossings were not run to completion, because the whole CI run took
-the machine.
+At ss_hot_low the five wrong reads lie at 7.70 to 7.90 us and at
+ff_hot_highrc the ten lie at 7.70 to 8.15 us, in the zero-ripple segment
+that follows 250 mVpp on the low range (a five-fold overload).  The chain
+recovers from that overload in about 1.75 us and 2.0 us there, against the
+1.5 us after which the bench judges reads.  Both cases are listed in
+signoff/pending and were not mended.  The chain at ss_cold_lowrc timed out
+after 30 minutes, because its run had been given the lowest CPU priority
+while the whole CI run took the machine, so it gave no figure.
