@@ -200,13 +200,18 @@ the run that covers it.
      - Design targets on the schematic (flatness within 2 dB, linearity
        at most 4 %, slopes 3.4 to 5.0 and 0.68 to 1.0, detection at most
        700 ns).
-     - The whole run on the extracted core.
+     - The whole run on the extracted core: every locked limit met, but
+       flatness_low -2.64 dB at ff_hot, linearity_high 4.32 % at tt and
+       slope_high 1.005 at ff_hot lie outside the design targets (listed
+       in signoff/pending).
    * - M2-6
      - The whole run took 131 CPU minutes before extraction, model and
        flow.
      - minor
      - Benches no longer than the circuit needs once it settles.
-     - doc "Run time" and the CI log.
+     - doc "Run time" and the CI log: 43 minutes on 8 cores and about 206
+       CPU minutes of simulation with the extracted core, still over the
+       aim (listed in signoff/pending).
    * - C1
      - A 60 % bleed on stage 2 cuts its load diode off before the top of
        each range.  Stage 2 swings 0.25 V a side at 50 mVpp, which needs a
