@@ -43,8 +43,10 @@ check: test signoff
 crossings: build
 	scripts/crossings.sh
 
+# A sample that fails must still reach the record, so the run's own exit
+# status is ignored here.
 mismatch: build
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 24 -j 5 --out build/mismatch
+	-$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 24 -j 5 --out build/mismatch
 	$(PYTHON) scripts/mismatch_record.py build/mismatch > doc/mismatch.rst
 
 # ==============================================================================
