@@ -126,7 +126,10 @@ specification.
        bleed) that takes 64 % of it.  The sink copies one tail unit whose
        drain a pfet cascode on VB1 holds at the tail's own level, so bleed
        and tail keep their ratio when the rail moves.  The diode then runs
-       at 36 uA and 0.83 V of VGS at tt, against 1.11 V unbled.  Stage 1
+       at 36 uA, and at W=2.4 took 0.83 V of VGS at tt against 1.11 V
+       unbled (schematic).  It was later narrowed to W=1.9 for the gain
+       that the extracted wiring costs (design note on the extracted
+       core).  Stage 1
        swings only about 60 mV a side at full scale, so its diodes stay far
        from cut-off.  The stage carries most of the gain (gm ratio about
        7.2) at a 200 uA tail, which keeps its output pole near 100 MHz.

@@ -94,3 +94,7 @@ The lvt diodes of both stages were widened or narrowed together on copies of the
 ## 5 Open items
 
 VB1 still settles slowly after EN. Both Catt top plates (about 13 pF each) charge through their 115 kohm from the VB1 generator, so VB1 rises with a time constant near 1.7 us, and in a scratch transient of bias_tree and sense_core at tt (first-cut amplifier) gate A trailed it by 15 mV and VB1 stood 110 mV below its final level 1.5 us after EN. The start-up rule (every coupled gate within 2 mV of its bias 1.5 us after EN) is therefore not met by gate A and gate B. A separate return for the Catt plates would remove the load from VB1.
+
+## 6 Sizes after extraction
+
+The figures above were made with the stage-1 diodes at W=2.4 and the filter diode at W=1.4, on the schematic. Once sense_core was drawn and extracted, both were narrowed (W=1.9 and W=1.2) to win back the slope that the amplifier wiring costs. The figures of the final sizes, on the extracted core, are in the README results and the design note on the extracted core.
