@@ -7,14 +7,16 @@ transfer: detector output against ripple amplitude, both ranges
 * ==============================================================================
 * Schedule, 20 MHz, code 29
 * ==============================================================================
-* 0 to 2.4 us at zero ripple, then 10 to 50 mVpp low in steps of 1.2 us.
-* The range change at 8.4 us gets 2.4 us, because the filter falls from
-* full scale to the bottom of the high range, then 100 to 250 mVpp high in
-* steps of 1.2 us.  Each output is the mean over the last 0.4 us of its step.
-Vamp   amp    0      pwl(0 0 2.4u 0 2.401u 0.01 3.6u 0.01 3.601u 0.02 4.8u 0.02 4.801u 0.03
-+                        6.0u 0.03 6.001u 0.04 7.2u 0.04 7.201u 0.05 8.4u 0.05
-+                        10.8u 0.05 10.801u 0.10 12.0u 0.10 12.001u 0.15 13.2u 0.15 13.201u 0.20
-+                        14.4u 0.20 14.401u 0.25 15.6u 0.25)
+* 0 to 2.4 us at zero ripple, then 10 to 50 mVpp low in steps of 2 us.
+* The range change at 12.4 us gets 4 us, because the filter falls from
+* full scale to the bottom of the high range through a diode whose current
+* drops, then 100 to 250 mVpp high in steps of 2 us.  Each output is the
+* mean over the last 0.4 us of its step, when the slow filter pole (about
+* 350 ns) has settled to within 1 % of the step.
+Vamp   amp    0      pwl(0 0 2.4u 0 2.401u 0.01 4.4u 0.01 4.401u 0.02 6.4u 0.02 6.401u 0.03
++                        8.4u 0.03 8.401u 0.04 10.4u 0.04 10.401u 0.05 12.4u 0.05
++                        16.4u 0.05 16.401u 0.10 18.4u 0.10 18.401u 0.15 20.4u 0.15 20.401u 0.20
++                        22.4u 0.20 22.401u 0.25 24.4u 0.25)
 Vfreq  freq   0      20e6
 
 * ==============================================================================
@@ -22,7 +24,7 @@ Vfreq  freq   0      20e6
 * ==============================================================================
 Vens   ens    0      pwl(0 0 0.1u 0 0.1002u {vdig})
 Ren    ens    en     1k
-Vrgs   rgs    0      pwl(0 0 8.4u 0 8.4002u {vdig})
+Vrgs   rgs    0      pwl(0 0 12.4u 0 12.4002u {vdig})
 Rrg    rgs    range  1k
 .param code=29
 .include code_inputs.sp
@@ -30,7 +32,7 @@ Rrg    rgs    range  1k
 .control
 set num_threads=1
 save xdut.det xdut.rep
-tran 10n 15.6u 0 0.5n
+tran 10n 24.4u 0 0.5n
 let d = v(xdut.det) - v(xdut.rep)
 let r = v(xdut.rep)
 let bad = 0
@@ -51,7 +53,7 @@ let zero_output_mv = out * 1000
 * five points a range
 let k = 0
 while k < 5
-  let ts = 3.2e-6 + 1.2e-6 * k
+  let ts = 4.0e-6 + 2.0e-6 * k
   let te = ts + 0.4e-6
   let a = 0.01 * (k + 1)
   let out = -99
@@ -60,7 +62,7 @@ while k < 5
     let bad = 1
   end
   echo "point low $&a $&out"
-  let ts = 10.4e-6 + 1.2e-6 * k
+  let ts = 16.0e-6 + 2.0e-6 * k
   let te = ts + 0.4e-6
   let a = 0.05 * (k + 1)
   let out = -99
@@ -74,11 +76,11 @@ end
 
 * residual ripple and replica shift at full scale
 let detpp = -99
-meas tran detpp pp v(xdut.det) from=8.0u to=8.4u
+meas tran detpp pp v(xdut.det) from=12.0u to=12.4u
 let rep_top = -99
-meas tran rep_top avg r from=15.2u to=15.6u
+meas tran rep_top avg r from=24.0u to=24.4u
 let dethpp = -99
-meas tran dethpp pp v(xdut.det) from=15.2u to=15.6u
+meas tran dethpp pp v(xdut.det) from=24.0u to=24.4u
 if detpp = -99 | rep_top = -99 | dethpp = -99
   let bad = 1
 end

@@ -1,0 +1,27 @@
+# Model notes
+
+The behavioural model (model/) describes the sensing chain by its equations: the input attenuator, two gain stages with their coupling corners, the tanh compression at the rectifier gates, the EKV law of the full-wave rectifier pair, the filter diode's EKV law and its two poles, the replica offset, and the comparator's offset and noise. The model bench (`signoff sim signoff/gotripplecheck.toml model --corner CORNER`) fits every parameter to short block runs of bias_tree, the extracted sense_core and latch_comparator at that corner, then compares the model's DET - REP with a settled transistor transfer of the same netlist. Each failure met while building it is listed below with its cause and fix.
+
+## 1 Transfer bench read before the filter had settled
+
+The first comparison at tt put the model 3 to 7 mV above the transistors at every low-range amplitude. The first cut of the model bench used the transfer bench's schedule and read 11.74, 43.43, 88.82, 138.78 and 187.70 mV at 10 to 50 mVpp, 0.8 to 1.2 us after each step. With 2 us steps the same netlist (bias_tree and the extracted sense_core, tt) reads 13.44, 48.33, 95.22, 145.48 and 194.15 mV (`signoff sim signoff/gotripplecheck.toml model --corner tt`). The slow filter pole is about 350 ns, so 0.8 us leaves some 10 % of each step, and the first high-range point follows a fall from full scale through a diode whose current drops. The transfer bench and the model bench's own transfer now hold each amplitude 2 us, and the first high-range point 4 us, and read the last 0.4 us.
+
+## 2 High-range attenuator
+
+A single high-pass fitted to the gate response of the high range missed it by up to 8.9 dB, and by 4 % at 20 MHz. Catt's top plate is re-biased through its own resistor, which sets a second corner, and the range switch's Ron sets a zero near 200 MHz. The attenuator is now the admittance divider of Cc against Cp, G and, on the high range, Catt with its own conductance behind Ron. It fits the low range within 0.3 % and the high range within 0.1 % from 1 to 100 MHz.
+
+## 3 Compression
+
+The tanh saturation was first fitted to the peak-to-peak drive at the rectifier gates. The rectifier follows the mean square of its drive, and the amplifier's distortion flattens the peaks more than the RMS, so the model compressed too much at full scale. The fit now matches the RMS drive.
+
+## 4 Rectifier sweep at ss_cold
+
+A DC sweep of the forced drive from -0.9 to +0.9 V fell at ss_cold into another state of the circuit at some points, where DET and REP both sat at 0.27 V. Each sweep now starts from zero drive, where the operating point is the chip's own, runs outwards to 0.6 V only (full scale needs about 0.36 V), and drops any point whose REP has left its rest level. A sweep that keeps fewer than 80 % of its points fails the run.
+
+## 5 Comparator chatter at ff_hot
+
+At ff_hot the latch decided both ways on neighbouring reads of the slow ramp over 1.5 mV near its trip point. Chatter within 2 mV is averaged into the trip point, and wider chatter fails the run.
+
+## 6 What the model leaves out
+
+The threshold buffer's offset (FOOT - REP) and the DAC are not in the model, so its untrimmed error lacks them, while the trimmed error does not depend on them. The noise is an estimate from .noise and is labelled so. The DC rectifier law gives 0.3 to 1.4 mV more than a forced 20 MHz sine of the same amplitude at tt, and the model reads 1 to 3 % of full scale above the transistors at every corner for that reason and for the amplifier's harmonic content.
