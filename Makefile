@@ -6,7 +6,7 @@ CORE    := signoff/sense_core.toml
 SIGNOFF := signoff
 PYTHON  := python3
 
-.PHONY: all build typ check test signoff tables crossings mismatch clean
+.PHONY: all build typ check test signoff tables crossings mismatch model-records plots clean
 
 all: build
 
@@ -47,7 +47,27 @@ crossings: build
 # status is ignored here.
 mismatch: build
 	-$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 24 -j 5 --out build/mismatch
-	$(PYTHON) scripts/mismatch_record.py build/mismatch > doc/mismatch.rst
+	$(PYTHON) scripts/mismatch_record.py build/mismatch doc/mismatch.csv > doc/mismatch.rst
+
+# The model bench at each corner and over 12 mismatch samples at tt, then
+# the long records from the fitted chains.  A sample that fails leaves the
+# rest, and the records state how many samples they used.
+MODEL_RUNS := build/model
+
+model-records: build
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(MODEL_RUNS)/$$corner || exit 1; \
+	done
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 12 -j 4 --out $(MODEL_RUNS)/samples
+	$(PYTHON) -m model.records $(MODEL_RUNS) doc/mismatch.csv doc/model doc/model_records.rst
+
+# Datasheet plots from the last sign-off run, the model records and the
+# drawn core.  The layout picture needs the Python that carries klayout.
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/gotripplecheck/spec/values.csv doc/model doc/plots
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/sense_core.gds doc/plots/sense_core_layout.png
 
 # ==============================================================================
 # Sizing tables (generated, committed)

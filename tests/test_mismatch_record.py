@@ -61,3 +61,16 @@ def test_garbled_or_missing_input_fails(tmp_path):
     (tmp_path / "netlists" / "odd.spice").write_text("* hand-made\n")
     with pytest.raises(mismatch_record.RecordError):
         mismatch_record.netlist_kinds(tmp_path)
+
+
+def test_sample_csv_lists_every_sample(tmp_path):
+    write_sample(tmp_path, "tt_sample_1", 33, -3.5, 0)
+    write_sample(tmp_path, "tt_sample_2", 40, -9.25, 1)
+    (tmp_path / "spec" / "trim" / "tt_sample_3").mkdir()
+    text = mismatch_record.sample_csv(mismatch_record.collect(tmp_path))
+    lines = text.splitlines()
+    assert lines[0].startswith("#")
+    assert lines[1] == "sample,trim_code,untrimmed_error_mvpp,wrong_reads,wrong_reads_tight"
+    assert lines[2] == "tt_sample_1,33,-3.5,0,0"
+    assert lines[3] == "tt_sample_2,40,-9.25,1,0"
+    assert lines[4] == "tt_sample_3,failed,failed,failed,failed"
