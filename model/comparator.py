@@ -26,7 +26,9 @@ DET_LOAD       = 5e-12
 THR_LOAD       = 1e-12
 FAIL_LOAD      = 50e-15
 
-SPAN_MV        = 8.0
+# The trip lies about -2.4 mV off from the chip's unequal input loads, and
+# its mismatch sigma is about 2.4 mV, so the ramp spans 14 mV each way.
+SPAN_MV        = 14.0
 STEP_MV        = 0.5
 CHATTER_LIMIT_MV = 2.0
 LEAD_CYCLES    = 1

@@ -44,18 +44,7 @@ module trim_search_tb;
     wire        done;
     wire        out_of_range;
 
-    trim_search dut (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .start        (start),
-        .load         (load),
-        .stored_code  (stored_code),
-        .fail         (fail),
-        .code         (code),
-        .trim         (trim),
-        .done         (done),
-        .out_of_range (out_of_range)
-    );
+    trim_search dut (.*);
 
     always #(CLOCK_PERIOD_NS / 2.0) clk = ~clk;
 
@@ -395,18 +384,7 @@ module trim_search_reset_tb;
 
     int unknown_outputs = 0;
 
-    trim_search dut (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .start        (start),
-        .load         (load),
-        .stored_code  (stored_code),
-        .fail         (fail),
-        .code         (code),
-        .trim         (trim),
-        .done         (done),
-        .out_of_range (out_of_range)
-    );
+    trim_search dut (.*);
 
     always #(CLOCK_PERIOD_NS / 2.0) clk = ~clk;
 
