@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from model.fit import attenuator, ekv_current, ekv_voltage, highpass, lowpass, thermal_voltage
+from model.fit import attenuator, ekv_current, ekv_voltage, highpass, lowpass, poles_zero, thermal_voltage
 
 RANGES = ("low", "high")
 SHAPES = ("sine", "triangle")
@@ -27,7 +27,7 @@ class Chain:
 
     temp: float
     attenuator: tuple           # (Cp/Cc, G/Cc, Catt/Cc, Gt/Cc, Ron Catt), rail to gate A - gate B
-    stage1: tuple               # (gain, pole), gates to stage-1 outputs
+    stage1: tuple               # (gain, pole, pole, zero), gates to stage-1 outputs
     coupling1: tuple            # (gain, corner), stage-1 outputs to stage-2 gates
     stage2: tuple               # (gain, pole)
     coupling2: tuple            # (gain, corner), stage-2 outputs to rectifier gates
@@ -56,7 +56,7 @@ class Chain:
         else:
             path = attenuator(frequency, *self.attenuator)
         return (path
-                * lowpass(frequency, *self.stage1)
+                * poles_zero(frequency, *self.stage1)
                 * highpass(frequency, *self.coupling1)
                 * lowpass(frequency, *self.stage2)
                 * highpass(frequency, *self.coupling2))

@@ -166,6 +166,12 @@ def lowpass(frequency, gain, pole):
     return gain / (1.0 + 1j * np.asarray(frequency, dtype=float) / pole)
 
 
+def poles_zero(frequency, gain, pole, second_pole, zero):
+    """Two poles and a left-half-plane zero, as stage 1 with its bleed sinks shows."""
+    ratio = 1j * np.asarray(frequency, dtype=float)
+    return gain * (1.0 + ratio / zero) / ((1.0 + ratio / pole) * (1.0 + ratio / second_pole))
+
+
 def fit_stage(frequency, response, kind):
     """Gain and corner (highpass) or pole (lowpass) of one stage's response.
 
@@ -177,24 +183,33 @@ def fit_stage(frequency, response, kind):
     magnitude = np.abs(response)
     if np.any(magnitude <= 0):
         raise FitError("zero response")
-    shape = {"highpass": highpass, "lowpass": lowpass}.get(kind)
+    shape = {"highpass": highpass, "lowpass": lowpass, "poles_zero": poles_zero}.get(kind)
     if shape is None:
         raise FitError(f"unknown stage kind {kind}")
 
-    def law(f, gain, corner):
-        return 20 * np.log10(np.abs(shape(f, gain, corner)))
+    def law(f, *values):
+        return 20 * np.log10(np.abs(shape(f, *values)))
 
     peak = magnitude.max()
     middle = frequency[np.argmax(magnitude)]
-    start = (peak, middle / 10 if kind == "highpass" else middle * 10)
+    low, high = frequency[0] / 100, frequency[-1] * 100
+    if kind == "highpass":
+        start, bounds = (peak, middle / 10), ([peak / 10, low], [peak * 10, high])
+    elif kind == "lowpass":
+        start, bounds = (peak, middle * 10), ([peak / 10, low], [peak * 10, high])
+    else:
+        start = (peak, middle * 50, middle * 100, middle * 150)
+        bounds = ([peak / 10, low, low, low], [peak * 10, high, high, high])
+    start = tuple(min(max(value, lower * 1.0001), upper * 0.9999) for value, lower, upper in zip(start, *bounds))
     try:
         found, _ = optimize.curve_fit(law, frequency, 20 * np.log10(magnitude), p0=start,
-                                      bounds=([peak / 10, frequency[0] / 100], [peak * 10, frequency[-1] * 100]),
-                                      maxfev=20000)
+                                      bounds=bounds, maxfev=20000)
     except (RuntimeError, ValueError) as error:
         raise FitError(f"{kind} fit failed: {error}") from None
     residual = np.max(np.abs(law(frequency, *found) - 20 * np.log10(magnitude)))
-    return (float(found[0]), float(found[1])), float(residual)
+    if kind == "poles_zero" and found[1] > found[2]:
+        found[1], found[2] = found[2], found[1]
+    return tuple(float(value) for value in found), float(residual)
 
 
 # ==============================================================================

@@ -45,7 +45,7 @@ def measure(corner, comparator=None):
     attenuator, residual = fit.fit_attenuator(frequency[kept], low["gate"][kept], high["gate"][kept])
     report["attenuator"] = (attenuator, residual)
     for name, output, source, kind, band in (
-        ("stage1", "stage1", "gate", "lowpass", STAGE_BAND),
+        ("stage1", "stage1", "gate", "poles_zero", STAGE_BAND),
         ("coupling1", "coupled1", "stage1", "highpass", COUPLING_BAND),
         ("stage2", "stage2", "coupled1", "lowpass", STAGE_BAND),
         ("coupling2", "rectifier", "stage2", "highpass", COUPLING_BAND),

@@ -174,7 +174,7 @@ def spread(chain, sigma, draws=DRAWS, seed=SEED):
     for index in range(draws):
         draw = dataclasses.replace(
             chain,
-            stage1=(base_gain[0] * gain[index], base_gain[1]),
+            stage1=(base_gain[0] * gain[index],) + tuple(base_gain[1:]),
             replica_offset_mv=chain.replica_offset_mv + replica[index],
             comparator_offset_mv=chain.comparator_offset_mv + comparator[index],
         )
@@ -227,7 +227,7 @@ def write_records(folder, transistor_csv, out):
     folder, out = pathlib.Path(folder), pathlib.Path(out)
     out.mkdir(parents=True, exist_ok=True)
     chains = {corner: corner_chain(folder, corner) for corner in CORNERS}
-    frequencies = np.logspace(0, math.log10(200), 31) * 1e6
+    frequencies = np.union1d(np.logspace(0, math.log10(200), 31), [5.0, 20.0, 50.0, 100.0]) * 1e6
 
     transfer_rows, flatness_rows, waveform_rows, point_rows = [], [], [], []
     for corner, chain in chains.items():

@@ -16,7 +16,7 @@ def wideband_chain(**changes):
     values = dict(
         temp=27.0,
         attenuator=(0.0, 1.0, 4.0, 1.0, 0.0),
-        stage1=(4.0, 1e15),
+        stage1=(4.0, 1e15, 1e15, 1e16),
         coupling1=(1.0, 1e-3),
         stage2=(4.0, 1e15),
         coupling2=(1.0, 1e-3),

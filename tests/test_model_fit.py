@@ -153,6 +153,17 @@ def test_stage_fits_recover_gain_and_corner():
     assert pole == pytest.approx(8e7, rel=0.02)
 
 
+def test_stage_fit_with_two_poles_and_a_zero():
+    frequency = np.logspace(6, 9, 61)
+    truth = fit.poles_zero(frequency, 6.8, 9e7, 1.2e8, 1.4e8)
+    (gain, pole, second, zero), residual = fit.fit_stage(frequency, truth, "poles_zero")
+    assert residual < 0.01
+    assert gain == pytest.approx(6.8, rel=0.005)
+    assert pole <= second
+    found = fit.poles_zero(50e6, gain, pole, second, zero)
+    assert abs(found) == pytest.approx(abs(fit.poles_zero(50e6, 6.8, 9e7, 1.2e8, 1.4e8)), rel=0.002)
+
+
 def test_stage_fit_refuses_unknown_kind_or_zero_response():
     with pytest.raises(fit.FitError):
         fit.fit_stage(FREQUENCY, fit.lowpass(FREQUENCY, 6.6, 8e7), "bandpass")
