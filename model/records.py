@@ -249,6 +249,29 @@ def write_records(folder, transistor_csv, out):
     return chains, sigma, codes, untrimmed, trimmed, transistors, flatness_rows, waveform_rows
 
 
+def parameter_rows(chains):
+    """Main fitted parameters of each corner, as table rows."""
+    def each(function, digits):
+        return [f"{round(function(chains[corner]), digits) + 0.0:.{digits}f}" for corner in CORNERS]
+
+    return [
+        ["Gain, rail to rectifier gates, 20 MHz, low range", "V/V"] + each(lambda c: abs(c.gain(20e6, "low")), 2),
+        ["High range over low range, 20 MHz", ""] + each(lambda c: abs(c.gain(20e6, "high")) / abs(c.gain(20e6, "low")), 4),
+        ["Stage 1 gain", "V/V"] + each(lambda c: c.stage1[0], 2),
+        ["Stage 2 gain", "V/V"] + each(lambda c: c.stage2[0], 2),
+        ["Stage 1 poles", "MHz"] + [f"{c.stage1[1] / 1e6:.0f}, {c.stage1[2] / 1e6:.0f}" for c in (chains[k] for k in CORNERS)],
+        ["Stage 2 pole", "MHz"] + each(lambda c: c.stage2[1] / 1e6, 0),
+        ["Coupling corners", "MHz"] + [f"{c.coupling1[1] / 1e6:.2f}, {c.coupling2[1] / 1e6:.2f}" for c in (chains[k] for k in CORNERS)],
+        ["Saturation at the rectifier gates", "V"] + each(lambda c: c.saturation, 3),
+        ["Filter poles, slow", "ns"] + each(lambda c: c.poles[0] * 1e9, 0),
+        ["Filter poles, fast", "ns"] + each(lambda c: c.poles[1] * 1e9, 0),
+        ["Replica offset", "mV"] + each(lambda c: c.replica_offset_mv, 2),
+        ["Comparator offset", "mV"] + each(lambda c: c.comparator_offset_mv, 2),
+        ["Noise at the comparator input (estimate)", "mV rms"] + each(lambda c: c.noise_mv(), 3),
+        ["Local slope at 30 mVpp, low range", "mV/mVpp"] + each(lambda c: c.local_slope(0.030), 2),
+    ]
+
+
 def page(chains, sigma, codes, untrimmed, trimmed, transistors, flatness_rows, waveform_rows):
     """The record's page, in reStructuredText."""
     model_code = statistics(codes)
@@ -314,6 +337,16 @@ def page(chains, sigma, codes, untrimmed, trimmed, transistors, flatness_rows, w
                 best = min(candidates, key=lambda r: abs(r[3] - target))
                 picked.append([corner, name, f"{best[2]:.0f}", f"{best[3]:.0f}", f"{best[5]:.2f}"])
     lines += table(["Corner", "Range", "Amplitude (mVpp)", "Frequency (MHz)", "Relative (dB)"], picked)
+    lines += [
+        "",
+        "Fitted parameters",
+        "-----------------",
+        "",
+        "The following table gives the main parameters that the model bench fitted",
+        "at each corner.  The noise is an estimate from .noise.",
+        "",
+    ]
+    lines += table(["Parameter", "Unit"] + list(CORNERS), parameter_rows(chains))
     lines += [
         "",
         "Triangular against sine ripple",

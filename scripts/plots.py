@@ -127,7 +127,7 @@ def waveform(rows, path):
     axis.set_ylabel("Triangle over sine")
     axis.set_title("Triangular against sine ripple, 20 MHz, model", fontsize=9)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=7, ncol=2, loc="lower right")
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)

@@ -57,14 +57,18 @@ Both planted faults of the chain (range switch polarity in the schematic and lay
 
 ## 2 Use
 
-Two commands do all the set-up on a fresh machine of this kind (Debian with ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout, the sky130A PDK under $PDK_ROOT and the `signoff` command installed):
+Two commands do the work on a fresh machine of this kind (Debian with ngspice 45, Icarus Verilog, Magic, netgen, KLayout, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib and pytest, and the `signoff` command installed).
 
 | Command | What it does |
 |---|---|
 | `make typ` | builds the trim search for co-simulation and the sense_core layout, and runs the transfer and trim benches at tt (the transfer, linearity and detection rows) |
-| `bash .ci/run` | installs the Python packages it needs, builds everything from source, runs the pytest cases, runs `signoff run` whole on signoff/gotripplecheck.toml and signoff/sense_core.toml, and prints signoff/pending |
+| `make check` | the test command: builds everything from source, runs the pytest cases, runs `signoff run` whole on signoff/gotripplecheck.toml and signoff/sense_core.toml, and prints signoff/pending |
+
+`.ci/run` installs what these need (make, patch and pip from apt, then pytest, numpy, scipy and matplotlib from pip), checks that the tools above are present, and runs `make check`. It passes with an empty HOME.
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the specification from the project's own benches, and the drawn core's DRC, LVS and extraction. The last line it prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows not yet met and parts not yet built.
+
+The model (model/, Python with numpy and scipy) describes the chain by its equations and fits every parameter to short block runs that its bench makes at the same corner through signoff. The trim search goes through the stock OpenROAD flow (sky130hd, slow and fast Liberty corners, 5 % derate) by scripts/run_trim_flow.sh, which signoff runs as the trim_flow bench.
 
 The following table lists the other targets.
 
@@ -72,12 +76,14 @@ The following table lists the other targets.
 |---|---|
 | `make layout` | draws sense_core into build/layout/sense_core.gds (never committed) |
 | `make crossings` | each block's shortest bench at the crossing corners (doc/crossings.rst) |
-| `make mismatch` | the trim bench over 24 fixed-seed mismatch samples at tt, written to doc/mismatch.rst |
+| `make mismatch` | the trim bench over 24 fixed-seed mismatch samples at tt, written to doc/mismatch.rst and doc/mismatch.csv |
+| `make model-records` | the model bench at each corner and over 12 mismatch samples, then the model's long records (doc/model_records.rst and doc/model/) |
+| `make plots` | the datasheet plots in doc/plots from the last sign-off run and the model records |
 | `make tables` | the sizing tables in tables/ (gm/ID, gm/gds, fT and VGS against ID/W, comparator delay) at each corner |
 | `make trim_logic` | the trim search's Icarus testbench and reset test |
-| `make test` | the pytest cases of the measurement code |
+| `make test` | the pytest cases of the measurement code and the model |
 
-Note that `make layout` rewrites the GDS that a running `signoff` reads, so it must not run beside one.
+Note that `make layout` rewrites the GDS that a running `signoff` reads, so it must not run beside one. `make model-records` and `make mismatch` rebuild the layout first.
 
 ## 3 Contents
 
@@ -86,11 +92,13 @@ The following table lists where each part lies.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top cell gotripplecheck.sp |
-| layout/ | the Magic script that draws sense_core, and its plot |
+| layout/ | the Magic script that draws sense_core |
 | benches/ | ngspice testbenches, their shared fixture, and measure.py, which turns what a bench prints into figures |
+| model/ | the chain's equations, the block runs and fits, the model bench and the long records |
 | rtl/ | trim_search.sv, its testbench and reset test |
+| flow/ | the OpenROAD flow settings, SDC and hooks of trim_search |
 | tables/ | sizing sweep decks, their generator and the generated tables |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| scripts/ | the trim logic runner, the crossing runs, and the generators of the mismatch record and the results table |
+| scripts/ | the trim logic and flow runners, the crossing runs, and the generators of the mismatch record, the results table and the plots |
 | tests/ | pytest cases, test inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review table, changes to the plan, crossings, mismatch record, run time, design notes |
+| doc/ | the datasheet, design review table, changes to the plan, crossings, mismatch and model records, run time, design notes, plots |

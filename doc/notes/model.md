@@ -22,6 +22,14 @@ A DC sweep of the forced drive from -0.9 to +0.9 V fell at ss_cold into another 
 
 At ff_hot the latch decided both ways on neighbouring reads of the slow ramp over 1.5 mV near its trip point. Chatter within 2 mV is averaged into the trip point, and wider chatter fails the run.
 
-## 6 What the model leaves out
+## 6 Stage 1 roll-off
+
+With one pole for stage 1 the model's gain at 50 MHz was 2 % low and at 5 MHz 1 % high, so its flatness at 30 mVpp read about 0.9 dB below the transistors' at tt. Stage 1 from the gates to its outputs has two poles near 100 MHz and a zero near 135 MHz (the bleed sinks' own nodes), and with that form its fit holds within 0.4 % from 5 to 100 MHz.
+
+## 7 Replica offset over mismatch
+
+The model bench over 12 fixed-seed mismatch samples at tt (`make model-records`) gives DET - REP at zero ripple from -25.3 to +25.1 mV, a sigma of 14.3 mV, against the plan's budget of 15 mV at 3 sigma. The trim absorbs it, and the trim bench's 24 samples keep every trimmed code inside 6 bits, yet the code window of 10 to 50 is wider than the plan assumed at its top. The filter mirrors (W 5 um, L 0.35 um a unit) and the rectifier pair against the VR diode are the likely sources, and no block run has yet split them. This is on the pending list.
+
+## 8 What the model leaves out
 
 The threshold buffer's offset (FOOT - REP) and the DAC are not in the model, so its untrimmed error lacks them, while the trimmed error does not depend on them. The noise is an estimate from .noise and is labelled so. The DC rectifier law gives 0.3 to 1.4 mV more than a forced 20 MHz sine of the same amplitude at tt, and the model reads 1 to 3 % of full scale above the transistors at every corner for that reason and for the amplifier's harmonic content.
