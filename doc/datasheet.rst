@@ -1,0 +1,672 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst : gotripplecheck supply-ripple monitor datasheet
+.. ------------------------------------------------------------------------------
+
+gotripplecheck supply-ripple monitor
+====================================
+
+gotripplecheck watches the ripple on the regulated 1.8 V rail of a SKY130
+power-management chip with an integrated buck.  The rail is both its supply
+and its input.  It senses 10 to 50 mVpp on its low range and 50 to 250 mVpp on
+its high range, from 5 to 50 MHz, and gives a pass/fail read on every cycle
+of a 20 MHz clock against a threshold trimmed to 30 mVpp.
+
+1 Function
+----------
+
+A MIM capacitor (Cc) couples the rail into gate A of the first PMOS
+differential pair, while gate B sits at the same low bias through a matched
+res_high_po.  On the high range a second capacitor (Catt) is switched onto
+gate A, which makes a 5:1 capacitive attenuator, so both ranges drive the
+rectifier alike.  Two PMOS-input stages with diode-connected nfet_01v8_lvt
+loads, the second AC-coupled from the first and re-biased low, raise the
+ripple by about 16 at 20 MHz.  A full-wave MOS rectifier, an NMOS pair into a
+diode-connected PMOS, runs between weak and strong inversion, so its current
+grows close to the square of the drive.  A 1:5 current-division mirror feeds
+a filter diode with a MIM capacitor and a second R2 C2 pole, which gives the
+detector output DET.  A matched replica of rectifier and filter at zero drive
+gives the baseline REP.
+
+A unity-gain buffer holds the foot of a 6-bit res_high_po string (FOOT) at REP
+and sinks the string current, which the DAC reference sets from VREF across
+matched res_high_po (3 mV a code).  The string gives the threshold THR, and a
+StrongARM latch compares DET with THR on every rising clock edge.  FAIL is
+high while the ripple is above the threshold.  Every bias is mirrored from the
+bench current IBIAS.  The trim search (trim_search, SystemVerilog) finds the
+code at which a 30 mVpp reference ripple flips the comparator.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+    VDD rail --Cc--+-- input_network --- amplifier ---AC--- detector (signal) --- DET ---+
+                   |   RANGE: Catt        stage 1 -AC- stage 2  rectifier, 1:5 mirror,    |
+                   |                                            diode || Cf, R2 C2        +-- latch_comparator -- FAIL
+                   |         VR --- detector (replica) --- REP --- buffer --- FOOT        |        CLK
+                   |                                                   dac_string --- THR-+
+    IBIAS -- bias_tree -- mirrored currents, SETTLE    VREF -- dac_reference -- Idac, buffer
+                                                                 CODE[5:0], TRIM <- trim_search <- FAIL
+
+The blocks and their files are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Contents
+   * - sense_core
+     - cells/sense_core.sp (drawn by layout/sense_core.tcl)
+     - input network, amplifier, signal and replica detectors, VB1, VB2 and VR generators
+   * - bias_tree
+     - cells/bias_tree.sp
+     - mirrors of IBIAS, enable and SETTLE timer
+   * - dac_reference
+     - cells/dac_reference.sp
+     - Idac from VREF, threshold buffer (FOOT at REP)
+   * - dac_string
+     - cells/dac_string.sp
+     - 6-bit string, code and TRIM drivers on quiet supplies
+   * - latch_comparator
+     - cells/latch_comparator.sp
+     - StrongARM latch with kickback cancellation and output latch
+   * - trim_search
+     - rtl/trim_search.sv
+     - binary search of the trim code and load of a stored code
+
+2 Pins
+------
+
+The top cell (cells/gotripplecheck.sp) has the following pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply, input
+     - regulated rail, 1.62 to 1.98 V, and the ripple that is sensed
+   * - VSS
+     - supply
+     - ground
+   * - IBIAS
+     - input
+     - bias current, 10 uA into the pin
+   * - VREF
+     - input
+     - reference voltage for the DAC current, 0.600 V
+   * - EN
+     - input
+     - enable, active high
+   * - RANGE
+     - input
+     - low for 10 to 50 mVpp, high for 50 to 250 mVpp
+   * - CLK
+     - input
+     - comparator clock, 20 MHz
+   * - CODE5 to CODE0
+     - input
+     - threshold code, 3 mV of DET - REP a code, from trim_search
+   * - TRIM
+     - input
+     - high during the search, raises the threshold by half a code
+   * - FAIL
+     - output
+     - high when the ripple is above the threshold; valid from 10 ns after a rising CLK edge to the next rising edge
+
+The trim search has the following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - the comparator clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; CODE returns to 29
+   * - start
+     - input
+     - a rising edge starts a search
+   * - load
+     - input
+     - copies stored_code into code, with TRIM low
+   * - stored_code[5:0]
+     - input
+     - the trimmed code from the chip's non-volatile trim store
+   * - fail
+     - input
+     - FAIL of the monitor, captured on the falling clock edge
+   * - code[5:0]
+     - output
+     - CODE5 to CODE0 of the monitor
+   * - trim
+     - output
+     - TRIM of the monitor
+   * - done
+     - output
+     - high once a search or a load has finished
+   * - out_of_range
+     - output
+     - high when code 63 still fails
+
+3 Operating conditions
+----------------------
+
+The monitor is specified over the conditions below.  The three corners of
+sign-off are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 125 C, low R and C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - IBIAS
+     -
+     - 10
+     -
+     - uA
+   * - VREF
+     -
+     - 0.600
+     -
+     - V
+   * - CLK
+     -
+     - 20
+     -
+     - MHz
+   * - Ripple frequency
+     - 5
+     -
+     - 50
+     - MHz
+   * - Ripple, low range
+     - 10
+     -
+     - 50
+     - mVpp
+   * - Ripple, high range
+     - 50
+     -
+     - 250
+     - mVpp
+
+4 Electrical characteristics
+----------------------------
+
+The following table gives every row of the specification at every corner,
+from the whole ``signoff run`` of both configurations that ``.ci/run`` made
+on a clean clone at commit 23906ab (53 minutes on 8 cores, shared with a
+mismatch run of the trim bench).  Both configurations ended SIGNOFF PASS.
+The Simulated column says what each figure was simulated on: sense_core
+extracted from its layout and the other blocks as schematics, the
+schematics alone, the model, or the logic.  Sign-off's own netlist label
+(Netlist) reads schematic for every figure of the chain configuration,
+because four of its five blocks stay schematics.  A corner with several
+values (the crossings of temperature and supply, the mismatch samples)
+shows their range.  Stretch rows gate nothing, and bandwidth_100 is missed.
+
+.. Generated by scripts/results_table.py from sign-off's spec records; do not edit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Simulated
+     - Netlist
+     - Status
+   * - slope_low
+     - 3 to 5.5
+     - mV/mVpp
+     - 4.583
+     - 4.437
+     - 4.79
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - slope_high
+     - 0.6 to 1.1
+     - mV/mVpp
+     - 0.9704
+     - 0.9252
+     - 1.04
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - crossing_slope
+     - 3 to 5.5
+     - mV/mVpp
+     - 3.864 to 5.007 (4 runs)
+     - 3.363 to 5.233 (4 runs)
+     - 3.612 to 4.614 (4 runs)
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - linearity_low
+     - at most 5
+     - % FS
+     - 2.991
+     - 
+     - 
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - linearity_high
+     - at most 5
+     - % FS
+     - 2.665
+     - 
+     - 
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - flatness_low
+     - -3 to 3
+     - dB
+     - -1.85
+     - -1.613
+     - -2.644
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - flatness_high
+     - -3 to 3
+     - dB
+     - -1.2
+     - -0.7826
+     - -1.401
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - bandwidth_100 (stretch)
+     - -3 to 3
+     - dB
+     - -7.054
+     - -5.866
+     - -9.407
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - missed on the schematic (stretch)
+   * - detect_time
+     - at most 1000
+     - ns
+     - 400
+     - 500
+     - 350
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - trim
+     - at most 0
+     - reads
+     - 0
+     - 0
+     - 0
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - trim_mismatch
+     - at most 0
+     - reads
+     - 0 to 0 (6 runs)
+     - 
+     - 
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - untrimmed_error (stretch)
+     - none
+     - mVpp
+     - -3.096
+     - -3.652
+     - -3.292
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - measured on the schematic (stretch)
+   * - trim_tight (stretch)
+     - at most 0
+     - reads
+     - 0
+     - 0
+     - 0
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic (stretch)
+   * - function_typ
+     - at most 0
+     - reads
+     - 0
+     - 
+     - 
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - function
+     - at most 0
+     - reads
+     - 0
+     - 0
+     - 0
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - power
+     - at most 1.2
+     - mW
+     - 0.9341
+     - 
+     - 
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - reference_stability
+     - at least 60
+     - deg
+     - 73.63
+     - 71.32
+     - 75.07
+     - schematic
+     - schematic
+     - met on the schematic
+   * - model_agreement
+     - at most 5
+     - % FS
+     - 2.759
+     - 3.401
+     - 1.505
+     - model
+     - schematic
+     - met on the schematic
+   * - logic_bench
+     - at most 0
+     - failures
+     - 0
+     - 
+     - 
+     - logic
+     - configured
+     - met
+   * - logic_reset
+     - at most 0
+     - outputs
+     - 0
+     - 
+     - 
+     - logic
+     - configured
+     - met
+   * - logic_route
+     - at most 0
+     - violations
+     - 0
+     - 
+     - 
+     - logic
+     - configured
+     - met
+   * - logic_setup
+     - at least 0
+     - ns
+     - 13.68
+     - 
+     - 
+     - logic
+     - configured
+     - met
+   * - logic_hold
+     - at least 0
+     - ns
+     - 0.138
+     - 
+     - 
+     - logic
+     - configured
+     - met
+   * - buffer_stability
+     - at least 60
+     - deg
+     - 74.86
+     - 78.38
+     - 67
+     - schematic
+     - schematic
+     - met on the schematic
+   * - core_output
+     - 53 to 116
+     - mV
+     - 101.8
+     - 110.5
+     - 95.02
+     - extracted sense_core, other blocks schematic
+     - layout
+     - met
+
+5 Model
+-------
+
+The model (model/) describes the chain by its equations, and the model
+bench fits every parameter to short block runs of bias_tree, the extracted
+sense_core and latch_comparator at the corner it runs at:
+
+- the attenuator from the AC response at gate A on both ranges, as the
+  divider of Cc against Cp, the re-bias conductance and, on the high range,
+  Catt behind the range switch;
+- each gain stage and coupling network from the AC response at its output;
+- the tanh compression from the RMS drive at the rectifier gates at 30 and
+  50 mVpp (low range) and 150 and 250 mVpp (high range);
+- the rectifier's EKV law from a DC sweep of a forced drive at its gates,
+  and the filter diode's EKV law from current added at the filter node;
+- the two filter poles from a step of the forced drive;
+- the replica offset from DET - REP at zero drive;
+- the comparator offset from two slow input ramps, and its noise;
+- the noise of amplifier, rectifier and filter from .noise.
+
+A ripple waveform is carried through the complex gain harmonic by harmonic,
+compressed, rectified and averaged, and the filter diode's law turns the
+mean current into DET - REP.  The bench then runs a settled transistor
+transfer of the same netlist and prints model_agreement, the largest
+difference at the five amplitudes of each range in percent of the
+transistors' top output.  Every figure that the model prints is a model
+figure, although sign-off lists model_agreement as schematic (section 4).
+
+The following table gives the comparison at each corner, from the same CI run (commit 23906ab, figures labelled model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model_agreement (limit at most 5)
+     - % FS
+     - 2.76
+     - 3.40
+     - 1.51
+   * - Slope of the model, low range
+     - mV/mVpp
+     - 4.70
+     - 4.55
+     - 4.86
+   * - Slope of the model, high range
+     - mV/mVpp
+     - 0.993
+     - 0.948
+     - 1.060
+   * - Gain, rail to rectifier gates, 20 MHz
+     - V/V
+     - 15.96
+     - 16.39
+     - 16.31
+   * - Comparator offset
+     - mV
+     - -2.12
+     - -2.37
+     - -2.46
+   * - Noise at the comparator input (estimate)
+     - mV rms
+     - 0.36
+     - 0.28
+     - 0.47
+
+The model reads 1 to 3 % of full scale above the transistors at every corner,
+mostly because its DC rectifier law gives a little more than a 20 MHz drive
+of the same amplitude.  Its flatness at 50 MHz reads 0.4 to 1.0 dB below the
+flatness bench's (section 4), -3.66 dB against -2.64 dB on the low range at
+ff_hot, so the model's flatness record is the pessimistic side.
+
+The noise is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient.  It is 0.36 mV rms at tt,
+0.28 mV at ss_cold and 0.47 mV at ff_hot at the comparator input, or about
+0.06 to 0.09 mVpp of ripple at 30 mVpp.
+
+Records too long for CI come from the model (`make model-records`, doc/model_records.rst
+and the CSV files in doc/model/).  The following plots show the transfer of
+both ranges at 20 MHz (lines, model) with the transistor points of the
+model bench, and the flatness from 1 to 200 MHz (lines, model) with the
+transistor figures of the flatness bench (marks).
+
+.. image:: plots/transfer.png
+
+.. image:: plots/flatness.png
+
+The trim search run on the tt model over 10,000 mismatch draws (seed
+20261224) with the sigmas of 12 mismatch samples of the block runs leaves
+the trimmed trip within -0.51 to +0.61 mVpp of 30 mVpp.  The threshold buffer's
+and the DAC's offsets are not in the model.  The trim bench's transistor
+record over 24 samples (doc/mismatch.rst) is compared in the model records.
+
+.. image:: plots/trip_spread.png
+
+A triangular buck ripple reads lower than a sine of the same peak-to-peak
+value, because the detector follows the mean square of its drive: about
+two thirds at the bottom of each range, rising to about 0.74 to 0.78 at the
+top as the amplifier compresses (model, doc/model_records.rst).
+
+.. image:: plots/waveform.png
+
+6 Trim
+------
+
+The trip point is trimmed at production test with a 30 mVpp reference
+ripple on VDD, on the low range.  trim_search finds the smallest code at
+which a read at 30 mVpp passes, with TRIM high, which raises the threshold
+by half a code during the search, so that the final code rounds to the
+nearest.  The steps are as follows.
+
+1. Assert EN with RANGE low, and wait for the bias SETTLE period and the
+   filter (reads are valid about 2 us after EN).
+2. Apply 30 mVpp of ripple to VDD through the tester's source.
+3. Raise start.  TRIM rises and the filter settles for 40 cycles.
+4. The search applies each trial code MSB first and reads FAIL 8 cycles
+   after it, on the falling clock edge, so each bit takes 9 cycles.
+5. done rises with the final code and TRIM low, 94 cycles (4.7 us at
+   20 MHz) after TRIM rose.  out_of_range flags a reference that code 63
+   still fails.
+6. Store code in the chip's non-volatile trim store.  In the field, load
+   copies the stored code back into code after a reset.
+
+The following table gives the search's timing at 20 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Time
+   * - start seen to TRIM high
+     - 1
+     - 50 ns
+   * - filter settling with TRIM high
+     - 40
+     - 2.0 us
+   * - each bit, code step to its read
+     - 9
+     - 450 ns
+   * - whole search, TRIM high to done
+     - 94
+     - 4.7 us
+   * - extra read of code 0, when every trial passed
+     - 9
+     - 450 ns
+
+The search was run in the transistor-level trim bench at every corner and
+over mismatch (rows trim, trim_mismatch and trim_tight in section 4).  Its
+Icarus testbench and reset test are the rows logic_bench and logic_reset.
+The stock OpenROAD flow (sky130hd, Liberty corners ss_100C_1v60 and
+ff_n40C_1v95, 5 % derate) routes it into 245 cells and 5,012 um2 of die
+area.  It has no routing violation, and its worst slacks are 13.68 ns for
+setup (the release of rst_n into the falling-edge FAIL register, at the slow
+corner) and 0.138 ns for hold (at the fast corner), from the same CI run.
+
+Four faults are planted as patches applied to a copy, and every one was
+caught in that run: the range switches driven from the inverted RANGE
+(function_typ), the signal detector's mirror drawn with twice the replica's
+units (function_typ), a common-centroid rectifier unit wired to the other
+side (LVS of sense_core), and a search that keeps a bit on a pass read
+(logic_bench).  With the mirror slip the model bench's replica offset moves
+from 0.0 to 101.6 mV at tt, and its model_agreement from 2.8 to 5.7 % FS
+(a run of the model bench on a patched copy, not part of CI).
+
+7 Layout
+--------
+
+The analog core (sense_core: input network, amplifier, both detectors and
+their bias generators) is drawn by layout/sense_core.tcl with Magic's device
+generators.  Every matched pair is split into units and placed common
+centroid or interdigitated with dummies, inside guard rings, and the MIM
+capacitors lie over the device rows.  It measures 65,600 um2, passes Magic
+and KLayout DRC with zero errors and netgen LVS, and its extracted netlist
+(capacitance only) is simulated in every bench of the chain.  The other
+blocks (bias_tree, dac_reference, dac_string, latch_comparator) are not
+drawn, so the area of the whole IP is not yet known.
+
+.. image:: plots/sense_core_layout.png
+
+8 Open items
+------------
+
+Every row of the specification is met at every corner it names.  The
+following items stay open on signoff/pending, none of them a locked row.
+
+- The whole CI run took 53 minutes on 8 cores and 250 CPU minutes, against
+  an aim of 30 minutes and a budget of 200 CPU minutes.
+- Design margins kept before extraction are not all kept on the extracted
+  core: flatness_low -2.64 dB at ff_hot (target within 2 dB), slope_high
+  1.04 at ff_hot (target at most 1.0) and the crossings 3.36 to 5.23 mV/mVpp
+  (target 3.4 to 5.0).
+- At the crossings ss, 1.62 V, 125 C and ff, 1.98 V, 125 C, both with high R
+  and C, the chain misreads 5 and 10 reads after the 250 mVpp low-range
+  overload, whose recovery takes 1.75 to 2.0 us against the 1.5 us the bench
+  allows.
+- Gates A and B are not within 2 mV of VB1 1.5 us after EN.
+- DET - REP at zero ripple spreads with a sigma of 14.3 mV over mismatch at
+  tt (model bench, 12 samples), against the plan's 5 mV.  The trim absorbs
+  it, and the trim bench over 24 samples kept every read right with codes
+  from 25 to 50 (doc/mismatch.rst).

@@ -33,3 +33,5 @@ The model bench over 12 fixed-seed mismatch samples at tt (`make model-records`)
 ## 8 What the model leaves out
 
 The threshold buffer's offset (FOOT - REP) and the DAC are not in the model, so its untrimmed error lacks them, while the trimmed error does not depend on them. The noise is an estimate from .noise and is labelled so. The DC rectifier law gives 0.3 to 1.4 mV more than a forced 20 MHz sine of the same amplitude at tt, and the model reads 1 to 3 % of full scale above the transistors at every corner for that reason and for the amplifier's harmonic content.
+
+The committed records (doc/model_records.rst, doc/model/) were made at commit 3a83d89 and later by the commands of `make model-records` run one by one without its layout rebuild, because a mismatch run of the trim bench was reading the same GDS at the time; the layout script was unchanged since the GDS was drawn.
