@@ -15,26 +15,13 @@ Rrail  vsrc   vdd    1
 Vamp   amp    0      pwl(0 0.01 2.5u 0.01 2.501u 0.03 4.0u 0.03 4.001u 0.05 5.5u 0.05)
 
 * ==============================================================================
-* Bias current and digital inputs
+* Digital inputs, bias and blocks with their loads
 * ==============================================================================
-Ibias  0      ibias  10u
-Rbias  ibias  0      10meg
-Cbias  ibias  0      2p
 Vens   ens    0      pwl(0 0 0.1u 0 0.1002u {vdig})
 Ren    ens    en     1k
 Vrgs   rgs    0      0
 Rrg    rgs    range  1k
-
-* ==============================================================================
-* Blocks, with the next stages as loads
-* ==============================================================================
-* The DAC reference's input diode takes the ibdac sink; DET and REP carry
-* the comparator and threshold-buffer gates and the wiring between blocks.
-XBIAS  ibias  en     settle ib1 ib2 vb1 vb2 ibvr ibdac vdd 0 bias_tree
-XCORE  det    rep    range settle en ib1 ib2 vb1 vb2 ibvr vdd 0 sense_core
-XMDAC  ibdac  ibdac  vdd    vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CDET   det    0      60f
-CREP   rep    0      60f
+.include core_fixture.sp
 
 .control
 set num_threads=1

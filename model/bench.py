@@ -45,11 +45,10 @@ def chain_record(chain, corner_name):
 
 def chain_from_record(record):
     fields = {field.name for field in dataclasses.fields(Chain)}
-    missing = [name for name in fields if name not in record and name not in
-               ("comparator_offset_mv", "detector_noise_mv", "amplifier_noise_density", "comparator_noise_mv", "lsb_mv")]
+    missing = [name for name in fields if name not in record]
     if missing:
         raise BenchError(f"chain record lacks {', '.join(sorted(missing))}")
-    values = {name: record[name] for name in fields if name in record}
+    values = {name: record[name] for name in fields}
     for name in ("attenuator", "stage1", "coupling1", "stage2", "coupling2", "rectifier", "diode", "poles"):
         values[name] = tuple(values[name])
     return Chain(**values)
@@ -57,11 +56,7 @@ def chain_from_record(record):
 
 def main():
     corner = spice.Corner.from_environment()
-    try:
-        from model.comparator import comparator_runs
-    except ImportError:
-        comparator_runs = None
-    chain, report = parameters.measure(corner, comparator_runs)
+    chain, report = parameters.measure(corner)
     transistors = blocks.transfer(corner)
 
     model = {name: chain.transfer(blocks.AMPLITUDES[name], blocks.RIPPLE_HZ, name) for name in RANGES}
@@ -92,8 +87,7 @@ def main():
     print(f"saturation_v = {chain.saturation:.3f}")
     print("noise below is an estimate from .noise, not a transient noise run")
     print(f"noise_estimate_mv = {chain.noise_mv():.3f}")
-    if comparator_runs is not None:
-        print(f"comparator_offset_mv = {chain.comparator_offset_mv:.3f}")
+    print(f"comparator_offset_mv = {chain.comparator_offset_mv:.3f}")
     return 0
 
 

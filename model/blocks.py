@@ -47,8 +47,8 @@ class Nets:
 # ==============================================================================
 # Bias and core, as in the chip
 # ==============================================================================
-# DET and REP carry the comparator and threshold-buffer gates, and the DAC
-# reference's input diode takes the ibdac sink.
+# The bench current, bias_tree and sense_core with their loads are the
+# crossing bench's own fixture.
 
 RAIL_AC = "Vrail  vsrc   0      dc {vdd} ac 1"
 RAIL_RIPPLE = (
@@ -59,18 +59,11 @@ RAIL_RIPPLE = (
 FIXTURE = """
 {rail}
 Rrail  vsrc   vdd    1
-Ibias  0      ibias  10u
-Rbias  ibias  0      10meg
-Cbias  ibias  0      2p
 Vens   ens    0      {enable}
 Ren    ens    en     1k
-Vrgs   rgs    0      {range_level}
+Vrgs   rgs    0      {range_source}
 Rrg    rgs    range  1k
-XBIAS  ibias  en     settle ib1 ib2 vb1 vb2 ibvr ibdac vdd 0 bias_tree
-XCORE  det    rep    range settle en ib1 ib2 vb1 vb2 ibvr vdd 0 sense_core
-XMDAC  ibdac  ibdac  vdd    vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CDET   det    0      60f
-CREP   rep    0      60f
+.include {core}
 """
 
 CONTROL_HEAD = """
@@ -81,11 +74,14 @@ set wr_vecnames
 """
 
 
-def fixture(corner, range_name="low", rail=None, enable=None):
+def fixture(corner, range_name="low", rail=None, enable=None, range_source=None):
+    if range_source is None:
+        range_source = corner.vdig if range_name == "high" else 0.0
     return FIXTURE.format(
         rail=rail if rail is not None else RAIL_AC.format(vdd=corner.vdd),
         enable=enable if enable is not None else corner.vdig,
-        range_level=corner.vdig if range_name == "high" else 0.0,
+        range_source=range_source,
+        core=corner.root / "benches" / "core_fixture.sp",
     )
 
 
@@ -251,7 +247,7 @@ STEP_START = 100e-9
 STEP_STOP = 3.0e-6
 
 
-def step(corner, nets, drive):
+def step(corner, drive):
     """DET after a step of the forced drive from zero to DRIVE volts."""
     body = (
         fixture(corner)
@@ -280,7 +276,7 @@ DRIVE_HOLD = 0.6e-6
 DRIVE_READ = 0.3e-6
 
 
-def drive(corner, nets, range_name, amplitudes):
+def drive(corner, range_name, amplitudes):
     """RMS differential drive at the rectifier gates at 20 MHz ripple."""
     points = []
     time = 0.0
@@ -350,9 +346,8 @@ def transfer(corner):
     amplitude, change, windows, stop = transfer_timing()
     rail = RAIL_RIPPLE.format(vdd=corner.vdd, hertz=RIPPLE_HZ, amplitude=amplitude)
     enable = f"pwl(0 0 0.1u 0 0.1002u {corner.vdig})"
-    text = fixture(corner, rail=rail, enable=enable).replace(
-        "Vrgs   rgs    0      0.0", f"Vrgs   rgs    0      pwl(0 0 {change:.6g} 0 {change + 0.2e-9:.9g} {corner.vdig})"
-    )
+    text = fixture(corner, rail=rail, enable=enable,
+                   range_source=f"pwl(0 0 {change:.6g} 0 {change + 0.2e-9:.9g} {corner.vdig})")
     reads = ""
     for name in ("low", "high"):
         for index, (start, stop_read) in enumerate(windows[name]):

@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from .fit import integrate_density
 from .spice import SpiceError, run, table
 
 
@@ -140,7 +141,7 @@ def combine_directions(trip_rising, trip_falling, step):
 
 
 # ==============================================================================
-# Integration window and noise band
+# Integration window
 # ==============================================================================
 
 def first_crossing(time, values, level, start, stop):
@@ -179,36 +180,6 @@ def integration_windows(time, evaluate, margin, rail, edges, limit=10e-9):
         starts.append(start)
         lengths.append(end - start)
     return np.array(starts), np.array(lengths)
-
-
-def band_rms(frequency, density, low, high):
-    """RMS of a spectral DENSITY (per root hertz) integrated from LOW to HIGH."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.size < 2 or frequency.shape != density.shape:
-        raise SpiceError("noise spectrum missing or garbled")
-    if not np.all(np.isfinite(density)) or np.any(density < 0):
-        raise SpiceError("noise density not finite or negative")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise SpiceError("noise frequencies not positive and increasing")
-    if not 0 < low < high:
-        raise SpiceError(f"bad noise band {low:.4g} to {high:.4g} Hz")
-    if low < frequency[0] or high > frequency[-1]:
-        raise SpiceError(f"noise band {low:.4g} to {high:.4g} Hz outside the analysis")
-
-    # Each interval is integrated as a power law through its end points, so
-    # white and 1/f stretches come out exact at the grid of a .noise run.
-    power = np.maximum(density ** 2, 1e-300)
-    edges = np.exp(np.interp(np.log([low, high]), np.log(frequency), np.log(power)))
-    inside = (frequency > low) & (frequency < high)
-    points = np.concatenate(([low], frequency[inside], [high]))
-    values = np.concatenate(([edges[0]], power[inside], [edges[1]]))
-    ratio = points[1:] / points[:-1]
-    exponent = np.log(values[1:] / values[:-1]) / np.log(ratio) + 1
-    flat = np.abs(exponent) < 1e-9
-    safe = np.where(flat, 1.0, exponent)
-    area = values[:-1] * points[:-1] * np.where(flat, np.log(ratio), (ratio ** safe - 1) / safe)
-    return math.sqrt(float(np.sum(area)))
 
 
 # ==============================================================================
@@ -401,7 +372,7 @@ def comparator_runs(corner, common_mode, span=SPAN_MV, step=STEP_MV):
         raise SpiceError(f"comparator_noise: pair current {results['pair_current']:.3g} A")
     spectrum = table(folder / "noise.txt", ("frequency", "inoise_spectrum"))
     high = 1 / (2 * integration)
-    noise = band_rms(spectrum["frequency"], spectrum["inoise_spectrum"], NOISE_LOW_HZ, high)
+    noise = integrate_density(spectrum["frequency"], spectrum["inoise_spectrum"], NOISE_LOW_HZ, high)
 
     figures.update({
         "trip_rising_mv": rise["trip"],

@@ -297,14 +297,35 @@ def fit_compression(linear_peak, measured_rms):
     return saturation, float(np.max(np.abs(error([saturation]))))
 
 
+# ==============================================================================
+# Noise
+# ==============================================================================
+
 def integrate_density(frequency, density, low, high):
-    """RMS value of a one-sided noise density (V/rtHz) between LOW and HIGH."""
-    frequency, density = _checked(frequency, density, least=2)
-    if low >= high:
-        raise FitError("empty band")
-    if low < frequency[0] * 0.999 or high > frequency[-1] * 1.001:
-        raise FitError("band outside the data")
-    inside = (frequency >= low) & (frequency <= high)
-    grid = np.concatenate(([low], frequency[inside], [high]))
-    values = np.interp(np.log(grid), np.log(frequency), density ** 2)
-    return math.sqrt(float(np.trapezoid(values, grid)))
+    """RMS of a spectral DENSITY (per root hertz) integrated from LOW to HIGH."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise FitError("noise spectrum missing or garbled")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise FitError("noise density not finite or negative")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FitError("noise frequencies not positive and increasing")
+    if not 0 < low < high:
+        raise FitError(f"bad noise band {low:.4g} to {high:.4g} Hz")
+    if low < frequency[0] or high > frequency[-1]:
+        raise FitError(f"noise band {low:.4g} to {high:.4g} Hz outside the analysis")
+
+    # Each interval is integrated as a power law through its end points, so
+    # white and 1/f stretches come out exact at the grid of a .noise run.
+    power = np.maximum(density ** 2, 1e-300)
+    edges = np.exp(np.interp(np.log([low, high]), np.log(frequency), np.log(power)))
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate(([low], frequency[inside], [high]))
+    values = np.concatenate(([edges[0]], power[inside], [edges[1]]))
+    ratio = points[1:] / points[:-1]
+    exponent = np.log(values[1:] / values[:-1]) / np.log(ratio) + 1
+    flat = np.abs(exponent) < 1e-9
+    safe = np.where(flat, 1.0, exponent)
+    area = values[:-1] * points[:-1] * np.where(flat, np.log(ratio), (ratio ** safe - 1) / safe)
+    return math.sqrt(float(np.sum(area)))

@@ -5,6 +5,7 @@
 import numpy as np
 
 from model import blocks, fit
+from model.comparator import comparator_runs
 from model.chain import Chain
 
 # Forced drive of the step run, about half of full scale at DET.
@@ -26,7 +27,7 @@ def stage_ratio(gains, output, source):
     return gains[output] / gains[source]
 
 
-def measure(corner, comparator=None):
+def measure(corner):
     """Run every block run of CORNER and return (Chain, report of the fits)."""
     nets = blocks.Nets(corner.netlist.read_text())
     ut = fit.thermal_voltage(corner.temp)
@@ -64,7 +65,7 @@ def measure(corner, comparator=None):
     report["rectifier"] = (rectifier, residual)
 
     # Filter poles
-    step = blocks.step(corner, nets, STEP_DRIVE)
+    step = blocks.step(corner, STEP_DRIVE)
     (slow, fast, _), residual = fit.fit_two_pole(step["time"], step["det"] - step["rep"], step["start"])
     report["poles"] = ((slow, fast), residual)
 
@@ -75,7 +76,7 @@ def measure(corner, comparator=None):
         coupling1=report["coupling1"][0],
         stage2=report["stage2"][0],
         coupling2=report["coupling2"][0],
-        saturation=10.0,
+        saturation=10.0,        # fitted below, once the linear gain is known
         rest=rest,
         rectifier=rectifier,
         diode=(specific, threshold, slope),
@@ -86,7 +87,7 @@ def measure(corner, comparator=None):
     # Compression at the rectifier gates
     linear_peaks, measured_rms = [], []
     for name, amplitudes in DRIVE_AMPLITUDES.items():
-        applied, rms = blocks.drive(corner, nets, name, amplitudes)
+        applied, rms = blocks.drive(corner, name, amplitudes)
         for amplitude, value in zip(applied, rms):
             linear_peaks.append(0.5 * amplitude * abs(chain.gain(blocks.RIPPLE_HZ, name)))
             measured_rms.append(value)
@@ -102,12 +103,11 @@ def measure(corner, comparator=None):
     chain.amplifier_noise_density = float(np.interp(
         np.log(blocks.RIPPLE_HZ), np.log(amplifier["frequency"]), amplifier["inoise_spectrum"]))
 
-    # Comparator
-    if comparator is not None:
-        found = comparator(corner, linear["levels"]["rep_v"])
-        chain.comparator_offset_mv = found["offset_mv"]
-        chain.comparator_noise_mv = found["noise_mv_rms"]
-        report["comparator"] = found
+    # Comparator, at REP's level
+    found = comparator_runs(corner, linear["levels"]["rep_v"])
+    chain.comparator_offset_mv = found["offset_mv"]
+    chain.comparator_noise_mv = found["noise_mv_rms"]
+    report["comparator"] = found
 
     report["levels"] = linear["levels"]
     return chain, report

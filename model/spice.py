@@ -19,9 +19,14 @@ class SpiceError(Exception):
 # ==============================================================================
 
 class Corner:
-    """Header, netlist and folder of the sign-off run that calls the model."""
+    """Header, netlist and folder of the sign-off run that calls the model.
 
-    def __init__(self, header, netlist, folder, name="", vdd=1.8, vdig=1.8, temp=27.0):
+    signoff starts a command bench in the project's root, which holds the
+    benches' shared fixtures.
+    """
+
+    def __init__(self, header, netlist, folder, name="", vdd=1.8, vdig=1.8, temp=27.0, root="."):
+        self.root = pathlib.Path(root).resolve()
         self.header = pathlib.Path(header)
         self.netlist = pathlib.Path(netlist)
         self.folder = pathlib.Path(folder)
@@ -45,6 +50,7 @@ class Corner:
             vdd=float(environ["SIGNOFF_VDD"]),
             vdig=float(environ.get("SIGNOFF_VDIG") or environ["SIGNOFF_VDD"]),
             temp=float(environ["SIGNOFF_TEMP"]),
+            root=pathlib.Path.cwd(),
         )
 
 

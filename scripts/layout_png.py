@@ -12,7 +12,6 @@ import os
 import pathlib
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 900

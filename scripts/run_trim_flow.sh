@@ -64,6 +64,8 @@ if ! (cd "$WORK" && make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$FLOW_DIR/config.mk" \
         WORK_HOME="$WORK" \
         FLOW_VARIANT=$VARIANT \
+        TRIM_SLOW_LIB="${CORNER_LIBERTY[slow]}" \
+        TRIM_FAST_LIB="${CORNER_LIBERTY[fast]}" \
         NUM_CORES=2 \
         finish) > "$WORK/flow.log" 2>&1; then
     tail -n 30 "$WORK/flow.log" >&2

@@ -223,46 +223,6 @@ def test_integration_windows_refuse_a_missing_decision():
 
 
 # ==============================================================================
-# Noise band
-# ==============================================================================
-
-def test_band_white_density():
-    frequency = np.logspace(2, 11, 181)
-    density = np.full_like(frequency, 10e-9)
-    rms = comparator.band_rms(frequency, density, 1e3, 1e9)
-    assert rms == pytest.approx(10e-9 * np.sqrt(1e9 - 1e3), rel=1e-9)
-
-
-def test_band_flicker_density():
-    frequency = np.logspace(2, 11, 181)
-    density = np.sqrt(1e-12 / frequency)
-    rms = comparator.band_rms(frequency, density, 1e3, 1e9)
-    assert rms == pytest.approx(np.sqrt(1e-12 * np.log(1e6)), rel=1e-6)
-
-
-def test_band_edges_between_points():
-    frequency = np.array([1e3, 1e6, 1e9])
-    density = np.array([20e-9, 20e-9, 20e-9])
-    rms = comparator.band_rms(frequency, density, 2e5, 5e8)
-    assert rms == pytest.approx(20e-9 * np.sqrt(5e8 - 2e5), rel=1e-9)
-
-
-def test_band_refuses_garbled_spectrum_or_band():
-    frequency = np.logspace(2, 11, 10)
-    density = np.full_like(frequency, 1e-8)
-    with pytest.raises(SpiceError):
-        comparator.band_rms(frequency, density, 1e3, 1e12)
-    with pytest.raises(SpiceError):
-        comparator.band_rms(frequency, density, 1e9, 1e3)
-    with pytest.raises(SpiceError):
-        comparator.band_rms(frequency[::-1], density, 1e3, 1e9)
-    with pytest.raises(SpiceError):
-        comparator.band_rms(frequency, density[:5], 1e3, 1e9)
-    with pytest.raises(SpiceError):
-        comparator.band_rms(frequency, -density, 1e3, 1e9)
-
-
-# ==============================================================================
 # Decks
 # ==============================================================================
 

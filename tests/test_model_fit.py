@@ -2,7 +2,6 @@
 # test_model_fit.py : fits of the model against known laws
 # ------------------------------------------------------------------------------
 
-import math
 
 import numpy as np
 import pytest
@@ -189,7 +188,7 @@ def test_attenuator_high_range_is_smaller():
 
 
 # ==============================================================================
-# Compression and noise
+# Compression
 # ==============================================================================
 
 def test_compression_fit_recovers_the_saturation():
@@ -207,16 +206,41 @@ def test_compression_fit_refuses_a_drive_above_its_linear_value():
         fit.fit_compression([0.2], [0.1])
 
 
-def test_white_noise_integrates_to_its_band():
-    frequency = np.logspace(3, 9, 121)
-    density = np.full(frequency.size, 10e-9)
-    assert fit.integrate_density(frequency, density, 1e6, 2e6) == pytest.approx(10e-9 * math.sqrt(1e6), rel=1e-3)
+# ==============================================================================
+# Noise band
+# ==============================================================================
+
+def test_band_white_density():
+    frequency = np.logspace(2, 11, 181)
+    density = np.full_like(frequency, 10e-9)
+    rms = fit.integrate_density(frequency, density, 1e3, 1e9)
+    assert rms == pytest.approx(10e-9 * np.sqrt(1e9 - 1e3), rel=1e-9)
 
 
-def test_noise_band_outside_the_data_fails():
-    frequency = np.logspace(3, 9, 121)
-    density = np.full(frequency.size, 10e-9)
+def test_band_flicker_density():
+    frequency = np.logspace(2, 11, 181)
+    density = np.sqrt(1e-12 / frequency)
+    rms = fit.integrate_density(frequency, density, 1e3, 1e9)
+    assert rms == pytest.approx(np.sqrt(1e-12 * np.log(1e6)), rel=1e-6)
+
+
+def test_band_edges_between_points():
+    frequency = np.array([1e3, 1e6, 1e9])
+    density = np.array([20e-9, 20e-9, 20e-9])
+    rms = fit.integrate_density(frequency, density, 2e5, 5e8)
+    assert rms == pytest.approx(20e-9 * np.sqrt(5e8 - 2e5), rel=1e-9)
+
+
+def test_band_refuses_garbled_spectrum_or_band():
+    frequency = np.logspace(2, 11, 10)
+    density = np.full_like(frequency, 1e-8)
     with pytest.raises(fit.FitError):
-        fit.integrate_density(frequency, density, 1e2, 1e6)
+        fit.integrate_density(frequency, density, 1e3, 1e12)
     with pytest.raises(fit.FitError):
-        fit.integrate_density(frequency, density, 2e6, 1e6)
+        fit.integrate_density(frequency, density, 1e9, 1e3)
+    with pytest.raises(fit.FitError):
+        fit.integrate_density(frequency[::-1], density, 1e3, 1e9)
+    with pytest.raises(fit.FitError):
+        fit.integrate_density(frequency, density[:5], 1e3, 1e9)
+    with pytest.raises(fit.FitError):
+        fit.integrate_density(frequency, -density, 1e3, 1e9)

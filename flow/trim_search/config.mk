@@ -4,7 +4,6 @@
 
 FLOW_DIR     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_ROOT := $(abspath $(FLOW_DIR)/../..)
-SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # ==============================================================================
 # Design
@@ -28,9 +27,15 @@ export ABC_CLOCK_PERIOD_IN_PS = 50000
 # Corners
 # ==============================================================================
 
+# scripts/run_trim_flow.sh names the Liberty of each corner, so that the
+# flow repairs and the final timing reads exactly the same files.
+ifeq ($(TRIM_SLOW_LIB)$(TRIM_FAST_LIB),)
+$(error TRIM_SLOW_LIB and TRIM_FAST_LIB are unset; run scripts/run_trim_flow.sh)
+endif
+
 export CORNERS            = slow fast
-export SLOW_LIB_FILES     = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES     = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES     = $(TRIM_SLOW_LIB)
+export FAST_LIB_FILES     = $(TRIM_FAST_LIB)
 
 # ==============================================================================
 # Floorplan and placement

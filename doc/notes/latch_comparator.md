@@ -29,4 +29,4 @@ The offset from 30 mismatch samples (MC_MM_SWITCH=1, seeds 1 to 30, tt, 0.8 V, i
 - At ss_cold, 1 mV resolves within 10 ns only above about 0.63 V of common mode (17.5 ns at 0.60 V, no decision at 0.55 V), because the threshold of the nfet_01v8 pair is about 0.61 V there. A REP at least 0.15 V above that threshold keeps the comparator inside its range.
 - The noise estimate exceeds 0.5 mV rms near 1.2 V of common mode (0.51 mV at tt and 0.61 mV at ff_hot with the shorter window).
 - With 250 mVpp of ripple at 20.625 MHz on VDD, ±3 mV decisions are read correctly at every corner (32 reads each at 0.8 and 1.2 V). The trip point moves with the ripple phase, by ±0.75 mV at tt and 0.8 V and by up to ±1.5 mV at ss_cold and ff_hot, so ±1 mV reads can fail. The mean trip point does not move.
-- The model bench's comparator run drives DET through 1 kohm into 5 pF and THR through 1 kohm into 1 pF, as in the chip, and finds the trip point at -2.1 mV at tt (-2.4 mV at ss_cold and ff_hot). With equal loads of 1 or 5 pF it reads +0.12 mV. During the 0.3 ns decision THR moves about 5 mV against 1 mV on DET, and the MOS capacitors do not follow that fast. The trim absorbs a static offset, so the threshold after trim is not moved by it.
+- The model bench's comparator run drives DET through 1 kohm into 5 pF and THR through 1 kohm into 1 pF, as in the chip, and finds the trip point at -2.1 mV at tt (-2.4 mV at ss_cold and ff_hot; schematic comparator, CI run at 23906ab). The same ramp deck with equal loads of 1 or 5 pF, run at tt while the comparator runs were written and not in CI, reads +0.12 mV. During the 0.3 ns decision THR moves about 5 mV against 1 mV on DET, and the MOS capacitors do not follow that fast. The trim absorbs a static offset, so the threshold after trim is not moved by it.
