@@ -560,7 +560,8 @@ The trim search run on the tt model over 10,000 mismatch draws (seed
 20261224) with the sigmas of 12 mismatch samples of the block runs leaves
 the trimmed trip within -0.51 to +0.61 mVpp of 30 mVpp.  The threshold buffer's
 and the DAC's offsets are not in the model.  The trim bench's transistor
-record over 24 samples (doc/mismatch.rst) is compared in the model records.
+record over 24 samples (doc/mismatch.rst, `make mismatch` run from commit 519745c
+with the extracted core) is compared in the model records.
 
 .. image:: plots/trip_spread.png
 
@@ -669,4 +670,4 @@ following items stay open on signoff/pending, none of them a locked row.
 - DET - REP at zero ripple spreads with a sigma of 14.3 mV over mismatch at
   tt (model bench, 12 samples), against the plan's 5 mV.  The trim absorbs
   it, and the trim bench over 24 samples kept every read right with codes
-  from 25 to 50 (doc/mismatch.rst).
+  from 25 to 50 (doc/mismatch.rst, extracted core).
