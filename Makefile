@@ -6,18 +6,38 @@ CORE    := signoff/sense_core.toml
 SIGNOFF := signoff
 PYTHON  := python3
 
-.PHONY: all build typ check test signoff tables crossings mismatch model-records plots clean
+.PHONY: all build typ typ_corner check test signoff tables crossings mismatch model-records plots clean
 
 all: build
 
 -include rtl/rtl.mk
 
 # ==============================================================================
-# Main job: transfer, linearity and detection rows at tt
+# Main job: transfer, linearity and detection rows at one corner
 # ==============================================================================
-typ: build
-	$(SIGNOFF) sim $(CONFIG) transfer --corner tt
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+# Each bench's rows are collected from what signoff prints, so the closing
+# lines give the verdict of every row that ran.
+CORNER     ?= tt
+CORNERS    := tt ss_cold ff_hot
+TYP_BENCHES := transfer trim
+TYP_OUT    := build/typ
+
+typ: typ_corner build
+	@mkdir -p $(TYP_OUT)
+	@status=0; for bench in $(TYP_BENCHES); do \
+	  echo "--- $$bench at $(CORNER), started $$(date +%H:%M:%S)"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out $(TYP_OUT)/$$bench \
+	    > $(TYP_OUT)/$$bench.log 2>&1 || status=1; \
+	  grep -v '^row ' $(TYP_OUT)/$$bench.log; \
+	done; \
+	echo "--- rows at $(CORNER)"; \
+	cat $(foreach bench,$(TYP_BENCHES),$(TYP_OUT)/$(bench).log) | grep '^row ' \
+	  || { echo "make typ: no row was judged"; status=1; }; \
+	exit $$status
+
+typ_corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "make typ: unknown corner '$(CORNER)', use one of: $(CORNERS)"; exit 2;; esac
 
 # ==============================================================================
 # Checks run by CI
@@ -88,8 +108,11 @@ build: layout
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/sense_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_core.tcl < /dev/null
-	test -s build/layout/sense_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/sense_core.gds \
+	  || { tail -20 build/layout/magic.log; echo "make layout: no GDS, see build/layout/magic.log"; exit 1; }
 
 clean:
 	rm -rf build

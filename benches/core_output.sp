@@ -13,7 +13,7 @@ Brail  vsrc   0      V = {vdd} + 0.5 * v(amp) * sin(6.283185307179586 * 20e6 * t
 Rrail  vsrc   vdd    1
 
 * ==============================================================================
-* Bias sinks, 10 uA each as bias_tree gives them
+* Bias sinks as bias_tree gives them, 40 uA for VB1 and VB2, 10 uA others
 * ==============================================================================
 Ib1    ib1    0      10u
 Rb1    ib1    0      10meg
@@ -21,10 +21,10 @@ Cb1    ib1    0      2p
 Ib2    ib2    0      10u
 Rb2    ib2    0      10meg
 Cb2    ib2    0      2p
-Ivb1   vb1    0      10u
+Ivb1   vb1    0      40u
 Rvb1   vb1    0      10meg
 Cvb1   vb1    0      2p
-Ivb2   vb2    0      10u
+Ivb2   vb2    0      40u
 Rvb2   vb2    0      10meg
 Cvb2   vb2    0      2p
 Ivr    ibvr   0      10u
@@ -50,20 +50,65 @@ XDUT   det    rep    range  settle en     ib1    ib2    vb1    vb2    ibvr   vdd
 CWDET  det    0      30f
 CWREP  rep    0      30f
 
+* ==============================================================================
+* Read once settled
+* ==============================================================================
+* The output is read once the means of DET - REP over its last two 0.4 us
+* windows agree within 0.2 % of the later one or 0.1 mV, whichever is
+* larger, checked every 0.2 us from 2.2 us.  A reading still moving after
+* 12 us prints no figure.
+
 .control
 set num_threads=1
 save det rep
-tran 10n 4.0u 0 0.5n
-let d = v(det) - v(rep)
+let interval = 0.2u
+let most_checks = 60
+let t = 2.2u
+let checks = 0
+let settled = 0
+let bad = 0
+stop when time > $&t
+tran 10n 20u 0 2n
+while settled = 0
+  let d_first = -99
+  let d_second = -99
+  let tm = t - 0.4u
+  let ts = t - 0.8u
+  let d = v(det) - v(rep)
+  meas tran d_first avg d from=$&ts to=$&tm
+  meas tran d_second avg d from=$&tm to=$&t
+  if d_first = -99 | d_second = -99
+    let bad = 1
+    break
+  end
+  let tolerance = 0.002 * abs(d_second)
+  if tolerance < 1e-4
+    let tolerance = 1e-4
+  end
+  if abs(d_second - d_first) <= tolerance
+    let settled = 1
+  else
+    let checks = checks + 1
+    if checks > most_checks
+      break
+    end
+    let t = t + interval
+    delete all
+    stop when time > $&t
+    resume
+  end
+end
 
-* mean over eight whole ripple periods after the filter has settled
-let out = -99
-meas tran out avg d from=3.6u to=4.0u
-if out = -99
+if bad = 1
   echo "error a measure failed"
 else
-  let det_rep_mv = out * 1000
-  print det_rep_mv
+  echo "point low 0.03 $&t $&d_first $&d_second"
+  if settled = 1
+    let det_rep_mv = d_second * 1000
+    print det_rep_mv
+  else
+    echo "error DET - REP has not settled"
+  end
 end
 .endc
 .end

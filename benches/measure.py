@@ -83,26 +83,59 @@ def fit_line(amplitudes, outputs):
     return slope, intercept, 100.0 * deviation / top
 
 
-def transfer_figures(log_text):
-    """Figures of the transfer bench from its 'point RANGE AMPLITUDE OUTPUT' lines (volts)."""
+def settle_tolerance(output, share=0.002, floor=1e-4):
+    """Allowed difference of two successive window means: 0.2 % of OUTPUT or 0.1 mV (volts)."""
+    return max(share * abs(output), floor)
+
+
+def settled_points(log_text, ranges):
+    """Points of 'point RANGE AMPLITUDE END FIRST SECOND' lines (volts, seconds), each checked.
+
+    FIRST and SECOND are the means of DET - REP over the two 0.4 us windows
+    that end at END, and SECOND is the point's output.  A point whose windows
+    differ by more than settle_tolerance refuses the run.  Returns
+    ({range: [(amplitude mVpp, output mV)]}, worst difference over its tolerance).
+    """
+    if tagged_lines(log_text, "error"):
+        raise MeasureError("the deck reported a failed measure")
     points = {}
+    worst = 0.0
     for words in tagged_lines(log_text, "point"):
-        if len(words) != 3 or words[0] not in ("low", "high"):
+        if len(words) != 5 or words[0] not in ranges:
             raise MeasureError(f"garbled point line: {words}")
-        amplitude = parse_number(words[1]) * 1e3
-        output = parse_number(words[2]) * 1e3
-        points.setdefault(words[0], []).append((amplitude, output))
-    figures = {}
+        amplitude, end, first, second = (parse_number(word) for word in words[1:])
+        difference = abs(second - first)
+        tolerance = settle_tolerance(second)
+        print(f"settle {words[0]} {amplitude * 1e3:.0f} mVpp at {end * 1e6:.2f} us: "
+              f"{first * 1e3:.3f} then {second * 1e3:.3f} mV, difference {difference * 1e3:.3f} "
+              f"against {tolerance * 1e3:.3f} mV", file=sys.stderr)
+        if difference > tolerance:
+            raise MeasureError(f"{words[0]} {amplitude * 1e3:.0f} mVpp has not settled: "
+                               f"{difference * 1e3:.3f} mV between its last two windows")
+        worst = max(worst, difference / tolerance)
+        points.setdefault(words[0], []).append((amplitude * 1e3, second * 1e3))
+    return points, worst
+
+
+def transfer_figures(log_text):
+    """Figures of the transfer bench from its zero point and five settled points a range."""
+    points, worst = settled_points(log_text, ("zero", "low", "high"))
+    if len(points.get("zero", [])) != 1:
+        raise MeasureError("expected one zero-ripple point")
+    figures = {"zero_output_mv": points["zero"][0][1]}
     for name in ("low", "high"):
         if len(points.get(name, [])) != 5:
             raise MeasureError(f"expected five {name}-range points, found {len(points.get(name, []))}")
         amplitudes = [a for a, _ in points[name]]
         outputs = [y for _, y in points[name]]
+        if amplitudes != sorted(amplitudes):
+            raise MeasureError(f"{name}-range amplitudes do not step upwards")
         slope, intercept, deviation = fit_line(amplitudes, outputs)
         figures[f"slope_{name}"] = slope
         figures[f"intercept_{name}_mv"] = intercept
         figures[f"deviation_{name}_pct"] = deviation
         figures[f"lowest_{name}_mv"] = min(outputs)
+    figures["settle_ratio"] = worst
     return figures
 
 
@@ -112,16 +145,31 @@ def flatness_db(output, reference):
     return 20.0 * math.log10(output / reference)
 
 
-def flatness_figures(log_text):
-    """Figures of the flatness bench from 'point RANGE FREQUENCY OUTPUT' lines."""
+def flatness_figures(log_text, settle_pct=0.2):
+    """Figures of the flatness bench from 'flat RANGE FREQUENCY STOP FIRST LAST SETTLED' lines.
+
+    Each point is the mean of DET - REP over the last 0.4 us of its run
+    (LAST), and it counts only if the bench found it settled and the 0.4 us
+    before it (FIRST) agrees within SETTLE_PCT.
+    """
+    if tagged_lines(log_text, "error"):
+        raise MeasureError("the deck reported a failed measure")
     outputs = {}
-    for words in tagged_lines(log_text, "point"):
-        if len(words) != 3 or words[0] not in ("low", "high"):
-            raise MeasureError(f"garbled point line: {words}")
+    worst = 0.0
+    for words in tagged_lines(log_text, "flat"):
+        if len(words) != 6 or words[0] not in ("low", "high") or words[5] not in ("0", "1"):
+            raise MeasureError(f"garbled flat line: {words}")
         key = (words[0], round(parse_number(words[1]) / 1e6))
         if key in outputs:
             raise MeasureError(f"repeated point {key}")
-        outputs[key] = parse_number(words[2])
+        first, last = parse_number(words[3]), parse_number(words[4])
+        if last <= 0:
+            raise MeasureError(f"point {key} is not positive")
+        drift = 100.0 * abs(last - first) / last
+        if drift > settle_pct or words[5] != "1":
+            raise MeasureError(f"point {key} still moves {drift:.3g} % between its last two windows")
+        worst = max(worst, drift)
+        outputs[key] = last
     needed = [("low", 5), ("low", 50), ("low", 100), ("high", 5), ("high", 50)]
     missing = [key for key in needed if key not in outputs]
     if missing:
@@ -130,22 +178,22 @@ def flatness_figures(log_text):
         "flatness_low_db": flatness_db(outputs[("low", 50)], outputs[("low", 5)]),
         "flatness_high_db": flatness_db(outputs[("high", 50)], outputs[("high", 5)]),
         "flatness_100_low_db": flatness_db(outputs[("low", 100)], outputs[("low", 5)]),
+        "settle_check_pct": worst,
     }
 
 
 def crossing_figures(log_text):
-    """Low-range slope of the crossing bench from its three 'point low' lines."""
-    if tagged_lines(log_text, "error"):
-        raise MeasureError("the deck reported a failed measure")
-    points = []
-    for words in tagged_lines(log_text, "point"):
-        if len(words) != 3 or words[0] != "low":
-            raise MeasureError(f"garbled point line: {words}")
-        points.append((parse_number(words[1]) * 1e3, parse_number(words[2]) * 1e3))
-    if len(points) != 3:
-        raise MeasureError(f"expected three low-range points, found {len(points)}")
-    slope, intercept, deviation = fit_line([a for a, _ in points], [y for _, y in points])
-    return {"slope_low": slope, "intercept_low_mv": intercept, "deviation_low_pct": deviation}
+    """Low-range slope of the crossing bench from its three settled 'point low' lines."""
+    points, worst = settled_points(log_text, ("low",))
+    found = points.get("low", [])
+    if len(found) != 3:
+        raise MeasureError(f"expected three low-range points, found {len(found)}")
+    amplitudes = [a for a, _ in found]
+    if amplitudes != sorted(amplitudes):
+        raise MeasureError("low-range amplitudes do not step upwards")
+    slope, intercept, deviation = fit_line(amplitudes, [y for _, y in found])
+    return {"slope_low": slope, "intercept_low_mv": intercept, "deviation_low_pct": deviation,
+            "settle_ratio": worst}
 
 
 # ==============================================================================
@@ -229,12 +277,18 @@ def first_fail_after(times, values, start, threshold):
     raise MeasureError("no fail read after the step")
 
 
-def untrimmed_error(out_low, out_high, threshold, low=28.0, high=32.0, target=30.0):
-    """Trip amplitude at the default code less the target, from the local slope (mVpp)."""
+def untrimmed_error(out_low, out_high, threshold_default, threshold_trip, low=28.0, high=32.0):
+    """Trip amplitude at the default code less the search amplitude (mVpp).
+
+    THRESHOLD_TRIP is the THR - REP that trips at the search amplitude, as
+    the search bracketed it, so the comparator's offset in the chip is
+    included.  The local slope between LOW and HIGH turns the difference to
+    the default code's THR - REP into amplitude.
+    """
     slope = (out_high - out_low) / (high - low)
     if slope <= 0:
         raise MeasureError("local slope is not positive")
-    return low + (threshold - out_low) / slope - target
+    return (threshold_default - threshold_trip) / slope
 
 
 # ==============================================================================
@@ -322,7 +376,97 @@ def sampled_ripple(log_text):
     return max(values) - min(values)
 
 
-def trim_figures(log_text):
+def search_reads(samples):
+    """(time, code, failed, thr_rep) of each search read, in order.
+
+    The read's decision is the sample that follows the comparator's edge,
+    the last sample of the trial, and THR - REP is taken at the sample
+    before that edge.
+    """
+    reads = []
+    for index in range(1, len(samples)):
+        _, _, code, _, trim, _ = samples[index]
+        if trim < 0.5 or code == samples[index - 1][2]:
+            continue
+        last = index
+        while (last + 1 < len(samples) and samples[last + 1][2] == code
+               and samples[last + 1][4] > 0.5):
+            last += 1
+        if last + 1 >= len(samples) or last - 1 <= index:
+            continue
+        reads.append((samples[last][0], code, samples[last][1], samples[last - 1][3]))
+    return reads
+
+
+def edge_at(log_text, time, tolerance=1e-9):
+    """DET - THR printed for the rising CLK edge at TIME (V)."""
+    found = []
+    for words in tagged_lines(log_text, "edge"):
+        if len(words) != 2:
+            raise MeasureError(f"garbled edge line: {words}")
+        if abs(parse_number(words[0]) - time) <= tolerance:
+            found.append(parse_number(words[1]))
+    if len(found) != 1:
+        raise MeasureError(f"expected one edge line at {time:.6g} s, found {len(found)}")
+    return found[0]
+
+
+def search_bracket(log_text, samples, threshold, clock_period=50e-9):
+    """Lowest code read pass and highest read fail in the search, adjacent.
+
+    Returns THR - REP at both reads and DET - THR at both comparator edges
+    (half a clock period before each read's sample), as
+    (thr_pass, thr_fail, edge_pass, edge_fail).
+    """
+    reads = search_reads(samples)
+    passed = [read for read in reads if read[2] <= threshold]
+    failed = [read for read in reads if read[2] > threshold]
+    if not passed or not failed:
+        raise MeasureError("the search read no pass or no fail, so it brackets no trip")
+    low_pass = min(passed, key=lambda read: read[1])
+    high_fail = max(failed, key=lambda read: read[1])
+    if low_pass[1] != high_fail[1] + 1:
+        raise MeasureError(f"search bracket {high_fail[1]:.0f} to {low_pass[1]:.0f} is not one code wide")
+    edge_pass = edge_at(log_text, low_pass[0] - clock_period / 2)
+    edge_fail = edge_at(log_text, high_fail[0] - clock_period / 2)
+    return low_pass[3], high_fail[3], edge_pass, edge_fail
+
+
+def settle_check(log_text, tag, tolerance):
+    """Largest difference of two successive window means on TAG lines (V).
+
+    Each line holds START MIDDLE END FIRST SECOND.  A difference above
+    TOLERANCE refuses the run.
+    """
+    found = tagged_lines(log_text, tag)
+    if not found:
+        raise MeasureError(f"no {tag} line")
+    worst = 0.0
+    for words in found:
+        if len(words) != 5:
+            raise MeasureError(f"garbled {tag} line: {words}")
+        start, middle, end, first, second = (parse_number(word) for word in words)
+        if not start < middle < end:
+            raise MeasureError(f"{tag} windows out of order: {words}")
+        difference = abs(second - first)
+        if tolerance is not None and difference > tolerance:
+            raise MeasureError(f"{tag} at {end:.4g} s still moves {difference * 1e3:.3g} mV between windows")
+        worst = max(worst, difference)
+    return worst
+
+
+def trim_figures(log_text, level_tolerance=1e-3, zero_tolerance=1e-3):
+    """Figures of the trim bench.
+
+    The untrimmed error and the comparator's offset come from the search's
+    own reads at 30 mVpp: the lowest code read pass and the highest read
+    fail bracket the trip.  The slope counts only from levels whose two
+    successive window means of DET - REP agree within LEVEL_TOLERANCE, and
+    the step to 50 mVpp only from a zero ripple settled within
+    ZERO_TOLERANCE, with the pass reads before it judged.
+    """
+    if tagged_lines(log_text, "error"):
+        raise MeasureError("the deck reported a failed measure")
     samples = trim_samples(log_text)
     threshold = single_value(log_text, "threshold")[0]
     step = single_value(log_text, "step")[0]
@@ -334,8 +478,13 @@ def trim_figures(log_text):
     tight_windows = windows(log_text, "tight")
     wrong, judged, _ = judge_reads(times, fails, main_windows, threshold, 0.0)
     wrong_tight, judged_tight, _ = judge_reads(times, fails, tight_windows, threshold, 0.0)
-    if judged < 8 * len(main_windows) or judged_tight < 8 * len(tight_windows):
-        raise MeasureError("too few trimmed reads judged")
+    if judged < 16 * len(main_windows) or judged_tight < 16 * len(tight_windows):
+        raise MeasureError("fewer than 16 reads judged in a segment")
+    if not any(end <= step and not expect_fail for _, end, expect_fail in main_windows):
+        raise MeasureError("no pass segment before the step")
+    level_drift = settle_check(log_text, "level_settle", level_tolerance)
+    zero_drift = settle_check(log_text, "zero_settle", zero_tolerance)
+    read_drift = settle_check(log_text, "read_settle", None)
     before = [sample for sample in samples if sample[0] < search_end]
     if not before or before[-1][4] > 0.5:
         raise MeasureError("the search had not finished by the first trimmed read")
@@ -344,17 +493,24 @@ def trim_figures(log_text):
         raise MeasureError("trimmed code 0 leaves the LSB unmeasured")
     # THR - REP holds the buffer's offset (FOOT - REP) besides the code
     lsb = (thr28 - base) / trim_code
+    thr_pass, thr_fail, edge_pass, edge_fail = search_bracket(log_text, samples, threshold)
+    thr_trip = 0.5 * (thr_pass + thr_fail)
     figures = {
         "wrong_reads": wrong,
         "wrong_reads_tight": wrong_tight,
         "trim_code": trim_code,
         "out_of_range": before[-1][5],
         "lsb_mv": lsb * 1e3,
-        "untrimmed_error_mvpp": untrimmed_error(out28 * 1e3, out32 * 1e3, (base + 29 * lsb) * 1e3),
+        "untrimmed_error_mvpp": untrimmed_error(out28 * 1e3, out32 * 1e3, (base + 29 * lsb) * 1e3, thr_trip * 1e3),
+        "comparator_offset_mv": 0.5 * (edge_pass + edge_fail) * 1e3,
+        "offset_bracket_mv": (edge_fail - edge_pass) * 1e3,
         "thr_settling_mv": settling_error(samples, lsb, base) * 1e3,
         "foot_offset_mv": base * 1e3,
         "rep_drift_mv": base_drift(log_text) * 1e3,
         "det_thr_ripple_mv": sampled_ripple(log_text) * 1e3,
+        "level_settle_mv": level_drift * 1e3,
+        "zero_settle_mv": zero_drift * 1e3,
+        "read_settle_mv": read_drift * 1e3,
     }
     # A step that is never detected leaves detect_ns unprinted, so its row
     # reads as not measured while the other figures still stand.
@@ -366,19 +522,111 @@ def trim_figures(log_text):
 
 
 # ==============================================================================
+# Start-up
+# ==============================================================================
+
+def window_means(log_text):
+    """(end time, mean) of every 'window END MEAN' line, in time order."""
+    means = []
+    for words in tagged_lines(log_text, "window"):
+        if len(words) != 2:
+            raise MeasureError(f"garbled window line: {words}")
+        means.append((parse_number(words[0]), parse_number(words[1])))
+    if len(means) < 3:
+        raise MeasureError("fewer than three window lines")
+    if any(later[0] <= earlier[0] for earlier, later in zip(means, means[1:])):
+        raise MeasureError("window times do not increase")
+    return means
+
+
+def mean_ending_at(means, end, slack=1e-9):
+    for time, value in means:
+        if abs(time - end) <= slack:
+            return value
+    raise MeasureError(f"no window ends at {end:.4g} s")
+
+
+def start_up_figures(log_text, window=0.4e-6, settle_pct=0.2, ready_pct=1.0):
+    """Error of DET - REP at the stated time against its settled level.
+
+    The settled level is the last window mean, and it counts only if the
+    window before it (one window length earlier) agrees within SETTLE_PCT.
+    """
+    if tagged_lines(log_text, "error"):
+        raise MeasureError("the deck reported a failed measure")
+    enable = single_value(log_text, "enable")[0]
+    stated = single_value(log_text, "stated")[0]
+    means = window_means(log_text)
+    last_time, settled = means[-1]
+    if settled <= 0:
+        raise MeasureError("settled output is not positive")
+    previous = mean_ending_at(means, last_time - window)
+    drift = 100.0 * abs(settled - previous) / settled
+    if drift > settle_pct:
+        raise MeasureError(f"output still moves {drift:.3g} % between the last two windows")
+    error = 100.0 * abs(mean_ending_at(means, stated) - settled) / settled
+    ready = None
+    for time, value in means:
+        if 100.0 * abs(value - settled) / settled > ready_pct:
+            ready = None
+        elif ready is None:
+            ready = time
+    gates = tagged_lines(log_text, "gate")
+    if len(gates) < 1 or any(len(words) != 3 for words in gates):
+        raise MeasureError("missing or garbled gate lines")
+    gate_error = max(abs(parse_number(early) - parse_number(late)) for _, early, late in gates)
+    return {
+        "gates_error_mv": gate_error * 1e3,
+        "error_pct": error,
+        "stated_us": (stated - enable) * 1e6,
+        "ready_us": (ready - enable) * 1e6,
+        "settled_mv": settled * 1e3,
+        "settle_check_pct": drift,
+    }
+
+
+# ==============================================================================
+# Run log
+# ==============================================================================
+
+END_OF_RUN = "Note: Simulation executed from .control section"
+
+
+def read_log(path):
+    """Text of a deck's run log, refused when it is not whole.
+
+    A log must be UTF-8, must end with ngspice's closing note of a control
+    section and a newline, and must hold no error line.
+    """
+    try:
+        data = pathlib.Path(path).read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path} is not UTF-8 (byte {error.start})") from None
+    if not text.endswith("\n") or END_OF_RUN not in text:
+        raise MeasureError(f"{path} ends before the run did")
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].rstrip(":").lower() == "error":
+            raise MeasureError(f"the run reported an error: {line.strip()}")
+    return text
+
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("transfer", "flatness", "crossing", "chain", "trim"):
-        print("usage: measure.py transfer|flatness|crossing|chain|trim", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("transfer", "flatness", "crossing", "chain", "trim", "start_up"):
+        print("usage: measure.py transfer|flatness|crossing|chain|trim|start_up", file=sys.stderr)
         return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     log = folder / "run.log"
     try:
-        if not log.is_file():
-            raise MeasureError(f"no {log}")
-        text = log.read_text()
+        text = read_log(log)
         if argv[1] == "transfer":
             figures = transfer_figures(text)
         elif argv[1] == "flatness":
@@ -387,6 +635,8 @@ def main(argv):
             figures = crossing_figures(text)
         elif argv[1] == "chain":
             figures = chain_figures(text)
+        elif argv[1] == "start_up":
+            figures = start_up_figures(text)
         else:
             figures = trim_figures(text)
     except MeasureError as error:

@@ -5,18 +5,12 @@ transfer: detector output against ripple amplitude, both ranges
 .include fixture.sp
 
 * ==============================================================================
-* Schedule, 20 MHz, code 29
+* Ripple, 20 MHz, amplitude set from the control section
 * ==============================================================================
-* 0 to 2.4 us at zero ripple, then 10 to 50 mVpp low in steps of 2 us.
-* The range change at 12.4 us gets 4 us, because the filter falls from
-* full scale to the bottom of the high range through a diode whose current
-* drops, then 100 to 250 mVpp high in steps of 2 us.  Each output is the
-* mean over the last 0.4 us of its step, when the slow filter pole (about
-* 350 ns) has settled to within 1 % of the step.
-Vamp   amp    0      pwl(0 0 2.4u 0 2.401u 0.01 4.4u 0.01 4.401u 0.02 6.4u 0.02 6.401u 0.03
-+                        8.4u 0.03 8.401u 0.04 10.4u 0.04 10.401u 0.05 12.4u 0.05
-+                        16.4u 0.05 16.401u 0.10 18.4u 0.10 18.401u 0.15 20.4u 0.15 20.401u 0.20
-+                        22.4u 0.20 22.401u 0.25 24.4u 0.25)
+* The amplitude steps through a 1 ns RC, as a PWL edge would.
+Vamps  amps   0      0
+Ramp   amps   amp    1k
+Camp   amp    0      1p
 Vfreq  freq   0      20e6
 
 * ==============================================================================
@@ -24,73 +18,136 @@ Vfreq  freq   0      20e6
 * ==============================================================================
 Vens   ens    0      pwl(0 0 0.1u 0 0.1002u {vdig})
 Ren    ens    en     1k
-Vrgs   rgs    0      pwl(0 0 12.4u 0 12.4002u {vdig})
+Vrgs   rgs    0      0
 Rrg    rgs    range  1k
 .param code=29
 .include code_inputs.sp
+.csparam vdig={vdig}
+
+* ==============================================================================
+* Schedule
+* ==============================================================================
+* Zero ripple from EN, then 10 to 50 mVpp low, the range change, and 50 to
+* 250 mVpp high.  Each condition is held until the means of DET - REP over
+* its last two 0.4 us windows (eight ripple periods each) agree within 0.2 %
+* of the later one or 0.1 mV, whichever is larger, checked every 0.2 us
+* from 1.2 us after the step.  A point still moving after 12 us is printed
+* as it stands and the run ends there, so measure.py refuses it.
+*
+* CLK is held low, because the comparator's decisions take three quarters
+* of the run time and its kickback hardly moves the mean of DET - REP.  With
+* CLK held and a 2 ns step, every point at tt reads within 0.12 mV of a run
+* with CLK and a 0.5 ns step, and both slopes within 0.05 %.  DET's
+* peak-to-peak is then the filter's residual ripple alone.
 
 .control
 set num_threads=1
 save xdut.det xdut.rep
-tran 10n 24.4u 0 0.5n
-let d = v(xdut.det) - v(xdut.rep)
-let r = v(xdut.rep)
+alter @vclk[pulse] = [ 0 0 1 0.2n 0.2n 24.8n 50n ]
+
+compose amps   values 0 0.01 0.02 0.03 0.04 0.05 0.05 0.10 0.15 0.20 0.25
+compose ranges values 0 0    0    0    0    0    1    1    1    1    1
+let first_check = 2.0u
+let later_check = 1.2u
+let interval = 0.2u
+let most_checks = 55
+
+let point = 0
 let bad = 0
-
-* zero-ripple output and replica level
-let out = -99
-meas tran out avg d from=2.0u to=2.4u
-if out = -99
-  let bad = 1
-end
-let rep_zero = -99
-meas tran rep_zero avg r from=2.0u to=2.4u
-if rep_zero = -99
-  let bad = 1
-end
-let zero_output_mv = out * 1000
-
-* five points a range
-let k = 0
-while k < 5
-  let ts = 4.0e-6 + 2.0e-6 * k
-  let te = ts + 0.4e-6
-  let a = 0.01 * (k + 1)
-  let out = -99
-  meas tran out avg d from=$&ts to=$&te
-  if out = -99
-    let bad = 1
+let t = first_check
+stop when time > $&t
+tran 10n 200u 0 2n
+while point < length(amps)
+  let a = amps[point]
+  let checks = 0
+  let settled = 0
+  while settled = 0
+    let d_first = -99
+    let d_second = -99
+    let tm = t - 0.4u
+    let ts = t - 0.8u
+    let d = v(xdut.det) - v(xdut.rep)
+    meas tran d_first avg d from=$&ts to=$&tm
+    meas tran d_second avg d from=$&tm to=$&t
+    if d_first = -99 | d_second = -99
+      let bad = 1
+      break
+    end
+    let tolerance = 0.002 * abs(d_second)
+    if tolerance < 1e-4
+      let tolerance = 1e-4
+    end
+    if abs(d_second - d_first) <= tolerance
+      let settled = 1
+    else
+      let checks = checks + 1
+      if checks > most_checks
+        break
+      end
+      let t = t + interval
+      delete all
+      stop when time > $&t
+      resume
+    end
   end
-  echo "point low $&a $&out"
-  let ts = 16.0e-6 + 2.0e-6 * k
-  let te = ts + 0.4e-6
-  let a = 0.05 * (k + 1)
-  let out = -99
-  meas tran out avg d from=$&ts to=$&te
-  if out = -99
-    let bad = 1
+  if bad = 1
+    break
   end
-  echo "point high $&a $&out"
-  let k = k + 1
+
+  * printed as settle check and point
+  if point = 0
+    echo "point zero 0 $&t $&d_first $&d_second"
+    let rep_zero = -99
+    meas tran rep_zero avg xdut.rep from=$&tm to=$&t
+  else
+    if ranges[point] = 0
+      echo "point low $&a $&t $&d_first $&d_second"
+    else
+      echo "point high $&a $&t $&d_first $&d_second"
+    end
+  end
+  if settled = 0
+    break
+  end
+
+  * residual ripple at the top of each range
+  if point = 5
+    let det_pp_low = -99
+    meas tran det_pp_low pp xdut.det from=$&tm to=$&t
+  end
+  if point = 10
+    let det_pp_high = -99
+    meas tran det_pp_high pp xdut.det from=$&tm to=$&t
+    let rep_top = -99
+    meas tran rep_top avg xdut.rep from=$&tm to=$&t
+    break
+  end
+
+  * next condition
+  let point = point + 1
+  let a = amps[point]
+  alter vamps dc = $&a
+  if ranges[point] > ranges[point - 1]
+    alter vrgs dc = $&vdig
+  end
+  let t = t + later_check
+  delete all
+  stop when time > $&t
+  resume
 end
 
-* residual ripple and replica shift at full scale
-let detpp = -99
-meas tran detpp pp v(xdut.det) from=12.0u to=12.4u
-let rep_top = -99
-meas tran rep_top avg r from=24.0u to=24.4u
-let dethpp = -99
-meas tran dethpp pp v(xdut.det) from=24.0u to=24.4u
-if detpp = -99 | rep_top = -99 | dethpp = -99
-  let bad = 1
-end
-if bad = 0
-  let det_pp_low_mv = detpp * 1000
-  let det_pp_high_mv = dethpp * 1000
-  let rep_shift_mv = (rep_top - rep_zero) * 1000
-  print zero_output_mv det_pp_low_mv det_pp_high_mv rep_shift_mv
-else
+if bad = 1
   echo "error a measure failed"
+end
+if settled = 1 & point = 10
+  if rep_zero = -99 | rep_top = -99 | det_pp_low = -99 | det_pp_high = -99
+    echo "error a measure failed"
+  else
+    let det_pp_low_mv = det_pp_low * 1000
+    let det_pp_high_mv = det_pp_high * 1000
+    let rep_shift_mv = (rep_top - rep_zero) * 1000
+    print det_pp_low_mv det_pp_high_mv rep_shift_mv
+  end
 end
 .endc
 .end

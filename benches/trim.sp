@@ -8,15 +8,26 @@ trim: binary-search trim at 30 mVpp, reads after trim, detection time
 * Schedule
 * ==============================================================================
 * 0.1 us EN, 0.15 us reset released, 1.6 us start.  The search holds 30 mVpp
-* and ends about 4.7 us after start.  It stays for one 1.6 us beat of ripple
-* and clock at the trimmed code.  Trimmed reads at 28, 32, 29 and 31 mVpp
-* run in 1.8 us steps from 8.2 us, all at 20.625 MHz, and each step's last
-* 16 reads are judged.  At 15.4 us the ripple stops and the frequency moves
-* to 20 MHz, and at 16.4 us it steps to 50 mVpp.
-Vamp   amp    0      pwl(0 0.03 8.2u 0.03 8.201u 0.028 10.0u 0.028 10.001u 0.032 11.8u 0.032
-+                        11.801u 0.029 13.6u 0.029 13.601u 0.031 15.4u 0.031 15.401u 0
-+                        16.4u 0 16.401u 0.05)
-Vfreq  freq   0      pwl(0 20.625e6 15.4u 20.625e6 15.401u 20e6)
+* and ends at 6.325 us.  From 6.6 us it stays for one 1.6 us beat of ripple
+* and clock at the trimmed code.  Trimmed reads follow at 28, 31, 29 and
+* 32 mVpp from 8.2 us, all at 20.625 MHz, and each step's last 16 reads
+* are judged.  Every step reaches its level from the side of a wrong read
+* (falling into a pass level, rising into a fail level), so a read taken
+* before DET has settled can only add wrong reads.  DET settles with a time
+* constant of about 0.35 us, so each step is held for its size: 2.0 us for
+* 28 and 31 mVpp, 1.6 us for 29 mVpp and 2.2 us for 32 mVpp.  The
+* 28 and 32 mVpp steps give the slope, so DET - REP must agree within 1 mV
+* over the two 0.4 us halves of their judged reads.  That leaves the
+* levels about 0.4 mV from settled, under 3 % of the slope.
+* At 16.0 us the ripple stops and the frequency moves to 20 MHz.  DET
+* falls slowest here, towards the quiescent diode, so the zero-ripple reads
+* from 18.4 us are judged pass and DET - REP must agree within 1 mV over
+* their two halves before the step to 50 mVpp at 19.2 us counts.  1 mV is
+* a third of an LSB and moves the first fail read of the step by a few ns.
+Vamp   amp    0      pwl(0 0.03 8.2u 0.03 8.201u 0.028 10.2u 0.028 10.201u 0.031 12.2u 0.031
++                        12.201u 0.029 13.8u 0.029 13.801u 0.032 16.0u 0.032 16.001u 0
++                        19.2u 0 19.201u 0.05)
+Vfreq  freq   0      pwl(0 20.625e6 16.0u 20.625e6 16.001u 20e6)
 
 * ==============================================================================
 * Enable, range and search control
@@ -59,19 +70,24 @@ Corng  out_of_range 0 10f
 .model trim_logic    d_cosim simulation="ivlng" sim_args=["rtl/trim_search.vvp"] delay=0.3n
 
 * Trapezoidal integration gives false alternating decisions in long
-* comparator runs; gear is the cheapest cure.
+* comparator runs; gear is the cheapest cure.  KLU gives the same points
+* as the default solver in about two thirds of the time.
 .option method=gear
+.option klu
 
 .control
 set num_threads=1
 set xtrtol=7
 save fail half dhalf code5 code4 code3 code2 code1 code0 trim out_of_range xdut.thr xdut.rep xdut.det xdut.foot
 cd $ROOT/build
-tran 50n 17.4u 0 0.5n
+* The 1 ns step bound is for the 20 MHz ripple.  Without one DET - REP read
+* 2.8 mV low at 28 mVpp; 1 ns reads within 0.1 mV of 0.25 ns.
+tran 50n 20.2u 0 1n
 
 let thr_rep = v(xdut.thr) - v(xdut.rep)
 let det_rep = v(xdut.det) - v(xdut.rep)
 let foot_rep = v(xdut.foot) - v(xdut.rep)
+let det_thr = v(xdut.det) - v(xdut.thr)
 let bit = v(dhalf)[0]
 let code = 32 * (v(code5) gt bit) + 16 * (v(code4) gt bit) + 8 * (v(code3) gt bit) + 4 * (v(code2) gt bit) + 2 * (v(code1) gt bit) + (v(code0) gt bit)
 let trimming = v(trim) gt bit
@@ -84,16 +100,16 @@ let read_threshold = v(half)[0]
 * each decision and read about 1 mV low.
 let out28 = -99
 let out32 = -99
-meas tran out28 avg det_rep from=9.2u to=10.0u
-meas tran out32 avg det_rep from=11.0u to=11.8u
+meas tran out28 avg det_rep from=9.4u to=10.2u
+meas tran out32 avg det_rep from=15.2u to=16.0u
 if out28 = -99 | out32 = -99
   echo "error a measure failed"
 end
 let thr28 = 0
 let foot28 = 0
 let level_count = 0
-let level_time = 9.2e-6
-while level_time < 9.99e-6
+let level_time = 9.4e-6
+while level_time < 10.19e-6
   let thr_point = -99
   let foot_point = -99
   meas tran thr_point find thr_rep at=$&level_time
@@ -112,12 +128,40 @@ else
   echo "error the threshold was sampled $&level_count times"
 end
 echo "threshold $&read_threshold"
-echo "segment 9.2e-6 10.0e-6 pass"
-echo "segment 11.0e-6 11.8e-6 fail"
-echo "tight 12.8e-6 13.6e-6 pass"
-echo "tight 14.6e-6 15.4e-6 fail"
-echo "step 16.4e-6"
-echo "search_end 6.6e-6"
+echo "segment 9.4e-6 10.2e-6 pass"
+echo "tight 11.4e-6 12.2e-6 fail"
+echo "tight 13.0e-6 13.8e-6 pass"
+echo "segment 15.2e-6 16.0e-6 fail"
+echo "segment 18.4e-6 19.2e-6 pass"
+echo "step 19.2e-6"
+echo "search_end 6.5e-6"
+
+* DET - REP over both halves of every judged window: the slope and zero
+* pairs must agree, the tight pairs are printed only
+compose window_starts values 9.4e-6 11.4e-6 13.0e-6 15.2e-6 18.4e-6
+let window_index = 0
+while window_index < 5
+  let window_start = window_starts[window_index]
+  let window_middle = window_start + 0.4e-6
+  let window_end = window_start + 0.8e-6
+  let first_half = -99
+  let second_half = -99
+  meas tran first_half avg det_rep from=$&window_start to=$&window_middle
+  meas tran second_half avg det_rep from=$&window_middle to=$&window_end
+  if first_half = -99 | second_half = -99
+    echo "error a measure failed"
+  end
+  if window_index = 4
+    echo "zero_settle $&window_start $&window_middle $&window_end $&first_half $&second_half"
+  else
+    if window_index = 1 | window_index = 2
+      echo "read_settle $&window_start $&window_middle $&window_end $&first_half $&second_half"
+    else
+      echo "level_settle $&window_start $&window_middle $&window_end $&first_half $&second_half"
+    end
+  end
+  let window_index = window_index + 1
+end
 
 * Drift of the threshold's base over the search trials, from the MSB trial
 * (3.55 us) to the end of the search (6.3 us).  REP is the replica's output
@@ -134,12 +178,16 @@ if rep_end = -99 | rep_high = -99 | rep_low = -99
 end
 echo "rep_span $&rep_end $&rep_high $&rep_low"
 
-* DET - THR at every rising CLK edge, as the comparator samples it, at the
-* trimmed code and 30 mVpp (6.6 to 8.2 us, one period of the 625 kHz beat
-* between ripple and clock)
+* DET - THR at every rising CLK edge, as the comparator samples it, from
+* the MSB trial to the end of the beat at the trimmed code and 30 mVpp
+* (6.6 to 8.2 us, one period of the 625 kHz beat between ripple and clock).
+* The search reads give the untrimmed trip: the lowest code read pass and
+* the highest read fail bracket THR - REP at the trip for 30 mVpp, the
+* middle of DET - THR at those two edges is the comparator's offset in the
+* chip, and the slope between the 28 and 32 mVpp levels turns the distance
+* to code 29 into amplitude.
 echo "ripple_window 6.6e-6 8.2e-6"
-let det_thr = v(xdut.det) - v(xdut.thr)
-let edge_time = 6.625e-6
+let edge_time = 3.625e-6
 while edge_time < 8.2e-6
   let edge_value = -99
   meas tran edge_value find det_thr at=$&edge_time

@@ -15,9 +15,11 @@ XMTD  ib    ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.5  nf=1  ad=
 XMT   tail  ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=80    l=0.5  nf=8  ad=23.2  as=23.2  pd=160   ps=160
 XMEN  ib    en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* input pair, 0.67 uA/um, gm/ID 15 (tt), pfet L=0.35 table
-XMA   outa  ina   tail tail sky130_fd_pr__pfet_01v8     w=100   l=0.35 nf=10 ad=29    as=29    pd=200   ps=200
-XMB   outb  inb   tail tail sky130_fd_pr__pfet_01v8     w=100   l=0.35 nf=10 ad=29    as=29    pd=200   ps=200
+* input pair, 1 uA/um, pfet L=0.35 table.  64 um rather than 100 um,
+* because its gates load the stage-1 output through the coupling capacitor
+* and set the stage-1 pole, and in weak inversion the width buys little gm.
+XMA   outa  ina   tail tail sky130_fd_pr__pfet_01v8     w=64    l=0.35 nf=10 ad=18.6  as=18.6  pd=128   ps=128
+XMB   outb  inb   tail tail sky130_fd_pr__pfet_01v8     w=64    l=0.35 nf=10 ad=18.6  as=18.6  pd=128   ps=128
 
 * diode loads, gain is gm(pair) / gm(diode), lvt L=1
 XLA   outa  outa  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
@@ -68,14 +70,12 @@ XBLB  outb  bref  vss  vss  sky130_fd_pr__nfet_01v8     w={wbleed} l=1 nf={nfble
 * resistor while SETTLE is high.
 .subckt amplifier ina inb outa outb vb1 vb2 vr ib1 ib2 settle en vdd vss
 
-* stage 1, 200 uA tail, bleed 64 % (64 of 100 uA a side), diode 36 uA.  The
-* diode was narrowed from W=2.4 to 1.9 for about 12 % more gain once the core
-* was extracted, because the wiring on the coupling nodes costs that much.
+* stage 1, 200 uA tail, bleed 64 % (64 of 100 uA a side), diode 36 uA.
 * Its swing is small, so the deep bleed costs no linearity.  The pair keeps
 * 0.24 V of drain margin at ss, 1.62 V, 125 C and 0.30 V at a 1.49 V rail.
 * Stage 1 carries the larger share of the gain (gm ratio 7.2 at tt), and the
 * larger tail keeps its output pole near 100 MHz against the stage-2 gates.
-X1    ina   inb   o1a   o1b   ib1   vb1   en    vdd   vss   amplifier_stage_bled wload=1.9 wbleed=14 nfbleed=7 wtail=120 nftail=12
+X1    ina   inb   o1a   o1b   ib1   vb1   en    vdd   vss   amplifier_stage_bled wload=2.4 wbleed=14 nfbleed=7 wtail=120 nftail=12
 
 * coupling into stage 2
 XC1A  g2a   o1a   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -85,11 +85,10 @@ XR1B  g2b   vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=176.7
 XS1A  g2a   settle vb2  vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS1B  g2b   settle vb2  vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* stage 2, unbled diode at 24 uA/um and VGS 0.92 V (tt), gain near 3.5
+* stage 2, unbled diode at 27 uA/um, gain near 3.5
 * Any bleed here cuts the diode off on the falling half of a full-scale swing,
 * and the sink then pulls the output low, so the low range bends upwards.
-* The lower gain gives the wide diode 0.13 V less VGS than at gain 4.4.
-X2    g2a   g2b   o2a   o2b   ib2   en    vdd   vss   amplifier_stage wload=2.8
+X2    g2a   g2b   o2a   o2b   ib2   en    vdd   vss   amplifier_stage wload=2.5
 
 * coupling into the rectifier
 XC2A  outa  o2a   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

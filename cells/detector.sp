@@ -16,10 +16,8 @@ XMRB  rect  inb   vss   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=2.9  as
 XMPD  rect  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=25  l=0.35 nf=5 ad=7.25 as=7.25 pd=50 ps=50
 XMPM  filt  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* filter diode at 3.4 uA/um and 5 pF, a first pole near 150 ns.  W=1.2
-* rather than 1.4 wins back part of the slope that the extracted amplifier
-* wiring costs; W=1.0 won it all but cost 0.45 % FS of high-range linearity.
-XMF   filt  filt  vss   vss  sky130_fd_pr__nfet_01v8 w=1.2 l=2   nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* filter diode at 2.9 uA/um and 5 pF, a first pole near 150 ns
+XMF   filt  filt  vss   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=2   nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XCF   filt  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * second pole, 42 kohm and 5 pF, about 210 ns
@@ -29,8 +27,13 @@ XC2   out   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * start-up boost
 * While SETTLE is high a 4x mirror copy joins the filter current and R2 is
 * shorted, so Cf and C2 charge at 20 uA instead of 4 uA and both outputs
-* reach their level within SETTLE.  Signal and replica carry the same boost.
+* reach their level within SETTLE.  A 4x copy of the filter diode takes the
+* boost at the same density, so the boosted level is the quiescent one.
+* Without it both outputs settled 0.1 V high at tt and fell back for over
+* 2 us after SETTLE.  Signal and replica carry the same boost.
 XMPB  boost rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=20  l=0.35 nf=4 ad=5.8  as=5.8  pd=40 ps=40
 XSB   boost settle filt vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSR2  filt  settle out  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFB  fdb   filt  vss   vss  sky130_fd_pr__nfet_01v8 w=5.6 l=2   nf=4 ad=1.62 as=1.62 pd=13.5 ps=13.5
+XSFB  fdb   settle filt vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends detector

@@ -30,6 +30,11 @@ XCAB  attb  vss   sky130_fd_pr__cap_mim_m3_1 w=79.8 l=79.8
 XRTA  atta  vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=122.9
 XRTB  attb  vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=122.9
 
+* Catt plates precharged with the gates, because through 115 kohm alone they
+* take about 1.5 us to reach VB1 and hold VB1 down for as long
+XSTA  atta  settle vb1  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSTB  attb  settle vb1  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * range switches, 20 um keeps Ron Catt well under 1 ns
 XHA   atta  high  ga    vss   sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40 ps=40
 XHB   attb  high  gb    vss   sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40 ps=40

@@ -19,7 +19,7 @@ XMgp2      gate_b     EN         VDD        VDD  sky130_fd_pr__pfet_01v8 w=0.5  
 
 * The evaluation ends as soon as the decision is held (done_hold), not at the
 * falling CLK edge. The input pair then gives its channel charge back within
-* a few ns, so the kick on THR (40 kohm, 1 pF) has decayed by the next edge.
+* a few ns, so the kick on THR has decayed by the next edge.
 * eval_m = nor(gate_b, done_hold)
 XMen1      eval_m     gate_b     VSS        VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XMen2      eval_m     done_hold  VSS        VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -75,11 +75,14 @@ XMinn      drain_n    INN        tail       VSS  sky130_fd_pr__nfet_01v8 w=20   
 
 * Kickback cancellation. Each gate sees a MOS capacitor whose channel empties
 * as eval rises, giving back the charge that the input device draws as the
-* tail falls. Without it THR (40 kohm, 1 pF) dips by up to 20 mV during the
-* decision and the trip point moves by -7 to -11 mV; with w=5.6 it stays
-* within -1.4 to +0.9 mV over the corners, 0.6 to 1.2 V and a 10 to 40 kohm tap.
+* tail falls. THR is the string tap with 0.6 pF to FOOT, which the buffer
+* loop holds only slowly, so during the decision THR has far less
+* capacitance than DET (5 pF). Its capacitor is therefore wider: with 5.6 on
+* both inputs the trip sat at -5.3 mV at tt in the chip's THR network, with
+* 8 it sits within -0.4 to +0.7 mV over the corners at code 29, with REP
+* from 0.6 to 0.83 V.
 XMkp       eval       INP        eval       VSS  sky130_fd_pr__nfet_01v8 w=5.6  l=0.4  ad=1.624 as=1.624 pd=11.78 ps=11.78
-XMkn       eval       INN        eval       VSS  sky130_fd_pr__nfet_01v8 w=5.6  l=0.4  ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMkn       eval       INN        eval       VSS  sky130_fd_pr__nfet_01v8 w=8    l=0.4  ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * cross-coupled pair, out_p falls when INP wins
 * Latch mismatch adds about 1.4 mV sigma in quadrature. Larger latch devices

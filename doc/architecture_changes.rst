@@ -143,3 +143,62 @@ specification.
        1.06 V before.  The stage-2 pair keeps 0.14 V of drain margin at
        ss, 1.62 V, 125 C.  The bias tree's sinks are W=4, L=2 units, which
        halves the pull of the rail on the tail currents.
+
+3 Changes for start-up and settled figures
+------------------------------------------
+
+The review of the second and third milestones found that figures were read
+before the circuit had settled and that start-up was slower than recorded
+(findings M4-1 and M4-5 of the review table).  The changes below answer
+them.  None of them moves the detector law, the replica's match to the
+signal detector or any limit of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Block
+     - Plan
+     - Change and reason
+   * - sense_core
+     - VB1 and VB2 from 10 uA into 30 kohm.
+     - 40 uA into 7.5 kohm, with a pfet diode four times as wide, so each
+       level is unchanged and its source resistance is a quarter.  VB1
+       charges both Catt plates and both gates, about 33 pF, and at 10 uA
+       it was still rising 7 us after EN at ff_hot.  VB2 takes the kick of
+       the stage-1 outputs through the coupling capacitors at EN, and at
+       10 uA it held the stage-2 bias 30 mV off for over 2 us at ss_cold,
+       which reached the rectifier gates as a common-mode drift.  The two
+       generators add 60 uA to the supply current.
+   * - input_network
+     - Catt top plates return to VB1 through their own 115 kohm.
+     - A settle switch beside each return resistor, as on the gates, so
+       the plates reach VB1 within SETTLE instead of through a 1.5 us time
+       constant that held VB1 down for as long.
+   * - detector
+     - While SETTLE is high a 4x mirror copy joins the filter current and
+       R2 is shorted.
+     - A 4x copy of the filter diode is switched in beside it for the same
+       time, so the boosted current meets the quiescent current density
+       and the filter nodes reach their quiescent level.  Without it DET
+       and REP settled about 0.1 V high at tt and fell back through the
+       diode at its quiescent current for over 2 us after SETTLE, and
+       DET - REP converged with them.
+   * - benches
+     - flatness on the top cell, with one schedule of five frequencies.
+     - flatness runs bias_tree and sense_core with their loads (the
+       comparator and buffer gates and the wiring between blocks), one run
+       a point from EN, and reads the mean of DET - REP over the last
+       0.4 us of the run once the 0.4 us before it agrees within 0.2 %.
+       A run that does not agree is run again 4 us longer, at most twice,
+       and a point still moving fails its row.  DET - REP does not depend
+       on the DAC or the comparator except through those loads, and the
+       top cell costs about fifteen times the CPU time a microsecond.
+   * - benches
+     - No start-up row.
+     - start_up runs bias_tree and sense_core from EN with 30 mVpp at
+       20 MHz on the low range and prints the error of DET - REP 3 us
+       after EN against its settled level (project row start_up, at most
+       1 %), and, in a run at zero ripple, the distance of each coupled
+       gate and bias from its final level 1.5 us after EN (project row
+       start_up_gates, at most 2 mV).

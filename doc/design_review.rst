@@ -269,3 +269,84 @@ the run that covers it.
      - Benches trimmed to what the circuit needs, measured in doc "Run
        time".
      - The CI log.
+
+3 Findings of the review of the second and third milestones
+------------------------------------------------------------
+
+The landed design was read again as netlists, layout, model and documents,
+and short decks were run on copies of it.  Its findings carry the ids M4-1
+to M4-8.  The changes that answer them are in doc "Changes to the plan",
+section 3, and were reviewed in turn by one reviewer who read only the
+specification, the plan and the change; its findings carry the ids V1
+onwards.  The following table gives each finding, its severity, the fix and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M4-1
+     - flatness read each frequency after 1.2 us, before the filter had
+       settled.  Held 8 us at ff_hot the low range read -3.43 dB against
+       the bench's -2.64 dB.
+     - serious
+     - One run a point from EN on bias_tree and sense_core, read once two
+       successive 0.4 us means agree within 0.2 %, else run longer, and a
+       point that never agrees fails.  Then more 50 MHz gain at ff_hot
+       from the shorter wiring and a narrower stage-2 pair.
+     - FLATNESS_COVER
+   * - M4-2
+     - The comparator's in-circuit offset is three to four times the
+       fixture's, and the untrimmed error assumed none.
+     - serious
+     - COMPARATOR_FIX
+     - COMPARATOR_COVER
+   * - M4-3
+     - The floorplan ran RA and RB 271 um, with 168 to 190 fF on each
+       coupling node, and schematic sizes made up for it.
+     - serious
+     - sense_core redrawn in signal order from an explicit table of rows,
+       tracks and columns, with matched nets on mirrored tracks.  The
+       stage-1 load (W=2.4) and the filter diode (W=1.4) are back at their
+       sizes before extraction.
+     - LAYOUT_COVER
+   * - M4-4
+     - The detector mirrors' outputs sat 5.79 and 1.93 um from their
+       diodes' centroids, one replica unit half under a plate edge.
+     - serious
+     - Each 1:5 output at its own diode's centroid, no plate over the
+       detector rows.
+     - The layout of sense_core (doc "sense_core layout", section 3), LVS
+       and the centroid fault in sense_core's sign-off.  The replica
+       offset over mismatch was not measured again (replica_offset_sigma
+       on the pending list).
+   * - M4-5
+     - VB1 still rose 7 us after EN at ff_hot, and DET - REP was 2.7 %
+       low 3 us after EN.  No row watched start-up.
+     - serious
+     - Settle switches on the Catt plates, VB1 and VB2 at 40 uA into
+       7.5 kohm, and a switched 4x filter diode under the start-up boost.
+     - STARTUP_COVER
+   * - M4-6
+     - The triangle reading and the trimmed-trip spread are model records
+       with no transistor counterpart.
+     - minor
+     - Left to the fifth milestone.
+     - Open, on the pending list (model_records_on_transistors).
+   * - M4-7
+     - The model's tests pass with a doubled noise estimate, swapped
+       sigmas, a flipped flatness sign or an inverted triangle ratio.
+     - minor
+     - Left to the fifth milestone.
+     - Open, on the pending list (model_known_answer_cases).
+   * - M4-8
+     - The whole run took 229 CPU minutes, half of it the trim bench, and
+       would not land on a 2-core machine in 120 minutes.
+     - serious
+     - RUNTIME_FIX
+     - RUNTIME_COVER

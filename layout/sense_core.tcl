@@ -11,9 +11,9 @@
 #   key       device           w     l     schematic devices
 set unit_size {
     rect      nfet_01v8        5     0.5   {detector MRA MRB, sense_core MVRN}
-    fdio      nfet_01v8        1.2   2     {detector MF}
-    dsw       nfet_01v8        2     0.15  {detector SB SR2}
-    isw       nfet_01v8        1     0.15  {input_network SA SB}
+    fdio      nfet_01v8        1.4   2     {detector MF MFB}
+    dsw       nfet_01v8        2     0.15  {detector SB SR2 SFB}
+    isw       nfet_01v8        1     0.15  {input_network SA SB STA STB}
     hsw       nfet_01v8        5     0.15  {input_network HA HB}
     inv1n     nfet_01v8        0.5   0.15  {input_network I1N}
     inv2n     nfet_01v8        1     0.15  {input_network I2N}
@@ -22,7 +22,8 @@ set unit_size {
     vren      pfet_01v8        1     0.15  {sense_core MVRE}
     inv1p     pfet_01v8        1     0.15  {input_network I1P}
     inv2p     pfet_01v8        2     0.15  {input_network I2P}
-    pair      pfet_01v8        10    0.35  {amplifier_stage MA MB, both stages}
+    pair1     pfet_01v8        10    0.35  {amplifier_stage_bled MA MB}
+    pair2     pfet_01v8        6.4   0.35  {amplifier_stage MA MB}
     tail      pfet_01v8        10    0.5   {amplifier_stage MT}
     tref      pfet_01v8        5     0.5   {amplifier_stage MTD, BRP}
     casc      pfet_01v8        8     0.35  {amplifier_stage_bled BRC}
@@ -30,8 +31,8 @@ set unit_size {
     vbsw      pfet_01v8        4     0.15  {sense_core MV1S MV2S}
     vb1d      pfet_01v8        5     0.35  {sense_core MV1}
     vb2d      pfet_01v8        7.75  0.35  {sense_core MV2}
-    load1     nfet_01v8_lvt    1.9   1     {amplifier_stage_bled LA LB}
-    load2     nfet_01v8_lvt    2.8   1     {amplifier_stage LA LB}
+    load1     nfet_01v8_lvt    2.4   1     {amplifier_stage_bled LA LB}
+    load2     nfet_01v8_lvt    2.5   1     {amplifier_stage LA LB}
     bleed     nfet_01v8        2     1     {amplifier_stage_bled BLA BLB BRN}
     asw       nfet_01v8        4     0.15  {amplifier S1A S1B S2A S2B}
     vbdis     nfet_01v8        1     0.15  {sense_core MV1D MV2D}
@@ -41,211 +42,309 @@ set unit_size {
 # Resistors are straight res_high_po bars in series.
 #   key       length of one bar  bars  schematic
 set bar_size {
-    rbias     30.725             4     {input_network RA RB RTA RTB, 122.9 um}
-    rfilt     21.05              2     {detector R2, 42.1 um}
-    rcoup     29.45              6     {amplifier R1A R1B R2A R2B, 176.7 um}
-    rvb       15.65              2     {sense_core RV1 RV2, 31.3 um}
+    rbias     20.485             6     {input_network RA RB RTA RTB, 122.9 um}
+    rcoup     17.67              10    {amplifier R1A R1B R2A R2B, 176.7 um}
+    rfilt     10.525             4     {detector R2, 42.1 um}
+    rvb       15.65              2     {sense_core RV1A to RV2D, 31.3 um}
 }
 
-# MIM capacitors, square, top plate net first, in tiers stacked from the
-# bottom.  The first plate of a tier sits at the outer edge of its column and
-# a second one beside it, inwards.  The VSS plates of the attenuator and
-# filter capacitors lie over the rows as a shield, and CC with its VDD plate
-# sits above them.
-#   name      side   tier  top      bottom   edge
-set mim_list {
-    CAA       left   1     atta     vss      79.8
-    CF_s      left   2     filt_s   vss      50
-    C2_s      left   3     det      vss      50
-    CC        left   4     ga       vdd      38.73
-    C1A       left   5     g2a      o1a      31.6
-    C1B       left   5     g2b      o1b      31.6
-    C2A       left   6     ra       o2a      31.6
-    C2B       left   6     rb       o2b      31.6
-    CAB       right  1     attb     vss      79.8
-    CF_r      right  2     filt_r   vss      50
-    C2_r      right  3     rep      vss      50
-    CD        right  4     gb       vss      38.73
-    CVR       right  4     vr       vss      31.6
-    CV2       right  5     vb2      vss      50
-    CV1       right  5     vb1      vss      22.4
+# MIM capacitors, square, top plate net first
+#   name      top      bottom   edge
+set mim_size {
+    CAA       atta     vss      79.8
+    CAB       attb     vss      79.8
+    CC        ga       vdd      38.73
+    CD        gb       vss      38.73
+    C1A       g2a      o1a      31.6
+    C1B       g2b      o1b      31.6
+    C2A       ra       o2a      31.6
+    C2B       rb       o2b      31.6
+    CF_s      filt_s   vss      50
+    CF_r      filt_r   vss      50
+    C2_s      det      vss      50
+    C2_r      rep      vss      50
+    CV1       vb1      vss      22.4
+    CV2       vb2      vss      50
+    CVR       vr       vss      31.6
 }
 
 # ==============================================================================
-# Floorplan
+# Rows
 # ==============================================================================
-# Each row lists its units from left to right as {key gate left right}, and
-# a resistor row lists chains as {key bars end_a end_b}.  Rows are drawn
-# from the bottom up.  Nets of signal and replica end in _s and _r.
+# Rows are listed from the bottom up in the order of the signal.  A unit is
+# {key gate left right} and a resistor chain {key end_a end_b}.  Nets of the
+# signal detector end in _s and of the replica in _r.  Side A of the
+# amplifier and the signal sit on the left, side B and the replica on the
+# right.
 
-# rectifier pairs and the VR diode, common centroid with dummies
+# A half row with its mirror image, in which side A and the signal become
+# side B and the replica, and the terminals of each unit change places.
+proc mirrored {half {middle {}}} {
+    set swap {atta attb ga gb o1a o1b ra rb det rep filt_s filt_r boost_s boost_r fdb_s fdb_r}
+    set swap [dict merge [dict create {*}$swap] [dict create {*}[lreverse $swap]]]
+    set other {}
+    foreach unit [lreverse $half] {
+        set unit [lmap net $unit {expr {[dict exists $swap $net] ? [dict get $swap $net] : $net}}]
+        lappend other [concat [lrange $unit 0 end-2] [lreverse [lrange $unit end-1 end]]]
+    }
+    return [concat $half $middle $other]
+}
+
+# coupling, attenuator and re-bias of the gates
+set row_input_resistors [mirrored {
+    {rbias  atta   vb1}
+    {rbias  ga     vb1}
+}]
+
+set row_input_switches [concat {
+    {inv1n  range   rangeb  vss}
+    {inv2n  rangeb  high    vss}
+    {isw    settle  atta    vb1}
+    {isw    settle  ga      vb1}
+} [lrepeat 2 {hsw high atta ga} {hsw high attb gb} {hsw high attb gb} {hsw high atta ga}] {
+    {isw    settle  vb1     gb}
+    {isw    settle  vb1     attb}
+    {vbdis  enb     vb1     vss}
+    {enn    en      enb     vss}
+}]
+
+# Stage 1.  The bleed sinks are ABBAABB, then load A, the bleed reference and
+# load B, then the first seven mirrored with A and B exchanged, so both
+# sides share one centroid.
+set row_stage1_loads [mirrored {
+    {bleed  vss   vss   vss}
+    {bleed  bref  o1a   vss}
+    {bleed  bref  o1b   vss}
+    {bleed  bref  o1b   vss}
+    {bleed  bref  o1a   vss}
+    {bleed  bref  o1a   vss}
+    {bleed  bref  o1b   vss}
+    {bleed  bref  o1b   vss}
+    {load1  o1a   o1a   vss}
+} {{bleed bref bref vss}}]
+
+proc pair_row {stage gate_a gate_b} {
+    set row [list [list pair$stage tail$stage tail$stage tail$stage]]
+    foreach side {a b b a a b b a a b b a a b b a a b b a} {
+        set gate [expr {$side eq "a" ? $gate_a : $gate_b}]
+        lappend row [list pair$stage $gate o$stage$side tail$stage]
+    }
+    lappend row [list pair$stage tail$stage tail$stage tail$stage]
+    return $row
+}
+set row_stage1_pair [pair_row 1 ga gb]
+
+set row_stage1_tail [concat \
+    {{tail vdd vdd vdd}} \
+    [lrepeat 6 {tail ib1 tail1 vdd}] \
+    {{tref ib1 ib1 vdd} {tref ib1 bsrc vdd}} \
+    [lrepeat 6 {tail ib1 tail1 vdd}] \
+    {{tail vdd vdd vdd}} \
+    {{aen en ib1 vdd} {aen en enb vdd} {inv1p range rangeb vdd}
+     {inv2p rangeb high vdd}} \
+    [lrepeat 4 {vbsw enb s1 vdd}] [lrepeat 8 {vb1d x1 x1 s1}]]
+
+set row_stage1_cascode {
+    {casc  bsrc  bsrc  bsrc}
+    {casc  vb1   bref  bsrc}
+    {casc  bsrc  bsrc  bsrc}
+}
+
+# stage 2 with its coupling re-bias and the VB1 and VB2 drops
+set row_stage2_resistors [concat [lrepeat 4 {rvb x1 vb1}] {
+    {rcoup  g2a    vb2}
+    {rcoup  vb2    g2b}
+} [lrepeat 4 {rvb vb2 x2}]]
+
+set row_stage2_loads {
+    {vbdis  enb     vb2     vss}
+    {asw    settle  g2a     vb2}
+    {load2  vss     vss     vss}
+    {load2  o2a     o2a     vss}
+    {load2  o2b     o2b     vss}
+    {load2  vss     vss     vss}
+    {asw    settle  vb2     g2b}
+}
+
+set row_stage2_pair [pair_row 2 g2a g2b]
+
+set row_stage2_tail [concat \
+    {{tail vdd vdd vdd}} \
+    [lrepeat 4 {tail ib2 tail2 vdd}] \
+    {{tref ib2 ib2 vdd}} \
+    [lrepeat 4 {tail ib2 tail2 vdd}] \
+    {{tail vdd vdd vdd}} \
+    {{aen en ib2 vdd}} [lrepeat 4 {vbsw enb s2 vdd}] [lrepeat 8 {vb2d x2 x2 s2}] \
+    {{vren en ibvr vdd} {vrp ibvr ibvr vdd} {vrp ibvr vr vdd}
+     {vrp ibvr vr vdd} {vrp ibvr ibvr vdd}}]
+
+# rectifier with its coupling re-bias, the VR diode units at both ends
+set row_rectifier_resistors {
+    {rcoup  ra     vr}
+    {rcoup  vr     rb}
+}
+
 set row_rectifier {
-    {rect vss    vss    vss}
-    {rect vr     vr     vss}
-    {rect ra     rect_s vss}
-    {rect vr     rect_r vss}
-    {rect rb     rect_s vss}
-    {rect vr     rect_r vss}
-    {rect vr     rect_r vss}
-    {rect rb     rect_s vss}
-    {rect vr     rect_r vss}
-    {rect ra     rect_s vss}
-    {rect vr     vr     vss}
-    {rect vss    vss    vss}
+    {asw   settle  ra      vr}
+    {rect  vss     vss     vss}
+    {rect  vr      vr      vss}
+    {rect  ra      rect_s  vss}
+    {rect  vr      rect_r  vss}
+    {rect  rb      rect_s  vss}
+    {rect  vr      rect_r  vss}
+    {rect  vr      rect_r  vss}
+    {rect  rb      rect_s  vss}
+    {rect  vr      rect_r  vss}
+    {rect  ra      rect_s  vss}
+    {rect  vr      vr      vss}
+    {rect  vss     vss     vss}
+    {asw   settle  vr      rb}
 }
 
-# filter diodes interdigitated, then switches of detectors and input network
-set row_switch {
-    {fdio  vss     vss     vss}
-    {fdio  filt_s  filt_s  vss}
-    {fdio  filt_r  filt_r  vss}
-    {fdio  vss     vss     vss}
-    {dsw   settle  boost_s filt_s}
-    {dsw   settle  det     filt_s}
-    {dsw   settle  boost_r filt_r}
-    {dsw   settle  rep     filt_r}
-    {isw   settle  ga      vb1}
-    {isw   settle  gb      vb1}
-    {hsw   high    atta    ga}
-    {hsw   high    attb    gb}
-    {hsw   high    attb    gb}
-    {hsw   high    atta    ga}
-    {hsw   high    atta    ga}
-    {hsw   high    attb    gb}
-    {hsw   high    attb    gb}
-    {hsw   high    atta    ga}
-    {inv1n range   rangeb  vss}
-    {inv2n rangeb  high    vss}
-}
-
-# detector mirrors interdigitated signal against replica, VR mirror, inverters
+# Detector mirrors, D diode, B boost copy, M the 1:5 output.  The replica is
+# the signal mirrored about the middle, and each side's output sits at the
+# centroid of its own diode units (positions 9 and 10) and its boost copy.
 proc mirror_row {} {
+    set order {
+        D_s D_s D_r B_s B_r D_r D_r B_s B_r M_s
+        M_r B_s B_r D_s D_s B_s B_r D_s D_r D_r
+    }
     set row {{pmir vdd vdd vdd}}
-    set index 0
-    foreach kind {boost diode boost diode mirror diode boost diode boost diode} {
-        set order [expr {$index % 2 ? {r s} : {s r}}]
-        foreach side $order {
-            switch $kind {
-                diode  {lappend row [list pmir rect_$side rect_$side  vdd]}
-                mirror {lappend row [list pmir rect_$side filt_$side  vdd]}
-                boost  {lappend row [list pmir rect_$side boost_$side vdd]}
-            }
+    foreach unit $order {
+        lassign [split $unit _] kind side
+        switch $kind {
+            D {lappend row [list pmir rect_$side rect_$side  vdd]}
+            M {lappend row [list pmir rect_$side filt_$side  vdd]}
+            B {lappend row [list pmir rect_$side boost_$side vdd]}
         }
-        incr index
     }
     lappend row {pmir vdd vdd vdd}
-    lappend row {vrp ibvr ibvr vdd} {vrp ibvr vr vdd} {vrp ibvr vr vdd} \
-        {vrp ibvr ibvr vdd}
-    lappend row {vren en ibvr vdd} {inv1p range rangeb vdd} {inv2p rangeb high vdd}
     return $row
 }
 set row_mirror [mirror_row]
 
-# re-bias resistors side by side, then the second filter poles
-set row_resistor {
-    {rbias  ga     vb1}
-    {rbias  gb     vb1}
-    {rbias  atta   vb1}
-    {rbias  attb   vb1}
-    {rfilt  filt_s det}
-    {rfilt  filt_r rep}
-}
+# Each filter diode sits amid the four units of its own boost diode, with
+# the settle switches outside, and the replica half mirrors the signal half.
+set row_filter [mirrored {
+    {dsw   settle  det      filt_s}
+    {dsw   settle  boost_s  filt_s}
+    {dsw   settle  fdb_s    filt_s}
+    {fdio  filt_s  fdb_s    vss}
+    {fdio  filt_s  fdb_s    vss}
+    {fdio  filt_s  filt_s   vss}
+    {fdio  filt_s  fdb_s    vss}
+    {fdio  filt_s  fdb_s    vss}
+}]
 
-# lvt loads of both stages and the bleed sinks of stage 1 with their
-# reference in the middle.  The right half of the bleed group is the left
-# half mirrored with A and B exchanged, so both sides share one centroid.
-proc load_row {} {
-    set half {a b b a a b b}
-    set row {{bleed vss vss vss}}
-    foreach side $half {lappend row [list bleed bref o1$side vss]}
-    lappend row {load1 o1a o1a vss} {bleed bref bref vss} {load1 o1b o1b vss}
-    foreach side [lreverse $half] {
-        lappend row [list bleed bref o1[string map {a b b a} $side] vss]
-    }
-    lappend row {bleed vss vss vss}
-    lappend row {load2 vss vss vss} {load2 o2a o2a vss} {load2 o2b o2b vss} \
-        {load2 vss vss vss}
-    lappend row {asw settle g2a vb2} {asw settle g2b vb2} \
-        {asw settle ra vr} {asw settle rb vr}
-    lappend row {vbdis enb vb1 vss} {vbdis enb vb2 vss} {enn en enb vss}
-    return $row
-}
-set row_load [load_row]
+set row_filter_resistors [mirrored {
+    {rfilt  det     filt_s}
+}]
 
-# input pairs ABBA, each in its own n-well on its tail
-proc pair_row {stage gate_a gate_b} {
-    set row [list [list pair tail$stage tail$stage tail$stage]]
-    foreach side {a b b a a b b a a b b a a b b a a b b a} {
-        set gate [expr {$side eq "a" ? $gate_a : $gate_b}]
-        lappend row [list pair $gate o$stage$side tail$stage]
-    }
-    lappend row [list pair tail$stage tail$stage tail$stage]
-    return $row
-}
-set row_pair1 [pair_row 1 ga gb]
-set row_pair2 [pair_row 2 g2a g2b]
-
-# bleed cascode, bulk on its own source
-set row_cascode {
-    {casc bsrc bsrc bsrc}
-    {casc vb1  bref bsrc}
-    {casc bsrc bsrc bsrc}
-}
-
-# tail mirrors with their diodes and the bleed reference in the middle,
-# then enables and the VB1 and VB2 diodes
-proc tail_row {} {
-    set row {{tail vdd vdd vdd}}
-    lappend row {*}[lrepeat 6 {tail ib1 tail1 vdd}]
-    lappend row {tref ib1 ib1 vdd} {tref ib1 bsrc vdd}
-    lappend row {*}[lrepeat 6 {tail ib1 tail1 vdd}]
-    lappend row {tail vdd vdd vdd}
-    lappend row {*}[lrepeat 4 {tail ib2 tail2 vdd}]
-    lappend row {tref ib2 ib2 vdd}
-    lappend row {*}[lrepeat 4 {tail ib2 tail2 vdd}]
-    lappend row {tail vdd vdd vdd}
-    lappend row {aen en ib1 vdd} {aen en ib2 vdd} {aen en enb vdd}
-    lappend row {vbsw enb s1 vdd} {vb1d x1 x1 s1} {vb1d x1 x1 s1}
-    lappend row {vbsw enb s2 vdd} {vb2d x2 x2 s2} {vb2d x2 x2 s2}
-    return $row
-}
-set row_tail [tail_row]
-
-# coupling re-bias resistors side by side, then the VB1 and VB2 drops
-set row_coupling {
-    {rcoup  g2a    vb2}
-    {rcoup  g2b    vb2}
-    {rcoup  ra     vr}
-    {rcoup  rb     vr}
-    {rvb    x1     vb1}
-    {rvb    x2     vb2}
-}
-
-# kind, net of the ring, units
+# name, kind, net of the ring, where resistor ends face, units
 set rows [list \
-    nmos vss   $row_rectifier \
-    nmos vss   $row_switch \
-    pmos vdd   $row_mirror \
-    res  {}    $row_resistor \
-    nmos vss   $row_load \
-    pmos tail1 $row_pair1 \
-    pmos tail2 $row_pair2 \
-    pmos bsrc  $row_cascode \
-    pmos vdd   $row_tail \
-    res  {}    $row_coupling]
-
-# nets that reach the right-hand channel, all others use the left one
-set right_nets {attb gb filt_r rep vr vss}
-set left_also  {vss}
-
-# Nets of the amplifier in one phase of the signal and in the other.  A
-# coupling between the two costs gain twice over, and one across a stage
-# acts as a Miller capacitance, so their tracks and columns are kept two
-# quiet nets apart.
-set phase_plus  {ga o1b g2b o2a ra}
-set phase_minus {gb o1a g2a o2b rb}
+    input_resistors      res  {}    up   $row_input_resistors \
+    input_switches       nmos vss   {}   $row_input_switches \
+    stage1_loads         nmos vss   {}   $row_stage1_loads \
+    stage1_pair          pmos tail1 {}   $row_stage1_pair \
+    stage1_tail          pmos vdd   {}   $row_stage1_tail \
+    stage1_cascode       pmos bsrc  {}   $row_stage1_cascode \
+    stage2_resistors     res  {}    up   $row_stage2_resistors \
+    stage2_loads         nmos vss   {}   $row_stage2_loads \
+    stage2_pair          pmos tail2 {}   $row_stage2_pair \
+    stage2_tail          pmos vdd   {}   $row_stage2_tail \
+    rectifier_resistors  res  {}    up   $row_rectifier_resistors \
+    rectifier            nmos vss   {}   $row_rectifier \
+    mirror               pmos vdd   {}   $row_mirror \
+    filter               nmos vss   {}   $row_filter \
+    filter_resistors     res  {}    down $row_filter_resistors]
 
 set ports {det rep range settle en ib1 ib2 vb1 vb2 ibvr vdd vss}
+
+# Rows are centred, and these are moved right (um) so that no source or
+# drain stub meets a gate stub of the row below in a shared band.
+array set row_shift {
+    input_resistors  1.1
+    stage1_pair      0.5
+    stage2_tail      0.5
+}
+
+# ==============================================================================
+# Tracks
+# ==============================================================================
+# The m2 tracks of each band, listed from the bottom up.  A band lies under
+# the row that names it (top: over the last row).  Gate stubs of the row
+# below land on the lowest track of their net and source, drain and
+# resistor stubs of the row above on the highest, so a net may have a second
+# track as a shield, which is joined at its columns only.  Nets of opposite
+# phase never lie side by side, and each matched pair has tracks of the same
+# nets beside it.
+set tracks {
+    input_resistors      {}
+    input_switches       {vss atta ga vb1 gb attb vss rangeb high enb}
+    stage1_loads         {range rangeb high settle en enb vss o1a bref o1b vss}
+    stage1_pair          {bref vss o1a vss o1b vss tail1}
+    stage1_tail          {vss ga vss gb vss tail1 vdd ib1 bsrc x1 s1 enb rangeb high}
+    stage1_cascode       {vdd ib1 x1 en enb range rangeb bsrc bref}
+    stage2_resistors     {bsrc vb1}
+    stage2_loads         {x1 vb1 x2 vss g2a vb2 g2b vss o2a vss o2b vss}
+    stage2_pair          {enb settle vss o2a vss o2b vss tail2}
+    stage2_tail          {vss g2a vss g2b vss tail2 vdd ib2 x2 s2 ibvr vr}
+    rectifier_resistors  {vdd ib2 x2 en enb ibvr}
+    rectifier            {vss ra vr rb vss rect_s vss rect_r vss}
+    mirror               {settle vss ra vr rb vss rect_s filt_s boost_s vdd boost_r filt_r rect_r}
+    filter               {rect_s vdd rect_r vdd det boost_s fdb_s filt_s vss filt_r fdb_r boost_r rep}
+    filter_resistors     {settle vss filt_s vss filt_r vss det vss rep}
+    top                  {}
+}
+
+# ==============================================================================
+# Channels
+# ==============================================================================
+# m1 columns beside the rows, listed from the rows outwards.  Side A and the
+# signal use the left channel, side B and the replica the right one, on
+# mirrored columns.  Nets of different tiers share a column place, and a
+# stage's output never lies beside its own input.
+set columns_left {
+    {atta g2a rect_s}
+    {ga tail2 boost_s}
+    {tail1 filt_s}
+    {bref ra}
+    {o1a o2a det}
+    high range rangeb {ib1 vb2} vb1 vr settle vdd vss
+}
+set columns_right {
+    {attb g2b rect_r}
+    {gb tail2 boost_r}
+    {tail1 filt_r}
+    {bref rb}
+    {o1b o2b rep}
+    {x1 x2} {bsrc ib2} {vb2 ibvr} en enb vr vb1 vdd vss
+}
+
+# ==============================================================================
+# Capacitor placement
+# ==============================================================================
+# Plates stand in two columns outside the channels, mirrored, in the order
+# of the signal: name, column, and the lowest row beside which it starts.
+# The bias plates lie over the amplifier rows as a VSS shield, with the
+# offset of their centre and the channel that their tabs reach.
+set plates {
+    {CAA   left    input_resistors}
+    {CC    left    stage1_pair}
+    {C1A   left    stage2_resistors}
+    {C2A   left    stage2_loads}
+    {CF_s  left    stage2_tail}
+    {C2_s  left    rectifier_resistors}
+    {CAB   right   input_resistors}
+    {CD    right   stage1_pair}
+    {C1B   right   stage2_resistors}
+    {C2B   right   stage2_loads}
+    {CF_r  right   stage2_tail}
+    {C2_r  right   rectifier_resistors}
+    {CV1   middle  stage1_tail     0  left}
+    {CVR   middle  stage1_tail     0  right}
+    {CV2   middle  stage2_loads    0  right}
+}
 
 # ==============================================================================
 # Rules and pitches (um)
@@ -253,18 +352,23 @@ set ports {det rep range settle en ib1 ib2 vb1 vb2 ibvr vdd vss}
 set grid          0.005
 set unit_gap      1.0
 set bar_pitch     2.2
-set track_pitch   0.8
+set chain_gap     1.0
+set track_pitch   0.7
 set track_width   0.32
 set ring_gap      1.0
 set ring_width    0.6
+set ring_tie      10.0
 set band_margin   0.9
 set column_pitch  0.9
 set column_width  0.32
-set channel_gap   3.0
+set channel_gap   2.5
 set mim_gap       4.0
 set mim_plate     0.3
+set mim_contact   3.0
 set tab_width     1.2
-set lane_gap      1.5
+
+# spacing of different nets on each metal, checked before writing
+array set metal_space {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
 
 # ==============================================================================
 # Drawing helpers
@@ -274,33 +378,45 @@ proc on_grid {value} {
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    if {!$::drawing} return
-    box [on_grid [expr {min($x1,$x2)}]]um [on_grid [expr {min($y1,$y2)}]]um \
-        [on_grid [expr {max($x1,$x2)}]]um [on_grid [expr {max($y1,$y2)}]]um
+# every metal shape of the script is kept with its net for the short check
+set shapes {}
+
+proc rect {layer x1 y1 x2 y2 {net {}}} {
+    set xa [on_grid [expr {min($x1,$x2)}]]
+    set ya [on_grid [expr {min($y1,$y2)}]]
+    set xb [on_grid [expr {max($x1,$x2)}]]
+    set yb [on_grid [expr {max($y1,$y2)}]]
+    if {$net ne {} && [info exists ::metal_space($layer)]} {
+        lappend ::shapes [list $layer $net $xa $ya $xb $yb]
+    }
+    box ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
 }
 
-proc square {layer x y size} {
+# The centre is put on the grid first, because corners rounded apart can
+# leave a contact 5 nm short, which then gets no cut.
+proc square {layer x y size {net {}}} {
     set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] $net
 }
 
-proc via1_at {x y} {
-    square m1 $x $y 0.32
-    square m2 $x $y 0.32
+proc via1_at {x y net} {
+    square m1 $x $y 0.32 $net
+    square m2 $x $y 0.32 $net
     square via1 $x $y 0.26
 }
 
-proc via2_at {x y} {
-    square m2 $x $y 0.4
-    square m3 $x $y 0.5
+proc via2_at {x y net} {
+    square m2 $x $y 0.4 $net
+    square m3 $x $y 0.5 $net
     square via2 $x $y 0.28
 }
 
-proc via3_at {x y} {
-    square m3 $x $y 0.5
-    square m4 $x $y 0.5
+proc via3_at {x y net} {
+    square m3 $x $y 0.5 $net
+    square m4 $x $y 0.5 $net
     square via3 $x $y 0.32
 }
 
@@ -320,31 +436,43 @@ proc device_def {gen params} {
 }
 
 proc place {def name x y} {
-    if {!$::drawing} return
     getcell $def child 0 0 parent [on_grid $x]um [on_grid $y]um
     identify $name
 }
 
+array set size {}
+foreach {key device w l note} $unit_size {set size($key) [list $device $w $l]}
+foreach {key length bars note} $bar_size {set size($key) [list $length $bars]}
+
 # ==============================================================================
-# Rows
+# Row drawing
 # ==============================================================================
-# Every gate is taken up and every source, drain or resistor end down to an
-# m2 track in the band of tracks beside the row.  Bands collect the stubs
-# by net and the tracks run to the channels at both sides.
-set band_stubs {}
-set row_boxes  {}
+# Every gate is taken up and every source, drain or resistor end to the band
+# beside the row, where it lands on the track of its net.
+set stubs {}
 
 proc add_stub {band net x y direction} {
-    global band_stubs
-    lappend band_stubs [list $band $net $x $y $direction]
+    lappend ::stubs [list $band $net $x $y $direction]
 }
 
-proc draw_mos_row {index kind units y0} {
-    global unit_size unit_gap
-    array set size {}
-    foreach {key device w l note} $unit_size {set size($key) [list $device $w $l]}
+proc row_width {kind units} {
+    global size unit_gap bar_pitch chain_gap
+    set width 0.0
+    foreach unit $units {
+        if {$kind eq "res"} {
+            lassign $size([lindex $unit 0]) length bars
+            set width [expr {$width + $bars * $bar_pitch + $chain_gap}]
+        } else {
+            lassign $size([lindex $unit 0]) device w l
+            set width [expr {$width + $l + 0.58 + $unit_gap}]
+        }
+    }
+    return [expr {$width - ($kind eq "res" ? $chain_gap + $bar_pitch - 0.7 : $unit_gap)}]
+}
 
-    set x [expr {$::row_x0 + $::row_shift($index)}]
+proc draw_mos_row {name kind units x0 y0} {
+    global size unit_gap below above
+    set x $x0
     set top $y0
     set count 0
     foreach unit $units {
@@ -361,59 +489,64 @@ proc draw_mos_row {index kind units y0} {
         }
         set def [device_def sky130_fd_pr__$device \
             [list w $w l $l nf 1 guard 0 botc 0]]
-        place $def "m${index}_$count" $x $oy
+        place $def "${name}_$count" $x $oy
 
-        # stubs
         set column [expr {$l / 2.0 + 0.145}]
-        add_stub [expr {$index + 1}] $gate $x $pad_top up
-        add_stub $index $left  [expr {$x - $column}] $y0 down
-        add_stub $index $right [expr {$x + $column}] $y0 down
+        add_stub $above($name) $gate $x $pad_top up
+        add_stub $below($name) $left  [expr {$x - $column}] $y0 down
+        add_stub $below($name) $right [expr {$x + $column}] $y0 down
 
         set top [expr {max($top, $pad_top)}]
         set x [expr {$x + $half + $unit_gap}]
         incr count
     }
-    return [list [expr {$x - $unit_gap}] $top]
+    return $top
 }
 
-proc draw_res_row {index chains y0} {
-    global bar_size bar_pitch
-    array set size {}
-    foreach {key length bars note} $bar_size {set size($key) [list $length $bars]}
-
-    set x [expr {$::row_x0 + 0.7 + $::row_shift($index)}]
+# Series links alternate top and bottom, so both ends of a chain face the
+# same band.
+proc draw_res_row {name ends chains x0 y0} {
+    global size bar_pitch chain_gap below above
+    set x [expr {$x0 + 0.7}]
     set top $y0
     set count 0
     foreach chain $chains {
         lassign $chain key end_a end_b
         lassign $size($key) length bars
-        set def [device_def sky130_fd_pr__res_high_po_0p35 \
-            [list l $length guard 0]]
+        set def [device_def sky130_fd_pr__res_high_po_0p35 [list l $length guard 0]]
         set oy [expr {$y0 + $length / 2.0 + 2.05}]
         set upper [expr {$oy + $length / 2.0 + 1.0}]
         set lower [expr {$oy - $length / 2.0 - 1.0}]
+        set first [expr {$ends eq "down" ? $upper : $lower}]
+        set second [expr {$ends eq "down" ? $lower : $upper}]
         for {set bar 0} {$bar < $bars} {incr bar} {
             set bx [expr {$x + $bar * $bar_pitch}]
-            place $def "r${index}_$count" $bx $oy
+            place $def "${name}_$count" $bx $oy
             incr count
-            # series links alternate top and bottom, so both ends face down
             if {$bar < $bars - 1} {
-                set ly [expr {$bar % 2 ? $lower : $upper}]
+                set ly [expr {$bar % 2 ? $second : $first}]
                 rect m1 [expr {$bx - 0.125}] [expr {$ly - 0.15}] \
                     [expr {$bx + $bar_pitch + 0.125}] [expr {$ly + 0.15}]
             }
         }
-        add_stub $index $end_a $x [expr {$oy - $length / 2.0 - 0.1}] down
         set last [expr {$x + ($bars - 1) * $bar_pitch}]
-        add_stub $index $end_b $last [expr {$oy - $length / 2.0 - 0.1}] down
+        if {$ends eq "down"} {
+            set ey [expr {$oy - $length / 2.0 - 0.1}]
+            add_stub $below($name) $end_a $x $ey down
+            add_stub $below($name) $end_b $last $ey down
+        } else {
+            set ey [expr {$oy + $length / 2.0 + 0.1}]
+            add_stub $above($name) $end_a $x $ey up
+            add_stub $above($name) $end_b $last $ey up
+        }
         set top [expr {max($top, $oy + $length / 2.0 + 2.05)}]
-        set x [expr {$last + $bar_pitch + 1.0}]
+        set x [expr {$last + $bar_pitch + $chain_gap}]
     }
-    return [list $x $top]
+    return $top
 }
 
-# tap ring of the row, psub to vss or ntap in an n-well to its net
-proc draw_ring {kind x1 y1 x2 y2} {
+# tap ring of a row, psub to VSS or ntap in an n-well to its net
+proc draw_ring {kind net x1 y1 x2 y2} {
     global ring_width
     if {$kind eq "nmos"} {
         set diffusion psd
@@ -421,12 +554,10 @@ proc draw_ring {kind x1 y1 x2 y2} {
     } else {
         set diffusion nsd
         set contact nsc
-        rect nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] \
-            [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
+        rect nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
     }
     set w $ring_width
     set c [expr {($w - 0.17) / 2.0}]
-    set l [expr {($w - 0.33) / 2.0}]
     foreach {a b c_ d} [list \
             $x1 $y1 $x2 [expr {$y1 + $w}] \
             $x1 [expr {$y2 - $w}] $x2 $y2 \
@@ -444,6 +575,46 @@ proc draw_ring {kind x1 y1 x2 y2} {
     }
 }
 
+# Metal ties of a ring.  The sides are strapped in m1, and the top and
+# bottom in m2 over the ring, with a contact about every ring_tie where no
+# stub crosses, because the stubs cross the ring in m1.
+proc tie_ring {net x1 y1 x2 y2 crossing_bottom crossing_top} {
+    global ring_width ring_tie
+    set h [expr {$ring_width / 2.0}]
+    set xl [expr {$x1 + $h}]
+    set xr [expr {$x2 - $h}]
+    set yb [expr {$y1 + $h}]
+    set yt [expr {$y2 - $h}]
+    foreach x [list $xl $xr] {
+        rect m1 [expr {$x - 0.16}] [expr {$yb - 0.16}] [expr {$x + 0.16}] [expr {$yt + 0.16}] $net
+        set count [expr {max(1, int(($yt - $yb) / 2.0))}]
+        for {set i 0} {$i <= $count} {incr i} {
+            square mcon $x [expr {$yb + $i * ($yt - $yb) / $count}] 0.17
+        }
+    }
+    foreach {y crossing} [list $yb $crossing_bottom $yt $crossing_top] {
+        rect m2 [expr {$xl - 0.16}] [expr {$y - 0.16}] [expr {$xr + 0.16}] [expr {$y + 0.16}] $net
+        via1_at $xl $y $net
+        via1_at $xr $y $net
+        set count [expr {int(ceil(($xr - $xl) / $ring_tie))}]
+        for {set i 1} {$i < $count} {incr i} {
+            set target [expr {$xl + $i * ($xr - $xl) / $count}]
+            set best {}
+            foreach step {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.7 -0.7 0.8 -0.8 0.9 -0.9 1.0 -1.0 1.2 -1.2 1.4 -1.4} {
+                set x [expr {$target + $step}]
+                set clear 1
+                foreach cx $crossing {
+                    if {abs($cx - $x) < 0.46} {set clear 0; break}
+                }
+                if {$clear} {set best $x; break}
+            }
+            if {$best eq {}} {error "no place for a ring tie near $target"}
+            square mcon $best $y 0.17
+            via1_at $best $y $net
+        }
+    }
+}
+
 # ==============================================================================
 # Build
 # ==============================================================================
@@ -452,234 +623,78 @@ set top_name [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "sense_co
 set out_gds  [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/sense_core.gds"}]
 
 load $top_name -silent
-set drawing 1
 
-# band height from the nets that meet in it
-proc band_height {band} {
-    global band_stubs track_pitch band_margin
-    set nets {}
-    foreach stub $band_stubs {
-        if {[lindex $stub 0] == $band} {lappend nets [lindex $stub 1]}
+set row_names {}
+foreach {name kind ring ends units} $rows {lappend row_names $name}
+for {set i 0} {$i < [llength $row_names]} {incr i} {
+    set name [lindex $row_names $i]
+    set below($name) $name
+    set next [lindex $row_names [expr {$i + 1}]]
+    set above($name) [expr {$next eq {} ? "top" : $next}]
+}
+set band_names [concat $row_names top]
+
+array set band_tracks $tracks
+foreach band $band_names {
+    if {![info exists band_tracks($band)]} {error "band $band has no track list"}
+}
+
+# rows centred on x = 0, stacked from the bottom
+set half_width 0.0
+foreach {name kind ring ends units} $rows {
+    set row_w($name) [row_width $kind $units]
+    set half_width [expr {max($half_width, $row_w($name) / 2.0)}]
+}
+set ring_out [expr {$half_width + 1.0 + $ring_gap + $ring_width + [tcl::mathfunc::max 0 {*}[lmap {name shift} [array get row_shift] {set shift}]]}]
+
+set y 0.0
+set ring_boxes {}
+foreach {name kind ring ends units} $rows {
+    set count [llength $band_tracks($name)]
+    set band_base($name) $y
+    set y [expr {$y + ($count ? $count * $track_pitch + 2 * $band_margin : $band_margin)}]
+    set row_base($name) $y
+    set x0 [expr {-$row_w($name) / 2.0}]
+    if {[info exists row_shift($name)]} {set x0 [expr {$x0 + $row_shift($name)}]}
+    if {$kind eq "res"} {
+        set top [draw_res_row $name $ends $units $x0 $y]
+        set y $top
+    } else {
+        set y0 [expr {$y + $ring_width + $ring_gap}]
+        set top [draw_mos_row $name $kind $units $x0 $y0]
+        set y2 [expr {$top + $ring_gap + $ring_width}]
+        lappend ring_boxes [list $name $kind $ring \
+            [expr {$x0 - 1.0 - $ring_gap - $ring_width}] $y \
+            [expr {$x0 + $row_w($name) + 1.0 + $ring_gap + $ring_width}] $y2]
+        set y $y2
     }
-    set nets [lsort -unique $nets]
-    return [expr {[llength $nets] * $track_pitch + 2 * $band_margin}]
+    set row_top($name) $y
 }
-
-# Bands are sized after the stubs are known, so the rows are laid out once
-# without drawing to collect them.
-set band_base {}
-set row_x0    0.0
-set row_index 0
-set row_list {}
-foreach {kind net units} $rows {
-    lappend row_list [list $row_index $kind $net $units]
-    set row_shift($row_index) 0.0
-    incr row_index
-}
-
-# A net of one phase that would come too soon after a net of the other
-# waits until enough quiet nets have been placed.
-proc phase_of {net} {
-    if {[lsearch $::phase_plus $net] >= 0} {return 1}
-    if {[lsearch $::phase_minus $net] >= 0} {return -1}
-    return 0
-}
-
-proc spread {nets} {
-    set result {}
-    set waiting {}
-    set last 0
-    set quiet 2
-    foreach net $nets {
-        set phase [phase_of $net]
-        if {$phase != 0 && $phase == -$last && $quiet < 2} {
-            lappend waiting $net
-            continue
-        }
-        lappend result $net
-        if {$phase == 0} {
-            incr quiet
-            if {$quiet >= 2 && [llength $waiting]} {
-                lappend result {*}$waiting
-                set last [phase_of [lindex $waiting 0]]
-                set waiting {}
-                set quiet 0
-            }
-        } else {
-            set last $phase
-            set quiet 0
-        }
-    }
-    return [concat $result $waiting]
-}
-
-# A source or drain stub that comes down past the track of a gate stub of
-# the row below, and within reach of it, would short.  That happens only
-# between nets that have both kinds of stub in the band, so the row is moved
-# right in small steps until no such pair is close.
-proc stubs_collide {index first} {
-    global band_stubs
-    set up {}
-    set down {}
-    foreach stub $band_stubs {
-        lassign $stub band net x y direction
-        if {$band != $index} continue
-        if {$direction eq "up"} {lappend up $net} else {lappend down $net}
-    }
-    set shared {}
-    foreach net [lsort -unique $up] {
-        if {[lsearch $down $net] >= 0} {lappend shared $net}
-    }
-    set shared [spread $shared]
-    foreach a [lrange $band_stubs 0 [expr {$first - 1}]] {
-        lassign $a band net_a x_a y direction
-        if {$band != $index || $direction ne "up"} continue
-        set slot_a [lsearch $shared $net_a]
-        if {$slot_a < 0} continue
-        foreach b [lrange $band_stubs $first end] {
-            lassign $b band net_b x_b y direction
-            if {$band != $index || $direction ne "down"} continue
-            set slot_b [lsearch $shared $net_b]
-            if {$slot_b < 0 || $slot_b >= $slot_a} continue
-            if {abs($x_a - $x_b) < 0.5} {return 1}
-        }
-    }
-    return 0
-}
-
-proc layout_rows {heights} {
-    global row_list ring_gap ring_width row_boxes band_base band_stubs
-    set band_stubs {}
-    set row_boxes {}
-    set band_base {}
-    set y 0.0
-    foreach entry $row_list {
-        lassign $entry index kind net units
-        lappend band_base $y
-        set y [expr {$y + [lindex $heights $index]}]
-        set y0 [expr {$y + $ring_gap + $ring_width}]
-        set first [llength $band_stubs]
-        while 1 {
-            if {$kind eq "res"} {
-                lassign [draw_res_row $index $units $y0] x_end top
-            } else {
-                lassign [draw_mos_row $index $kind $units $y0] x_end top
-            }
-            if {$::drawing || ![stubs_collide $index $first]} break
-            set band_stubs [lrange $band_stubs 0 [expr {$first - 1}]]
-            set ::row_shift($index) [expr {$::row_shift($index) + 0.1}]
-            if {$::row_shift($index) > 3.0} {error "no clear place for row $index"}
-        }
-        lappend row_boxes [list $kind $net [expr {$::row_x0 - 1.0}] $y $x_end [expr {$top + $ring_gap + $ring_width}]]
-        set y [expr {$top + $ring_gap + $ring_width}]
-    }
-    lappend band_base $y
-    return $y
-}
-
-set trial {}
-foreach entry $row_list {lappend trial 0}
-set drawing 0
-layout_rows $trial
-set heights {}
-for {set band 0} {$band <= [llength $row_list]} {incr band} {
-    lappend heights [band_height $band]
-}
-
-# MIM columns set the width, and the rows are centred between them
-set tier_span {}
-foreach {name side tier top bottom edge} $mim_list {
-    set span $edge
-    if {[dict exists $tier_span $side $tier]} {
-        set span [expr {[dict get $tier_span $side $tier] + 2 * $mim_plate + $mim_gap + $edge}]
-    }
-    dict set tier_span $side $tier $span
-}
-set left_edge  [tcl::mathfunc::max {*}[dict values [dict get $tier_span left]]]
-set right_edge [tcl::mathfunc::max {*}[dict values [dict get $tier_span right]]]
-set rows_width 0.0
-foreach box_entry $row_boxes {
-    set rows_width [expr {max($rows_width, [lindex $box_entry 4] - [lindex $box_entry 2])}]
-}
-set mim_left_x  0.0
-set mim_right_x [expr {$mim_left_x + $left_edge + $mim_gap}]
-set core_right  [expr {$mim_right_x + $right_edge + $mim_plate}]
-set row_x0      [expr {($mim_left_x + $core_right - $rows_width) / 2.0}]
-
-set drawing 1
-set rows_top [layout_rows $heights]
-set last_band [llength $row_list]
-set rows_top [expr {$rows_top + [lindex $heights $last_band]}]
-
-# rings
-set ring_taps {}
-foreach box_entry $row_boxes {
-    lassign $box_entry kind net x1 y1 x2 y2
-    if {$kind eq "res"} continue
-    set x1 [expr {$x1 - $ring_gap - $ring_width}]
-    set x2 [expr {$x2 + $ring_gap + $ring_width}]
-    draw_ring $kind $x1 $y1 $x2 $y2
-    lappend ring_taps [list $net \
-        [expr {$x1 + $ring_width / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+set count [llength $band_tracks(top)]
+set band_base(top) $y
+set y [expr {$y + ($count ? $count * $track_pitch + 2 * $band_margin : $band_margin)}]
+set rows_top $y
+foreach band $band_names {
+    set band_top($band) [expr {$band eq "top" ? $rows_top : $row_base($band)}]
 }
 
 # ==============================================================================
-# Tracks and channels
+# Channels
 # ==============================================================================
-# A net needs a column where it is a port, a ring, a plate, or reaches more
-# than one band.  Nets of one band are joined by their track alone.
-set all_nets {}
-set net_bands {}
-foreach stub $band_stubs {
-    lassign $stub band net
-    lappend all_nets $net
-    dict lappend net_bands $net $band
-}
-set needs_column [concat $ports vss vdd]
-foreach box_entry $row_boxes {lappend needs_column [lindex $box_entry 1]}
-dict for {net bands} $net_bands {
-    if {[llength [lsort -unique $bands]] > 1} {lappend needs_column $net}
-}
-set plate_side {}
-foreach {name side tier top bottom edge} $mim_list {
-    lappend all_nets $top $bottom
-    dict lappend plate_side $side $top $bottom
-}
-set all_nets [lsort -unique [concat $all_nets $ports vss vdd]]
-
-# channel columns, innermost first
 set column_x {}
-set left_nets {}
-set right_list {}
-foreach net $all_nets {
-    set needed [expr {[lsearch $needs_column $net] >= 0}]
-    set right [expr {[lsearch $right_nets $net] >= 0}]
-    if {($needed && $right) || [lsearch [dict get $plate_side right] $net] >= 0} {
-        lappend right_list $net
-    }
-    if {($needed && !$right) || [lsearch $left_also $net] >= 0 ||
-            [lsearch [dict get $plate_side left] $net] >= 0} {
-        lappend left_nets $net
-    }
-}
-set left_nets [spread $left_nets]
-set right_list [spread $right_list]
-set x [expr {$mim_left_x - $mim_plate - $channel_gap}]
-foreach net $left_nets {
-    dict set column_x $net left $x
+set x [expr {-$ring_out - $channel_gap}]
+foreach place $columns_left {
+    foreach net $place {dict set column_x $net left $x}
     set x [expr {$x - $column_pitch}]
 }
-set channel_left [expr {$x - $channel_gap + $column_pitch}]
-set x [expr {$core_right + $channel_gap}]
-foreach net $right_list {
-    dict set column_x $net right $x
+set channel_left [expr {$x + $column_pitch - $channel_gap}]
+set x [expr {$ring_out + $channel_gap}]
+foreach place $columns_right {
+    foreach net $place {dict set column_x $net right $x}
     set x [expr {$x + $column_pitch}]
 }
-set channel_right [expr {$x + $channel_gap - $column_pitch}]
+set channel_right [expr {$x - $column_pitch + $channel_gap}]
 
-# tracks: nets only in the upper part first from the top, shared ones in
-# the middle, gate nets at the bottom
-set reserved_y {}
 set column_span {}
 proc extend_span {net side y} {
     global column_span
@@ -702,231 +717,219 @@ proc net_columns {net} {
     return $result
 }
 
-set segments {}
-for {set band 0} {$band <= $last_band} {incr band} {
-    set up_nets {}
-    set down_nets {}
-    foreach stub $band_stubs {
-        lassign $stub b net x y direction
-        if {$b != $band} continue
-        if {$direction eq "up"} {lappend up_nets $net} else {lappend down_nets $net}
-    }
-    set up_nets [lsort -unique $up_nets]
-    set down_nets [lsort -unique $down_nets]
-    set up_only {}
-    set shared {}
-    set down_only {}
-    foreach net $up_nets {
-        if {[lsearch $down_nets $net] < 0} {lappend up_only $net} else {lappend shared $net}
-    }
-    foreach net $down_nets {if {[lsearch $up_nets $net] < 0} {lappend down_only $net}}
-    set order [concat [spread $up_only] [spread $shared] [spread $down_only]]
+# ==============================================================================
+# Tracks
+# ==============================================================================
+set reserved_y {}
+foreach band $band_names {
+    set tracks_here $band_tracks($band)
+    set base $band_base($band)
+    lappend reserved_y [list $base $band_top($band)]
 
-    set base [lindex $band_base $band]
-    set top [expr {$base + [lindex $heights $band]}]
-    lappend reserved_y [list $base $top]
+    foreach stub $stubs {
+        lassign $stub b net
+        if {$b eq $band && [lsearch $tracks_here $net] < 0} {
+            error "band $band has no track for $net"
+        }
+    }
     set slot 0
-    foreach net $order {
+    foreach net $tracks_here {
         set ty [expr {$base + $band_margin + ($slot + 0.5) * $track_pitch}]
+        set lowest  [expr {[lsearch $tracks_here $net] == $slot}]
+        set highest [expr {[lsearch -all $tracks_here $net] ne {} &&
+                           [lindex [lsearch -all $tracks_here $net] end] == $slot}]
         set xs {}
-        foreach stub $band_stubs {
+        foreach stub $stubs {
             lassign $stub b n x y direction
-            if {$b != $band || $n ne $net} continue
+            if {$b ne $band || $n ne $net} continue
+            if {$direction eq "up" && !$lowest} continue
+            if {$direction eq "down" && !$highest} continue
             lappend xs $x
-            if {$direction eq "up"} {
-                rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$ty + 0.16}]
-                lappend segments [list $x $ty $y $net]
-            } else {
-                rect m1 [expr {$x - 0.115}] [expr {$ty - 0.16}] [expr {$x + 0.115}] $y
-                lappend segments [list $x $ty $y $net]
-            }
-            via1_at $x $ty
+            rect m1 [expr {$x - 0.115}] [expr {min($y, $ty - 0.16)}] \
+                [expr {$x + 0.115}] [expr {max($y, $ty + 0.16)}] $net
+            via1_at $x $ty $net
         }
         foreach {side cx} [net_columns $net] {
             lappend xs $cx
-            via1_at $cx $ty
+            via1_at $cx $ty $net
             extend_span $net $side $ty
         }
+        if {[llength $xs] < 2} {error "track $net in band $band joins nothing"}
         # close pads of one net are bridged, since a narrow notch breaks m1.2
         set sorted [lsort -real $xs]
         for {set i 1} {$i < [llength $sorted]} {incr i} {
             set a [lindex $sorted [expr {$i - 1}]]
             set b [lindex $sorted $i]
             if {$b - $a < 0.8} {
-                rect m1 [expr {$a - 0.16}] [expr {$ty - 0.16}] [expr {$b + 0.16}] [expr {$ty + 0.16}]
+                rect m1 [expr {$a - 0.16}] [expr {$ty - 0.16}] [expr {$b + 0.16}] [expr {$ty + 0.16}] $net
             }
         }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs]}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs]}]
-        rect m2 [expr {$x1 - 0.16}] [expr {$ty - $track_width / 2.0}] \
-            [expr {$x2 + 0.16}] [expr {$ty + $track_width / 2.0}]
+        rect m2 [expr {[lindex $sorted 0] - 0.16}] [expr {$ty - $track_width / 2.0}] \
+            [expr {[lindex $sorted end] + 0.16}] [expr {$ty + $track_width / 2.0}] $net
         incr slot
     }
 }
 
-# stubs of different nets at the same place would short
-foreach a $segments {
-    lassign $a xa ya1 ya2 na
-    foreach b $segments {
-        lassign $b xb yb1 yb2 nb
-        if {$na eq $nb || abs($xa - $xb) >= 0.4} continue
-        if {max(min($ya1,$ya2), min($yb1,$yb2)) < min(max($ya1,$ya2), max($yb1,$yb2))} {
-            error "stubs of $na and $nb overlap at x $xa"
-        }
+# ==============================================================================
+# Rings
+# ==============================================================================
+foreach box_entry $ring_boxes {
+    lassign $box_entry name kind net x1 y1 x2 y2
+    draw_ring $kind $net $x1 $y1 $x2 $y2
+    set bottom_x {}
+    set top_x {}
+    foreach stub $stubs {
+        lassign $stub b n x y direction
+        if {$b eq $below($name) && $direction eq "down" && $y > $y1} {lappend bottom_x $x}
+        if {$b eq $above($name) && $direction eq "up" && $y < $y2} {lappend top_x $x}
     }
-}
+    tie_ring $net $x1 $y1 $x2 $y2 $bottom_x $top_x
 
-# ring taps into the supply column
-foreach tap $ring_taps {
-    lassign $tap net x y
-    set cx [dict get $column_x $net left]
-    square mcon $x $y 0.17
-    via1_at $x $y
-    rect m2 $cx [expr {$y - 0.16}] $x [expr {$y + 0.16}]
-    via1_at $cx $y
-    extend_span $net left $y
-    lappend reserved_y [list [expr {$y - 0.5}] [expr {$y + 0.5}]]
+    # taps into the columns of the ring net, on both sides where it has them
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set found 0
+    foreach {side cx} [net_columns $net] {
+        set rx [expr {$side eq "left" ? $x1 + $ring_width / 2.0 : $x2 - $ring_width / 2.0}]
+        via1_at $rx $ym $net
+        rect m2 $cx [expr {$ym - 0.16}] $rx [expr {$ym + 0.16}] $net
+        via1_at $cx $ym $net
+        extend_span $net $side $ym
+        set found 1
+    }
+    if {!$found} {error "ring net $net has no column"}
+    lappend reserved_y [list [expr {$ym - 0.5}] [expr {$ym + 0.5}]]
 }
 
 # ==============================================================================
 # MIM capacitors
 # ==============================================================================
-# Each stack is capm, contacts and an m4 top plate over an m3 bottom plate.
-# Tabs of both plates run out to the channel, where via stacks land on the
-# columns, and their heights keep clear of every band.
-proc clear_y {y} {
-    global reserved_y
+# Each plate is capm over an m3 bottom plate.  The top plate is reached by
+# one contact pad with m4 over it at the edge that faces its column, because
+# m4 over a whole plate adds its overlap onto m3 beside the MIM.  A via
+# stack lands each tab on its column at a height clear of every band.
+array set mim {}
+foreach {name top bottom edge} $mim_size {set mim($name) [list $top $bottom $edge]}
+
+set stack_y {left {} right {}}
+proc clear_y {side y low high} {
+    global reserved_y stack_y tab_width
     set moved 1
     while {$moved} {
         set moved 0
-        foreach range $reserved_y {
-            lassign $range low high
-            if {$y > $low - 1.0 && $y < $high + 1.0} {
-                set y [expr {$high + 1.0}]
+        foreach range [concat $reserved_y [dict get $stack_y $side]] {
+            lassign $range a b
+            if {$y > $a - $tab_width && $y < $b + $tab_width} {
+                set y [expr {$b + $tab_width + 0.01}]
                 set moved 1
             }
         }
     }
+    if {$y > $high} {error "no clear height for a tab between $low and $high"}
+    dict lappend stack_y $side [list [expr {$y - $tab_width / 2.0}] [expr {$y + $tab_width / 2.0}]]
     return $y
 }
 
-proc is_clear {y} {
-    return [expr {[clear_y $y] == $y}]
+proc top_stack {net side x y} {
+    via3_at $x $y $net
+    via2_at $x $y $net
+    via1_at $x $y $net
+    extend_span $net $side $y
 }
 
-proc draw_plate {x1 y1 edge} {
-    global mim_plate
+proc bottom_stack {net side x y} {
+    via2_at $x $y $net
+    via1_at $x $y $net
+    extend_span $net $side $y
+}
+
+proc column_of {net side} {
+    global column_x
+    if {![dict exists $column_x $net $side]} {error "$net has no $side column for its plate"}
+    return [dict get $column_x $net $side]
+}
+
+# plate with capm from x1 to x2, tabs towards the channel on side
+proc draw_plate {name x1 y1 side} {
+    global mim mim_plate mim_contact tab_width
+    lassign $mim($name) top bottom edge
     set x2 [expr {$x1 + $edge}]
     set y2 [expr {$y1 + $edge}]
     rect m3 [expr {$x1 - $mim_plate}] [expr {$y1 - $mim_plate}] \
-        [expr {$x2 + $mim_plate}] [expr {$y2 + $mim_plate}]
+        [expr {$x2 + $mim_plate}] [expr {$y2 + $mim_plate}] $bottom
     rect mimcap $x1 $y1 $x2 $y2
-    rect m4 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect mimcc [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
-}
 
-# via stacks of a top plate (m4) and a bottom plate (m3) on their columns
-proc top_stack {net side y} {
-    set x [dict get $::column_x $net $side]
-    via3_at $x $y
-    via2_at $x $y
-    via1_at $x $y
-    extend_span $net $side $y
-    return $x
-}
+    set top_x    [column_of $top $side]
+    set bottom_x [column_of $bottom $side]
+    set outside  [expr {$top_x < $x1 - $mim_plate - 0.6 || $top_x > $x2 + $mim_plate + 0.6}]
+    set inward   [expr {$top_x < $x1 ? 1 : -1}]
+    set near     [expr {$top_x < $x1 ? $x1 : $x2}]
+    set pad_x    [expr {$near + $inward * ($mim_contact / 2.0 + 0.2)}]
+    set c [expr {$mim_contact / 2.0}]
 
-proc bottom_stack {net side y} {
-    set x [dict get $::column_x $net $side]
-    via2_at $x $y
-    via1_at $x $y
-    extend_span $net $side $y
-    return $x
-}
-
-set tiers {}
-foreach {name side tier top bottom edge} $mim_list {
-    set caps {}
-    if {[dict exists $tiers $side $tier]} {set caps [dict get $tiers $side $tier]}
-    dict set tiers $side $tier [linsert $caps end [list $name $top $bottom $edge]]
-}
-
-set stack_top {}
-foreach side {left right} {
-    set base 0.0
-    dict for {tier caps} [dict get $tiers $side] {
-        set height 0.0
-        foreach cap $caps {set height [expr {max($height, [lindex $cap 3])}]}
-
-        # A second plate has no free edge towards the channel, so its tabs
-        # drop into two lanes below the tier and run out beneath the first.
-        if {[llength $caps] > 1} {
-            while 1 {
-                set lane_top    [expr {$base + $tab_width / 2.0}]
-                set lane_bottom [expr {$lane_top + $tab_width + $lane_gap}]
-                if {[is_clear $lane_top] && [is_clear $lane_bottom]} break
-                set base [expr {$base + 0.5}]
-            }
-            set base [expr {$lane_bottom + $tab_width / 2.0 + $lane_gap}]
-        }
-        set y1 [expr {$base + $mim_plate}]
-
-        set x_outer [expr {$side eq "left" ? $mim_left_x : $core_right - $mim_plate}]
-        set index 0
-        foreach cap $caps {
-            lassign $cap name top bottom edge
-            if {$side eq "left"} {
-                set x1 $x_outer
-                set x_outer [expr {$x1 + $edge + 2 * $mim_plate + $mim_gap}]
-            } else {
-                set x1 [expr {$x_outer - $edge}]
-                set x_outer [expr {$x1 - 2 * $mim_plate - $mim_gap}]
-            }
-            set x2 [expr {$x1 + $edge}]
-            set y2 [expr {$y1 + $edge}]
-            draw_plate $x1 $y1 $edge
-            set inward  [expr {$side eq "left" ? 1 : -1}]
-            set near_x  [expr {$side eq "left" ? $x1 : $x2}]
-
-            if {$index == 0} {
-                set top_y    [clear_y [expr {$y1 + 2.0}]]
-                set bottom_y [clear_y [expr {$top_y + $tab_width + 2.0}]]
-                if {$bottom_y > $y2 - 2.0} {error "no clear tab height beside $name"}
-                set tx [top_stack $top $side $top_y]
-                rect m4 $tx [expr {$top_y - $tab_width / 2.0}] \
-                    [expr {$near_x + $inward * 0.5}] [expr {$top_y + $tab_width / 2.0}]
-                set bx [bottom_stack $bottom $side $bottom_y]
-                rect m3 $bx [expr {$bottom_y - $tab_width / 2.0}] \
-                    [expr {$near_x - $inward * $mim_plate}] [expr {$bottom_y + $tab_width / 2.0}]
-            } else {
-                set top_x    [expr {$near_x + $inward * 1.0}]
-                set bottom_x [expr {$top_x + $inward * ($tab_width + $lane_gap)}]
-                set far      [expr {$inward * $tab_width}]
-                rect m4 $top_x [expr {$lane_top - $tab_width / 2.0}] \
-                    [expr {$top_x + $far}] [expr {$y1 + 0.5}]
-                rect m3 $bottom_x [expr {$lane_bottom - $tab_width / 2.0}] \
-                    [expr {$bottom_x + $far}] $y1
-                set tx [top_stack $top $side $lane_top]
-                rect m4 $tx [expr {$lane_top - $tab_width / 2.0}] \
-                    [expr {$top_x + $far}] [expr {$lane_top + $tab_width / 2.0}]
-                set bx [bottom_stack $bottom $side $lane_bottom]
-                rect m3 $bx [expr {$lane_bottom - $tab_width / 2.0}] \
-                    [expr {$bottom_x + $far}] [expr {$lane_bottom + $tab_width / 2.0}]
-            }
-            incr index
-        }
-        set base [expr {$y1 + $height + $mim_plate + $mim_gap}]
+    if {$outside} {
+        # tabs run out across the facing edge
+        set top_y [clear_y $side [expr {$y1 + 2.0}] $y1 [expr {$y2 - 2.0}]]
+        set pad_y $top_y
+        rect m4 $top_x [expr {$top_y - $tab_width / 2.0}] $pad_x [expr {$top_y + $tab_width / 2.0}] $top
+        top_stack $top $side $top_x $top_y
+        set bottom_y [clear_y $side [expr {$top_y + 2.0}] $y1 [expr {$y2 - 2.0}]]
+        rect m3 $bottom_x [expr {$bottom_y - $tab_width / 2.0}] \
+            [expr {$near - $inward * $mim_plate}] [expr {$bottom_y + $tab_width / 2.0}] $bottom
+        bottom_stack $bottom $side $bottom_x $bottom_y
+    } else {
+        # The plate covers its columns, and no via may lie under capm, so
+        # both tabs leave over the top edge.
+        set pad_x $top_x
+        set pad_y [expr {$y2 - $c - 0.2}]
+        set top_y [clear_y $side [expr {$y2 + $mim_plate + 1.0}] $y2 [expr {$y2 + 15.0}]]
+        rect m4 [expr {$top_x - $tab_width / 2.0}] $pad_y [expr {$top_x + $tab_width / 2.0}] $top_y $top
+        top_stack $top $side $top_x $top_y
+        set bottom_y [clear_y $side [expr {$top_y + 2.0}] $y2 [expr {$y2 + 15.0}]]
+        rect m3 [expr {$bottom_x - $tab_width / 2.0}] $y2 \
+            [expr {$bottom_x + $tab_width / 2.0}] $bottom_y $bottom
+        bottom_stack $bottom $side $bottom_x $bottom_y
     }
-    dict set stack_top $side $base
+    rect m4 [expr {$pad_x - $c}] [expr {$pad_y - $c}] [expr {$pad_x + $c}] [expr {$pad_y + $c}] $top
+    rect mimcc [expr {$pad_x - $c + 0.2}] [expr {$pad_y - $c + 0.2}] \
+        [expr {$pad_x + $c - 0.2}] [expr {$pad_y + $c - 0.2}]
+    return [expr {$y2 + $mim_plate}]
 }
-puts "mim stacks: $stack_top, rows to $rows_top"
 
-# columns, and a label at the foot of each port
+set column_room [expr {[tcl::mathfunc::max {*}[lmap {n t b e} $mim_size {expr {$e <= 50 ? $e : 0}}]]}]
+set plate_top {left 0.0 right 0.0 middle 0.0}
+foreach entry $plates {
+    lassign $entry name place anchor offset side
+    lassign $mim($name) top bottom edge
+    set y1 [expr {max($row_base($anchor), [dict get $plate_top $place] + $mim_gap) + $mim_plate}]
+    if {$place eq "left"} {
+        set outer [expr {$channel_left - $mim_plate - $column_room}]
+        set x1 [expr {$edge > $column_room ? $outer : $channel_left - $mim_plate - $edge}]
+        set side left
+    } elseif {$place eq "right"} {
+        set outer [expr {$channel_right + $mim_plate + $column_room}]
+        set x1 [expr {$edge > $column_room ? $outer - $edge : $channel_right + $mim_plate}]
+        set side right
+    } else {
+        set x1 [expr {$offset - $edge / 2.0}]
+    }
+    set reach [draw_plate $name $x1 $y1 $side]
+    dict set plate_top $place $reach
+}
+
+# ==============================================================================
+# Columns and ports
+# ==============================================================================
 foreach net [dict keys $column_span] {
     foreach side [dict keys [dict get $column_span $net]] {
         lassign [dict get $column_span $net $side] low high
         set cx [dict get $column_x $net $side]
         rect m1 [expr {$cx - $column_width / 2.0}] [expr {$low - 0.16}] \
-            [expr {$cx + $column_width / 2.0}] [expr {$high + 0.16}]
+            [expr {$cx + $column_width / 2.0}] [expr {$high + 0.16}] $net
+    }
+}
+foreach net [dict keys $column_x] {
+    foreach side [dict keys [dict get $column_x $net]] {
+        if {![dict exists $column_span $net $side]} {error "column $net on the $side joins nothing"}
     }
 }
 foreach port $ports {
@@ -939,10 +942,50 @@ foreach port $ports {
 }
 
 # ==============================================================================
+# Short check
+# ==============================================================================
+# Shapes of different nets closer than the metal spacing would short or
+# break DRC, so they stop the script before anything is written.
+array set bins {}
+set index 0
+foreach shape $shapes {
+    lassign $shape layer net xa ya xb yb
+    for {set i [expr {int(floor($xa / 5.0))}]} {$i <= int(floor($xb / 5.0))} {incr i} {
+        for {set j [expr {int(floor($ya / 5.0))}]} {$j <= int(floor($yb / 5.0))} {incr j} {
+            lappend bins($layer,$i,$j) $index
+        }
+    }
+    incr index
+}
+set faults {}
+foreach key [array names bins] {
+    set members $bins($key)
+    set count [llength $members]
+    for {set a 0} {$a < $count} {incr a} {
+        lassign [lindex $shapes [lindex $members $a]] layer net_a xa1 ya1 xa2 ya2
+        set space $metal_space($layer)
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            lassign [lindex $shapes [lindex $members $b]] layer_b net_b xb1 yb1 xb2 yb2
+            if {$net_a eq $net_b} continue
+            set dx [expr {max($xa1, $xb1) - min($xa2, $xb2)}]
+            set dy [expr {max($ya1, $yb1) - min($ya2, $yb2)}]
+            if {$dx < $space - 0.001 && $dy < $space - 0.001} {
+                lappend faults "$layer $net_a {$xa1 $ya1 $xa2 $ya2} / $net_b {$xb1 $yb1 $xb2 $yb2}"
+            }
+        }
+    }
+}
+if {[llength $faults]} {
+    puts "shorts or spacing faults:\n[join [lsort -unique $faults] \n]"
+    error "[llength [lsort -unique $faults]] metal faults"
+}
+
+# ==============================================================================
 # Output
 # ==============================================================================
 select top cell
-puts "layout $top_name: [box values]"
+foreach name $row_names {puts "row $name [format %.2f $row_base($name)] to [format %.2f $row_top($name)]"}
+puts "layout $top_name: [box values], rows to $rows_top, plates to $plate_top"
 file mkdir [file dirname $out_gds]
 gds write $out_gds
 quit -noprompt

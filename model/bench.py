@@ -57,7 +57,7 @@ def chain_from_record(record):
 def main():
     corner = spice.Corner.from_environment()
     chain, report = parameters.measure(corner)
-    transistors = blocks.transfer(corner)
+    transistors, checks = blocks.transfer(corner)
 
     model = {name: chain.transfer(blocks.AMPLITUDES[name], blocks.RIPPLE_HZ, name) for name in RANGES}
     agreement = agreement_pct_fs(blocks.AMPLITUDES, model, transistors)
@@ -72,6 +72,9 @@ def main():
                       for name, entry in report.items() if name not in ("levels", "comparator")}
     (corner.folder / "chain.json").write_text(json.dumps(record, indent=1, default=float))
 
+    for name, amplitude, end, first, second, tolerance in checks:
+        print(f"settle {name} {amplitude * 1000:.0f} mVpp at {end * 1e6:.2f} us: {first * 1000:.3f} then "
+              f"{second * 1000:.3f} mV, difference {abs(second - first) * 1000:.3f} against {tolerance * 1000:.3f} mV")
     print("figures below come from the model, fitted to this corner's block runs")
     for name in RANGES:
         for amplitude, ours, theirs in zip(blocks.AMPLITUDES[name], model[name], transistors[name]):

@@ -313,60 +313,153 @@ let vd = v(xcore.ra) - v(xcore.rb)
 # ==============================================================================
 # Transistor transfer for the comparison
 # ==============================================================================
-# Start-up, five low-range amplitudes, the range change, five high-range
-# amplitudes.  Each is held 2 us and read over its last 0.4 us, so the slow
-# filter pole (about 350 ns) has settled to within 1 % of the step.  The
-# first high-range point follows a fall from full scale, through a filter
-# diode whose current drops, and is held 4 us.
+# Zero ripple from EN, five low-range amplitudes, the range change and five
+# high-range amplitudes, as in the transfer bench.  Each condition is held
+# until the means of DET - REP over its last two 0.4 us windows agree within
+# settle_tolerance, checked every 0.2 us from FIRST_CHECK after the start and
+# LATER_CHECK after each step.  The amplitude steps through a 1 ns RC.  A
+# 2 ns step reads as the crossing bench found, within 0.25 % of 0.5 ns.
 
-TRANSFER_START = 2.4e-6
-TRANSFER_HOLD = 2.0e-6
-TRANSFER_READ = 0.4e-6
-TRANSFER_AFTER_CHANGE = 4.0e-6
+SETTLE_WINDOW = 0.4e-6
+SETTLE_INTERVAL = 0.2e-6
+FIRST_CHECK = 2.1e-6
+LATER_CHECK = 1.2e-6
+MOST_CHECKS = 55
+TRANSFER_STOP = 200e-6
+TRANSFER_STEP = 2e-9
+
+RAIL_STEPPED = (
+    "Brail  vsrc   0      V = {vdd} + 0.5 * v(amp) * sin(6.283185307179586 * {hertz} * time)\n"
+    "Vamps  amps   0      0\n"
+    "Ramp   amps   amp    1k\n"
+    "Camp   amp    0      1p"
+)
 
 
-def transfer_timing():
-    """(PWL of the amplitude, range-change time, read windows, stop time)."""
-    points = ["0 0", f"{TRANSFER_START:.6g} 0"]
-    windows = {}
-    time = TRANSFER_START
-    for name in ("low", "high"):
-        windows[name] = []
-        for index, amplitude in enumerate(AMPLITUDES[name]):
-            points.append(f"{time + 1e-9:.9g} {amplitude:.6g}")
-            time += TRANSFER_AFTER_CHANGE if (name == "high" and index == 0) else TRANSFER_HOLD
-            points.append(f"{time:.9g} {amplitude:.6g}")
-            windows[name].append((time - TRANSFER_READ, time))
-    change = TRANSFER_START + len(AMPLITUDES["low"]) * TRANSFER_HOLD
-    return "pwl(" + " ".join(points) + ")", change, windows, time
+def settle_tolerance(output, share=0.002, floor=1e-4):
+    """Allowed difference of two successive window means: 0.2 % of OUTPUT or 0.1 mV (volts)."""
+    return max(share * abs(output), floor)
+
+
+def transfer_schedule():
+    """(range name, amplitude) of each held condition in order."""
+    return [("zero", 0.0)] + [(name, amplitude) for name in ("low", "high") for amplitude in AMPLITUDES[name]]
+
+
+def transfer_control(vdig):
+    """Control lines that hold each condition of transfer_schedule until it settles."""
+    schedule = transfer_schedule()
+    amplitudes = " ".join(f"{amplitude:.6g}" for _, amplitude in schedule)
+    ranges = " ".join("1" if name == "high" else "0" for name, _ in schedule)
+    last = len(schedule) - 1
+    return f"""
+save det rep
+compose amps   values {amplitudes}
+compose ranges values {ranges}
+let point = 0
+let bad = 0
+let t = {FIRST_CHECK:.6g}
+stop when time > $&t
+tran 10n {TRANSFER_STOP:.6g} 0 {TRANSFER_STEP:.6g}
+while point < length(amps)
+  let a = amps[point]
+  let checks = 0
+  let settled = 0
+  while settled = 0
+    let d_first = -99
+    let d_second = -99
+    let tm = t - {SETTLE_WINDOW:.6g}
+    let ts = t - {2 * SETTLE_WINDOW:.6g}
+    let d = v(det) - v(rep)
+    meas tran d_first avg d from=$&ts to=$&tm
+    meas tran d_second avg d from=$&tm to=$&t
+    if d_first = -99 | d_second = -99
+      let bad = 1
+      break
+    end
+    let tolerance = 0.002 * abs(d_second)
+    if tolerance < 1e-4
+      let tolerance = 1e-4
+    end
+    if abs(d_second - d_first) <= tolerance
+      let settled = 1
+    else
+      let checks = checks + 1
+      if checks > {MOST_CHECKS}
+        break
+      end
+      let t = t + {SETTLE_INTERVAL:.6g}
+      delete all
+      stop when time > $&t
+      resume
+    end
+  end
+  if bad = 1
+    echo "error measure of point $&point failed"
+    break
+  end
+  echo "point $&point $&a $&t $&d_first $&d_second"
+  if settled = 0 | point = {last}
+    break
+  end
+  let point = point + 1
+  let a = amps[point]
+  alter vamps dc = $&a
+  if ranges[point] > ranges[point - 1]
+    alter vrgs dc = {vdig}
+  end
+  let t = t + {LATER_CHECK:.6g}
+  delete all
+  stop when time > $&t
+  resume
+end
+"""
+
+
+def settled_outputs(text):
+    """Outputs (mV) of each range and the settle check of each point from the run's 'point' lines.
+
+    A point whose two windows differ by more than settle_tolerance, a
+    missing point and a garbled line each fail the run.
+    """
+    schedule = transfer_schedule()
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "point":
+            continue
+        if len(words) != 6:
+            raise spice.SpiceError(f"transfer: garbled point line {line!r}")
+        try:
+            index = int(words[1])
+            amplitude, end, first, second = (float(word) for word in words[2:])
+        except ValueError:
+            raise spice.SpiceError(f"transfer: garbled point line {line!r}") from None
+        if not (0 <= index < len(schedule)) or index in found:
+            raise spice.SpiceError(f"transfer: unexpected point {index}")
+        if not all(np.isfinite((amplitude, end, first, second))):
+            raise spice.SpiceError(f"transfer: point {index} is not finite")
+        name, expected = schedule[index]
+        if abs(amplitude - expected) > 1e-9:
+            raise spice.SpiceError(f"transfer: point {index} at {amplitude} V, expected {expected} V")
+        tolerance = settle_tolerance(second)
+        if abs(second - first) > tolerance:
+            raise spice.SpiceError(f"transfer: {name} {expected * 1000:.0f} mVpp has not settled, "
+                                   f"{abs(second - first) * 1000:.3f} mV between its last two windows")
+        found[index] = (name, expected, end, first, second, tolerance)
+    missing = [index for index in range(len(schedule)) if index not in found]
+    if missing:
+        raise spice.SpiceError(f"transfer: no point {missing[0]}")
+    outputs = {name: np.array([1000.0 * found[index][4] for index in range(len(schedule)) if found[index][0] == name])
+               for name in ("low", "high")}
+    checks = [found[index] for index in range(len(schedule))]
+    return outputs, checks
 
 
 def transfer(corner):
-    """Settled mean DET - REP (mV) at the five amplitudes of each range, from the transistors."""
-    amplitude, change, windows, stop = transfer_timing()
-    rail = RAIL_RIPPLE.format(vdd=corner.vdd, hertz=RIPPLE_HZ, amplitude=amplitude)
+    """Settled mean DET - REP (mV) at the five amplitudes of each range, and the settle checks."""
+    rail = RAIL_STEPPED.format(vdd=corner.vdd, hertz=RIPPLE_HZ)
     enable = f"pwl(0 0 0.1u 0 0.1002u {corner.vdig})"
-    text = fixture(corner, rail=rail, enable=enable,
-                   range_source=f"pwl(0 0 {change:.6g} 0 {change + 0.2e-9:.9g} {corner.vdig})")
-    reads = ""
-    for name in ("low", "high"):
-        for index, (start, stop_read) in enumerate(windows[name]):
-            reads += measured(f"{name}{index}", f"meas tran {name}{index} avg d from={start:.6g} to={stop_read:.6g}", 1000)
-    body = text + CONTROL_HEAD + f"""
-save det rep
-tran 10n {stop:.6g} 0 0.5n
-let d = v(det) - v(rep)
-{reads}
-.endc
-"""
-    _, values = spice.run(corner, "transfer", body)
-    outputs = {}
-    for name in ("low", "high"):
-        found = []
-        for index in range(len(AMPLITUDES[name])):
-            key = f"{name}{index}"
-            if key not in values:
-                raise spice.SpiceError(f"transfer: no {key}")
-            found.append(values[key])
-        outputs[name] = np.array(found)
-    return outputs
+    body = fixture(corner, rail=rail, enable=enable, range_source=0.0) + CONTROL_HEAD + transfer_control(corner.vdig) + ".endc\n"
+    folder, _ = spice.run(corner, "transfer", body)
+    return settled_outputs((folder / "transfer.log").read_text(errors="replace"))

@@ -24,15 +24,24 @@ SAMPLE_AHEAD   = 1e-9
 
 SOURCE_OHMS    = 1e3
 DET_LOAD       = 5e-12
-THR_LOAD       = 1e-12
 FAIL_LOAD      = 50e-15
 
-# The trip lies about -2.4 mV off from the chip's unequal input loads, and
-# its mismatch sigma is about 2.4 mV, so the ramp spans 14 mV each way.
+# THR comes from the chip's own string, switch tree, 0.6 pF filter and
+# buffer loop at the default code, and REP from a DC source through the
+# replica's second pole (R2 about 46 kohm, C2 about 5 pF).
+CODE           = 29
+DAC_BIAS       = 4e-6
+REFERENCE_V    = 0.6
+REP_OHMS       = 46e3
+REP_LOAD       = 5e-12
+WIRE_LOADS     = (("rep", 30e-15), ("thr", 20e-15), ("foot", 20e-15), ("inp", 30e-15))
+
+# The ramp is centred on THR and its mismatch sigma is about 2.4 mV, so it
+# spans 14 mV each way.
 SPAN_MV        = 14.0
 STEP_MV        = 0.5
 CHATTER_LIMIT_MV = 2.0
-LEAD_CYCLES    = 1
+LEAD_CYCLES    = 4
 
 NOISE_LOW_HZ   = 1e3
 
@@ -197,59 +206,123 @@ def staircase(levels, scale, base):
     return " ".join(f"{when:.6e} {value:.9f}" for when, value in points)
 
 
-def ramp_body(corner, common_mode, levels, data):
+def cells_needed(corner):
+    """Include lines for the threshold cells that the run's netlist lacks.
+
+    The model bench lists the cells it simulates; the string and reference
+    are taken from the schematics when they are not among them.
+    """
+    netlist = corner.netlist.read_text().lower()
+    lines = []
+    for cell in ("dac_reference", "dac_string"):
+        if f".subckt {cell} " not in netlist:
+            lines.append(f".include {corner.root / 'cells' / (cell + '.sp')}")
+    return "\n".join(lines)
+
+
+def code_sources(corner, code):
+    if not 0 <= code <= 63:
+        raise ValueError(f"bad code {code}")
+    lines = []
+    for bit in range(5, -1, -1):
+        level = corner.vdig if (code >> bit) & 1 else 0.0
+        lines.append(f"Vc{bit}    cs{bit}    0      {level}")
+        lines.append(f"Rc{bit}    cs{bit}    code{bit}  {SOURCE_OHMS}")
+    return "\n".join(lines)
+
+
+def ramp_body(corner, rep_level, levels, data, code=CODE):
     cycles = len(levels)
     stop = CLOCK_DELAY + CLOCK_PERIOD * cycles
     latch_vth = [f"@m.xcmp.{name}.msky130_fd_pr__nfet_01v8[vth]" for name in LATCH_NMOS]
+    wires = "\n".join(f"CW{node:<5} {node:<6} 0      {value}" for node, value in WIRE_LOADS)
     return f"""\
+{cells_needed(corner)}
 .option method=gear
 
-* rail, clock and enable
+* rail, clock, enable and DAC bias
 Vrail  rails  0      {corner.vdd}
 Rrail  rails  vdd    1
 Vclk   clks   0      pulse(0 {corner.vdig} {CLOCK_DELAY} {CLOCK_EDGE} {CLOCK_EDGE} {CLOCK_HIGH} {CLOCK_PERIOD})
 Rclk   clks   clk    {SOURCE_OHMS}
 Ven    ens    0      {corner.vdig}
 Ren    ens    en     {SOURCE_OHMS}
+Iib    ibdac  0      {DAC_BIAS}
+Vref   vrefs  0      {REFERENCE_V}
+Rref   vrefs  vref   {SOURCE_OHMS}
+{code_sources(corner, code)}
+Vtrim  trims  0      0
+Rtrim  trims  trim   {SOURCE_OHMS}
 
-* inputs, DET with the detector filter and THR with the string tap
-Vinp   inps   0      pwl({staircase(levels, 0.5e-3, common_mode)})
+* replica output
+Vrep   reps   0      {rep_level}
+Rrep   reps   rep    {REP_OHMS}
+Crep   rep    0      {REP_LOAD}
+
+* threshold network of the chip
+XREF   vref   ibdac  isrc   rep    foot   en     vdd    0      dac_reference
+XDAC   isrc   foot   thr    code5  code4  code3  code2  code1  code0  trim   vdd    0      dac_string
+{wires}
+
+* DET with the detector filter, stepped about THR
+Vcen   cen    0      0
+Vinp   inps   cen    pwl({staircase(levels, 1e-3, 0.0)})
 Rinp   inps   inp    {SOURCE_OHMS}
 Cdet   inp    0      {DET_LOAD}
-Vinn   inns   0      pwl({staircase(levels, -0.5e-3, common_mode)})
-Rinn   inns   inn    {SOURCE_OHMS}
-Cthr   inn    0      {THR_LOAD}
 
-XCMP   inp    inn    clk    en     fail   vdd    0      latch_comparator
+XCMP   inp    thr    clk    en     fail   vdd    0      latch_comparator
 Cfail  fail   0      {FAIL_LOAD}
 
-.save v(inp) v(inn) v(fail) v(xcmp.eval) v(xcmp.drain_p) v(xcmp.drain_n) v(xcmp.out_p) v(xcmp.out_n) {" ".join(latch_vth)}
+.save v(inp) v(thr) v(fail) v(xcmp.eval) v(xcmp.drain_p) v(xcmp.drain_n) v(xcmp.out_p) v(xcmp.out_n) {" ".join(latch_vth)}
 
 .control
 set num_threads=1
+op
+let centre = v(thr)
+echo "result threshold_v $&centre"
+alter vcen dc = $&centre
 tran 0.1n {stop:.6e}
 let fail_level = v(fail)
-let differential = v(inp) - v(inn)
-let common = (v(inp) + v(inn)) / 2
+let det = v(inp)
+let threshold = v(thr)
+let common = (v(inp) + v(thr)) / 2
 let evaluate = v(xcmp.eval)
 let drain = (v(xcmp.drain_p) + v(xcmp.drain_n)) / 2
 let margin = (v(xcmp.out_p) + v(xcmp.out_n)) / 2 - drain - ({latch_vth[0]} + {latch_vth[1]}) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata {data} fail_level differential common evaluate drain margin
+wrdata {data} fail_level det threshold common evaluate drain margin
 let last = time[length(time) - 1]
 echo "result last_time $&last"
 .endc
 """
 
 
-def ramp_run(corner, common_mode, rising, span=SPAN_MV, step=STEP_MV):
+def trip_against_threshold(det, threshold, decided, rising, step):
+    """Trip as DET - THR (mV): the trip on the DET ramp less THR near it.
+
+    THR moves by a fraction of a step with the decisions, so the trip is
+    found on the monotonic DET ramp and THR is averaged over the reads
+    within two steps of it.
+    """
+    det = np.asarray(det, dtype=float)
+    threshold = np.asarray(threshold, dtype=float)
+    if threshold.shape != det.shape or not np.all(np.isfinite(threshold)):
+        raise SpiceError("threshold reads missing or garbled")
+    trip = trip_point(det, decided, rising)
+    near = np.abs(det - trip) <= 2 * step
+    if not np.any(near):
+        raise SpiceError("no read near the trip")
+    return trip - float(threshold[near].mean())
+
+
+def ramp_run(corner, rep_level, rising, span=SPAN_MV, step=STEP_MV, code=CODE):
     """One ramp deck: its trip point and the integration windows it saw."""
     kept = ramp_levels(span, step, rising)
     levels = np.concatenate((np.full(LEAD_CYCLES, kept[0]), kept))
     name = "comparator_rise" if rising else "comparator_fall"
-    folder, results = run(corner, name, ramp_body(corner, common_mode, levels, "ramp.txt"))
-    columns = ("time", "fail_level", "differential", "common", "evaluate", "drain", "margin")
+    folder, results = run(corner, name, ramp_body(corner, rep_level, levels, "ramp.txt", code))
+    columns = ("time", "fail_level", "det", "threshold", "common", "evaluate", "drain", "margin")
     waves = table(folder / "ramp.txt", columns)
     time = waves["time"]
     stop = CLOCK_DELAY + CLOCK_PERIOD * len(levels)
@@ -259,15 +332,16 @@ def ramp_run(corner, common_mode, rising, span=SPAN_MV, step=STEP_MV):
     rising_edges, falling_edges = edge_instants(len(levels))
     rising_edges = rising_edges[LEAD_CYCLES:]
     falling_edges = falling_edges[LEAD_CYCLES:]
-    differential = 1e3 * sample(time, waves["differential"], rising_edges - SAMPLE_AHEAD)
+    det = 1e3 * sample(time, waves["det"], rising_edges - SAMPLE_AHEAD)
+    threshold = 1e3 * sample(time, waves["threshold"], rising_edges - SAMPLE_AHEAD)
     decided = decisions(sample(time, waves["fail_level"], falling_edges), corner.vdd)
     try:
-        trip = trip_point(differential, decided, rising)
+        trip = trip_against_threshold(det, threshold, decided, rising, step)
     except SpiceError as error:
         raise SpiceError(f"{name}: {error}") from None
 
-    # input steps as read at the pins
-    error = np.max(np.abs(np.abs(np.diff(differential)) - step))
+    # input steps as read at the pin
+    error = np.max(np.abs(np.abs(np.diff(det)) - step))
     if error > 0.1 * step:
         raise SpiceError(f"{name}: input steps off by up to {error:.3f} mV against {step} mV")
 
@@ -278,6 +352,7 @@ def ramp_run(corner, common_mode, rising, span=SPAN_MV, step=STEP_MV):
         "trip": trip,
         "lengths": lengths,
         "bias": bias,
+        "threshold_v": results.get("threshold_v"),
     }
 
 
@@ -352,10 +427,10 @@ wrdata {data} inoise_spectrum
 # Block runs
 # ==============================================================================
 
-def comparator_runs(corner, common_mode, span=SPAN_MV, step=STEP_MV):
-    """Offset from two input ramps and a noise estimate, at one corner."""
-    rise = ramp_run(corner, common_mode, True, span, step)
-    fall = ramp_run(corner, common_mode, False, span, step)
+def comparator_runs(corner, rep_level, span=SPAN_MV, step=STEP_MV):
+    """Offset in the chip's THR network from two DET ramps, and a noise estimate."""
+    rise = ramp_run(corner, rep_level, True, span, step)
+    fall = ramp_run(corner, rep_level, False, span, step)
     figures = combine_directions(rise["trip"], fall["trip"], step)
 
     lengths = np.concatenate((rise["lengths"], fall["lengths"]))
@@ -383,7 +458,10 @@ def comparator_runs(corner, common_mode, span=SPAN_MV, step=STEP_MV):
         "pair_current_ua": 1e6 * results["pair_current"],
         "noise_low_hz": NOISE_LOW_HZ,
         "noise_high_hz": high,
-        "common_mode_v": common_mode,
+        "rep_v": rep_level,
+        "threshold_v": rise["threshold_v"],
+        "common_mode_v": bias["common"],
+        "code": CODE,
     })
     figures["noise_method"] = (
         "Estimate, not a periodic noise analysis. The input-referred .noise density of a copy "

@@ -261,3 +261,82 @@ def test_device_lines_refuse_a_missing_device():
         comparator.device_lines(NETLIST.replace("XMtail", "XMfoot"), "latch_comparator", comparator.PAIR_DEVICES)
     with pytest.raises(SpiceError):
         comparator.device_lines(NETLIST, "sense_core", comparator.PAIR_DEVICES)
+
+
+# ==============================================================================
+# Threshold network
+# ==============================================================================
+
+class NetlistCorner:
+    def __init__(self, folder, text, vdig=1.8):
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(text)
+        self.root = pathlib.Path("/project")
+        self.vdig = vdig
+
+
+def test_code_sources_drive_each_bit():
+    corner = NetlistCorner.__new__(NetlistCorner)
+    corner.vdig = 1.6
+    lines = comparator.code_sources(corner, 41).splitlines()
+    levels = {line.split()[0]: float(line.split()[3]) for line in lines if line.startswith("V")}
+    # 41 = 101001
+    assert levels == {"Vc5": 1.6, "Vc4": 0.0, "Vc3": 1.6, "Vc2": 0.0, "Vc1": 0.0, "Vc0": 1.6}
+    with pytest.raises(ValueError):
+        comparator.code_sources(corner, 64)
+
+
+def test_cells_needed_adds_only_missing_threshold_cells(tmp_path):
+    corner = NetlistCorner(tmp_path, ".subckt latch_comparator INP INN CLK EN FAIL VDD VSS\n.ends\n")
+    lines = comparator.cells_needed(corner).splitlines()
+    assert lines == [".include /project/cells/dac_reference.sp", ".include /project/cells/dac_string.sp"]
+    corner = NetlistCorner(tmp_path, ".SUBCKT dac_string TOP FOOT THR\n.ends\n.subckt dac_reference VREF\n.ends\n")
+    assert comparator.cells_needed(corner) == ""
+
+
+def test_trip_against_threshold_keeps_its_sign():
+    # DET stepped through THR at 900 mV; FAIL from 894.75 mV, so -5.25 mV
+    det = 900.0 + np.arange(-8.0, 8.5, 0.5)
+    threshold = np.full_like(det, 900.0)
+    decided = det > 894.8
+    assert comparator.trip_against_threshold(det, threshold, decided, True, 0.5) == pytest.approx(-5.25)
+    decided = det > 905.2
+    assert comparator.trip_against_threshold(det, threshold, decided, True, 0.5) == pytest.approx(5.25)
+
+
+def test_trip_against_threshold_averages_threshold_near_the_trip_only():
+    det = 900.0 + np.arange(-8.0, 8.5, 0.5)
+    threshold = np.where(det < 897.0, 899.0, 901.0)
+    threshold[np.abs(det - 898.25) <= 1.0] = 900.0
+    decided = det > 898.3
+    # THR 900 mV within two steps of the trip at 898.25 mV
+    assert comparator.trip_against_threshold(det, threshold, decided, True, 0.5) == pytest.approx(-1.75)
+
+
+def test_trip_against_threshold_refuses_garbled_threshold():
+    det = 900.0 + np.arange(-2.0, 2.5, 0.5)
+    decided = det > 900.1
+    with pytest.raises(SpiceError):
+        comparator.trip_against_threshold(det, np.full(3, 900.0), decided, True, 0.5)
+    threshold = np.full_like(det, 900.0)
+    threshold[4] = np.nan
+    with pytest.raises(SpiceError):
+        comparator.trip_against_threshold(det, threshold, decided, True, 0.5)
+
+
+def test_ramp_body_takes_thr_from_the_string(tmp_path):
+    corner = NetlistCorner(tmp_path, ".subckt latch_comparator INP INN CLK EN FAIL VDD VSS\n.ends\n")
+    corner.vdd = 1.8
+    levels = np.array([-1.0, -0.5, 0.0])
+    body = comparator.ramp_body(corner, 0.8, levels, "ramp.txt", code=29)
+    words = [line.split() for line in body.splitlines() if line.strip()]
+    instances = {line[0]: line for line in words}
+    assert instances["XCMP"][1:3] == ["inp", "thr"]
+    assert instances["XDAC"][3] == "thr" and instances["XDAC"][-1] == "dac_string"
+    assert instances["Vrep"][3] == "0.8"
+    assert "Cthr" not in instances
+    assert "alter vcen dc = $&centre" in body
+    # the staircase steps DET alone, in volts about the centre
+    pwl = body[body.index("pwl(") + 4:body.index(")", body.index("pwl("))].split()
+    assert float(pwl[1]) == pytest.approx(-1e-3)
+    assert float(pwl[-1]) == pytest.approx(0.0)
