@@ -28,8 +28,8 @@ Cause: fixed holds sized at tt for a filter whose fall and whose slow tail depen
 
 Three slips of the control language were met on the way. `let v = ( 0, 1 )` gives a scalar, so the schedule is built with `compose`. `stop at $&t` does not parse the printed value, while `stop when time > $&t` does. A new `stop` adds to the old ones, so `delete all` comes before it.
 
-## 4 Flatness at ff_hot with the redrawn core
+## 5 Flatness at ff_hot with the redrawn core
 
 With the core redrawn in signal order and the stage-1 load and filter diode back at W=2.4 and W=1.4, the settled flatness bench read -2.72 dB at ff_hot on the extracted core, 0.28 dB inside the limit. On the schematic the same bench read -0.90 dB, so the wiring still costs about 1.8 dB there, mostly as load on the stage outputs.
 
-Cause: the stage-1 output pole, loaded through the coupling capacitor by the 100 um stage-2 pair. That pair runs at 0.67 uA/um, in weak inversion, where its width adds gate capacitance and little gm. Fix: the stage-2 pair is 64 um wide and its lvt load narrows from W=2.8 to W=2.5 to keep the gain. On the schematic at ff_hot this moved the low range from -0.90 to -0.46 dB, and on the extracted core from -2.72 to -2.05 dB, with -1.50 dB at tt and -1.20 dB at ss_cold.
+Cause: the stage-1 output pole, loaded through the coupling capacitor by the 100 um stage-2 pair. That pair runs at 0.67 uA/um, in weak inversion, where its width adds gate capacitance and little gm. Fix: the stage-2 pair is 64 um wide and its lvt load narrows from W=2.8 to W=2.5 to keep the gain. On the schematic at ff_hot this moved the low range from -0.90 to -0.46 dB, and on the extracted core from -2.72 to -2.05 dB, with -1.50 dB at tt and -1.20 dB at ss_cold. After the bias resistors of the start-up note (section 8) were made four parallel units, the same bench read -1.59, -1.27 and -2.17 dB at tt, ss_cold and ff_hot.
