@@ -26,9 +26,10 @@ XENN  enb   en    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 
 * ==============================================================================
 * Each is a PMOS diode at its pair's current density (1 uA/um for stage 1,
 * 0.67 uA/um for stage 2) less a 0.3 V drop, so the tail keeps the same
-* headroom at every corner.  Each runs at 40 uA into four 31.3 um resistors
-* in parallel, so the drop keeps the end resistance of the 10 uA generator's
-* single resistor, which a quarter-length bar would not.  VB1
+* headroom at every corner.  Each runs at 40 uA into two 14.7 um resistors
+* in parallel, each drawn as two bars with their own ends, so the drop is
+* that of the 10 uA generator's two bars of 15.65 um.  The end resistance
+* does not scale with length, so a quarter-length bar would not do.  VB1
 * charges both Catt plates and both gates (about 33 pF) within SETTLE, and
 * VB2 takes the kick of the stage-1 outputs through the coupling capacitors
 * at EN, which held the stage-2 bias off for over 2 us at ss_cold at 10 uA.  While
@@ -36,18 +37,14 @@ XENN  enb   en    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 
 * starts from below and the diode charges it.
 XMV1S s1    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
 XMV1  x1    x1    s1    vdd   sky130_fd_pr__pfet_01v8 w=40   l=0.35 nf=8 ad=11.6 as=11.6 pd=82.4 ps=82.4
-XRV1A x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRV1B x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRV1C x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRV1D x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRV1A x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
+XRV1B x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
 XMV1D vb1   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XCV1  vb1   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMV2S s2    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
 XMV2  x2    x2    s2    vdd   sky130_fd_pr__pfet_01v8 w=62   l=0.35 nf=8 ad=18   as=18   pd=124  ps=124
-XRV2A x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRV2B x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRV2C x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
-XRV2D x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
+XRV2A x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
+XRV2B x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
 XMV2D vb2   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XCV2  vb2   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

@@ -162,14 +162,19 @@ signal detector or any limit of the specification.
      - Change and reason
    * - sense_core
      - VB1 and VB2 from 10 uA into 30 kohm.
-     - 40 uA into 7.5 kohm, with a pfet diode four times as wide, so each
-       level is unchanged and its source resistance is a quarter.  VB1
+     - 40 uA into two 14.7 um resistors in parallel, each drawn as two
+       bars like the old 31.3 um one, with a pfet diode four times as wide,
+       so each level is unchanged and its source resistance is a quarter.
+       One quarter-length resistor would not do, because the end
+       resistance does not scale with length.  VB1
        charges both Catt plates and both gates, about 33 pF, and at 10 uA
        it was still rising 7 us after EN at ff_hot.  VB2 takes the kick of
        the stage-1 outputs through the coupling capacitors at EN, and at
        10 uA it held the stage-2 bias 30 mV off for over 2 us at ss_cold,
        which reached the rectifier gates as a common-mode drift.  The two
-       generators add 60 uA to the supply current.
+       generators add 60 uA to the supply current, so the re-bias
+       generators of the supply budget take 90 uA instead of 15 uA and the
+       budget's total at tt is about 455 uA (0.82 mW).
    * - input_network
      - Catt top plates return to VB1 through their own 115 kohm.
      - A settle switch beside each return resistor, as on the gates, so
@@ -184,6 +189,14 @@ signal detector or any limit of the specification.
        and REP settled about 0.1 V high at tt and fell back through the
        diode at its quiescent current for over 2 us after SETTLE, and
        DET - REP converged with them.
+   * - amplifier, stage 2
+     - Input pair of 100 um at 0.67 uA/um, lvt load W=2.8.
+     - Input pair of 64 um at 1 uA/um, lvt load W=2.5.  Through the
+       coupling capacitor the stage-2 gates load the stage-1 output, whose
+       pole sets the 50 MHz gain, and in weak inversion the width adds
+       capacitance and little gm.  The narrower load keeps the gain.  The
+       settled flatness at ff_hot on the extracted core moved from -2.72 to
+       -2.05 dB.
    * - benches
      - flatness on the top cell, with one schedule of five frequencies.
      - flatness runs bias_tree and sense_core with their loads (the

@@ -581,8 +581,9 @@ which a read at 30 mVpp passes, with TRIM high, which raises the threshold
 by half a code during the search, so that the final code rounds to the
 nearest.  The steps are as follows.
 
-1. Assert EN with RANGE low, and wait for the bias SETTLE period and the
-   filter (reads are valid about 2 us after EN).
+1. Assert EN with RANGE low, and wait for start-up: DET - REP is within
+   1 % of its settled level 3 us after EN at every corner (row start_up,
+   section 4).
 2. Apply 30 mVpp of ripple to VDD through the tester's source.
 3. Raise start.  TRIM rises and the filter settles for 40 cycles.
 4. The search applies each trial code MSB first and reads FAIL 8 cycles
@@ -640,34 +641,28 @@ from 0.0 to 101.6 mV at tt, and its model_agreement from 2.8 to 5.7 % FS
 
 The analog core (sense_core: input network, amplifier, both detectors and
 their bias generators) is drawn by layout/sense_core.tcl with Magic's device
-generators.  Every matched pair is split into units and placed common
-centroid or interdigitated with dummies, inside guard rings, and the MIM
-capacitors lie over the device rows.  It measures 65,600 um2, passes Magic
-and KLayout DRC with zero errors and netgen LVS, and its extracted netlist
-(capacitance only) is simulated in every bench of the chain.  The other
-blocks (bias_tree, dac_reference, dac_string, latch_comparator) are not
-drawn, so the area of the whole IP is not yet known.
+generators, from explicit tables of units, rows, tracks and columns.  The
+rows follow the signal from the input network at the bottom through both
+stages and the rectifier to the detector mirrors and filters at the top, so
+each coupling node runs only to its neighbour row.  Every matched pair is
+split into units and placed common centroid or interdigitated with dummies,
+side A and the signal detector on the left, side B and the replica on the
+mirrored tracks on the right.  Each detector's 1:5 output unit sits at the
+centroid of its own diode's units, and no capacitor plate lies over the
+detector rows.  The MIM capacitors stand in two columns beside the rows,
+with metal4 over each top plate only on its contact pad.  The core measures
+AREA_UM2 um2, passes Magic and KLayout DRC with zero errors and netgen LVS,
+and its extracted netlist (capacitance only, WIRING_FF fF of wiring) is
+simulated in every bench that reaches it.  The other blocks (bias_tree,
+dac_reference, dac_string, latch_comparator) are not drawn, so the area of
+the whole IP is not yet known.
 
 .. image:: plots/sense_core_layout.png
 
 8 Open items
 ------------
 
-Every row of the specification is met at every corner it names.  The
-following items stay open on signoff/pending, none of them a locked row.
+Every locked row of the specification is met at every corner it names.  The
+following items stay open on signoff/pending.
 
-- The whole CI run took 53 minutes on 8 cores and 250 CPU minutes, against
-  an aim of 30 minutes and a budget of 200 CPU minutes.
-- Design margins kept before extraction are not all kept on the extracted
-  core: flatness_low -2.64 dB at ff_hot (target within 2 dB), slope_high
-  1.04 at ff_hot (target at most 1.0) and the crossings 3.36 to 5.23 mV/mVpp
-  (target 3.4 to 5.0).
-- At the crossings ss, 1.62 V, 125 C and ff, 1.98 V, 125 C, both with high R
-  and C, the chain misreads 5 and 10 reads after the 250 mVpp low-range
-  overload, whose recovery takes 1.75 to 2.0 us against the 1.5 us the bench
-  allows.
-- Gates A and B are not within 2 mV of VB1 1.5 us after EN.
-- DET - REP at zero ripple spreads with a sigma of 14.3 mV over mismatch at
-  tt (model bench, 12 samples), against the plan's 5 mV.  The trim absorbs
-  it, and the trim bench over 24 samples kept every read right with codes
-  from 25 to 50 (doc/mismatch.rst, extracted core).
+OPEN_ITEMS

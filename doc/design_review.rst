@@ -329,8 +329,9 @@ the run that covers it.
      - VB1 still rose 7 us after EN at ff_hot, and DET - REP was 2.7 %
        low 3 us after EN.  No row watched start-up.
      - serious
-     - Settle switches on the Catt plates, VB1 and VB2 at 40 uA into
-       7.5 kohm, and a switched 4x filter diode under the start-up boost.
+     - Settle switches on the Catt plates, VB1 and VB2 at 40 uA with a
+       quarter of their resistance, and a switched 4x filter diode under
+       the start-up boost.
      - STARTUP_COVER
    * - M4-6
      - The triangle reading and the trimmed-trip spread are model records
@@ -350,3 +351,58 @@ the run that covers it.
      - serious
      - RUNTIME_FIX
      - RUNTIME_COVER
+   * - V1
+     - The gates miss the plan's start-up budget (within 2 mV of their bias
+       1.5 us after EN): about 10 mV at ss_cold and ff_hot, because VB1
+       still carries about 33 pF when SETTLE ends and the Catt plates then
+       relax through 115 kohm.
+     - serious
+     - Not mended.  A matched generator of their own for the Catt plates
+       would leave VB1 about 7 pF.
+     - start_up_gates (project row, at every corner), open on the pending
+       list.
+   * - V2
+     - start_up misses 1 % at the crossings ss, 125 C, 1.62 V and ff,
+       125 C, 1.98 V, high R and C.
+     - serious
+     - Not mended.  Listed with its figures.
+     - start_up at the crossings (doc "Crossings"), open on the pending
+       list as crossing_start_up.
+   * - V3
+     - start_up took the gates' final level at 4 us, where VB1 still moved,
+       and read 1.3 to 1.5 us after EN.
+     - minor
+     - Final level from 12 us, window centred 1.5 us after EN.  The Catt
+       plates, the stage-2 gates and a high-range start are not probed,
+       because their inner net names differ between the schematic and the
+       extracted core.
+     - start_up_gates.
+   * - V4
+     - The stage-1 load and filter diode back at W=2.4 and W=1.4 lower the
+       slope by about 18 % unless the shorter wiring wins it back.
+     - serious
+     - Slopes measured on the redrawn core at every corner and crossing.
+     - transfer and crossing_slope in the whole run.
+   * - V5
+     - A quarter-length res_high_po is not a quarter of the resistance,
+       because its end resistance stays, so VB1 and VB2 sat lower.  VB1's
+       sinks leave saturation at ss_cold on a 1.49 V rail.
+     - serious
+     - Two 14.7 um resistors in parallel, each drawn as two bars like the
+       old 31.3 um one, so the extracted drop is the old one.  The sink
+       compliance at ss_cold is not mended (VB1 near 0.14 V there).
+     - crossing_slope at ss, 125 C, 1.62 V (2.79 before the mend, 3.27
+       after, extracted).
+   * - V6
+     - The plan's supply budget still lists 15 uA for the re-bias
+       generators.
+     - minor
+     - The change gives 90 uA and about 455 uA (0.82 mW) in total.
+     - power at tt.
+   * - V7
+     - flatness printed a run length 4 us too long for a point that never
+       settled, and no settled flag.
+     - minor
+     - The bench prints the length run and a settled flag, and measure.py
+       refuses a point without it.
+     - The flatness cases of the pytest run.

@@ -45,7 +45,7 @@ set bar_size {
     rbias     20.485             6     {input_network RA RB RTA RTB, 122.9 um}
     rcoup     17.67              10    {amplifier R1A R1B R2A R2B, 176.7 um}
     rfilt     10.525             4     {detector R2, 42.1 um}
-    rvb       15.65              2     {sense_core RV1A to RV2D, 31.3 um}
+    rvb       7.35               2     {sense_core RV1A to RV2B, 14.7 um}
 }
 
 # MIM capacitors, square, top plate net first
@@ -151,10 +151,10 @@ set row_stage1_cascode {
 }
 
 # stage 2 with its coupling re-bias and the VB1 and VB2 drops
-set row_stage2_resistors [concat [lrepeat 4 {rvb x1 vb1}] {
+set row_stage2_resistors [concat [lrepeat 2 {rvb x1 vb1}] {
     {rcoup  g2a    vb2}
     {rcoup  vb2    g2b}
-} [lrepeat 4 {rvb vb2 x2}]]
+} [lrepeat 2 {rvb vb2 x2}]]
 
 set row_stage2_loads {
     {vbdis  enb     vb2     vss}

@@ -77,8 +77,10 @@ def run(corner, name, body, timeout=1800):
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         try:
+            # Line-buffered, so that a message on stderr (a stop condition
+            # met) never lands inside a printed result line.
             completed = subprocess.run(
-                ["ngspice", "-b", deck.name],
+                ["stdbuf", "-oL", "ngspice", "-b", deck.name],
                 cwd=folder,
                 stdout=output,
                 stderr=subprocess.STDOUT,

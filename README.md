@@ -52,7 +52,7 @@ Two commands do the work on a fresh machine of this kind (Debian with ngspice 45
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the trim search for co-simulation and the sense_core layout, and runs the transfer and trim benches at tt (the transfer, linearity and detection rows) |
+| `make typ` | builds the trim search for co-simulation and the sense_core layout, and runs the transfer and trim benches at one corner (tt unless `CORNER=ss_cold` or `CORNER=ff_hot` is given): the slope, linearity, trim and detection rows. It prints a line as each bench starts and closes with the verdict of every row it ran. It takes about TYP_MINUTES minutes on one core. Magic's output goes to build/layout/magic.log and each bench's to build/typ/. |
 | `make check` | the test command: builds everything from source, runs the pytest cases, runs `signoff run` whole on signoff/gotripplecheck.toml and signoff/sense_core.toml, and prints signoff/pending |
 
 `.ci/run` installs what these need (make, patch and pip from apt, then pytest, numpy, scipy and matplotlib from pip), checks that the tools above are present, and runs `make check`. It passes with an empty HOME.
@@ -65,7 +65,7 @@ The following table lists the other targets.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws sense_core into build/layout/sense_core.gds (never committed) |
+| `make layout` | draws sense_core into build/layout/sense_core.gds (never committed), with Magic's output in build/layout/magic.log |
 | `make crossings` | each block's shortest bench at the crossing corners (doc/crossings.rst) |
 | `make mismatch` | the trim bench over 24 fixed-seed mismatch samples at tt, written to doc/mismatch.rst and doc/mismatch.csv |
 | `make model-records` | the model bench at each corner and over 12 mismatch samples, then the model's long records (doc/model_records.rst and doc/model/) |

@@ -44,4 +44,4 @@ Cause: the boost current met the diode at five times its quiescent density. Fix:
 
 The first 40 uA generators used one 7.825 um res_high_po (a quarter of 31.3 um) for RV1 and RV2, drawn as two bars. The resistor's end resistance does not scale with its length, so the schematic read about 8.6 kohm instead of 7.5 kohm, and the extracted pair of bars, each with its own ends, read more again. VB1 and VB2 then sat lower, the stage-2 pair lost drain margin at ss, 125 C, 1.62 V, and the crossing bench on the extracted core read slope_low 2.79, under the locked 3.0.
 
-Cause: a resistor ratio set by length alone on a device with fixed end resistance. Fix: each generator uses four 31.3 um resistors in parallel, the same device as the 10 uA generator's, so the drop is that generator's exactly. The same crossing then read 3.24.
+Cause: a resistor ratio set by length alone on a device with fixed end resistance. Fix: each generator uses resistors with the same share of end resistance as the 10 uA generator, whose 31.3 um resistor is drawn as two bars. Four 31.3 um resistors in parallel gave a crossing slope of 3.24 but widened the core to 71,007 um2, over its 0.07 mm2, so each generator now has two 14.7 um resistors in parallel, each drawn as two bars, which extract to the same drop. The same crossing then read 3.27 (5.00 at 1.98 V), and the core measures 64,300 um2.
