@@ -129,7 +129,8 @@ specification.
        at 36 uA, and at W=2.4 took 0.83 V of VGS at tt against 1.11 V
        unbled (schematic).  It was later narrowed to W=1.9 for the gain
        that the extracted wiring costs (design note on the extracted
-       core).  Stage 1
+       core), and returned to W=2.4 once the core was redrawn with short
+       wiring.  Stage 1
        swings only about 60 mV a side at full scale, so its diodes stay far
        from cut-off.  The stage carries most of the gain (gm ratio about
        7.2) at a 200 uA tail, which keeps its output pole near 100 MHz.

@@ -153,3 +153,62 @@ recovers from that overload in about 1.75 us and 2.0 us there, against the
 signoff/pending and were not mended.  The chain at ss_cold_lowrc timed out
 after 30 minutes, because its run had been given the lowest CPU priority
 while the whole CI run took the machine, so it gave no figure.
+
+4 Crossings of the redrawn core
+-------------------------------
+
+sense_core was redrawn in signal order and its start-up mended, so the two
+benches that read it alone and cost least were run again at the crossings
+with ``scripts/crossings.sh start_up flatness``, on the extracted core with
+VB1 and VB2 at 40 uA.  Those runs drew each bias resistor as four 31.3 um
+units, and the final design draws two 14.7 um units of two bars each, which
+extract to the same drop.  The crossing_slope row itself ran at all twelve
+points in the whole run at commit e73d828 (3.27 to 5.00 mV/mVpp at ss, 3.47
+to 4.28 at ff, 3.72 to 4.70 at tt).  The following table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - start_up (%)
+     - Within 1 % from (us)
+     - start_up_gates (mV)
+     - flatness_low (dB)
+     - flatness_high (dB)
+   * - ss_cold
+     - 0.60
+     - 2.2
+     - 9.6
+     - -1.27
+     - -0.87
+   * - ss_hot_low
+     - 1.27
+     - 3.2
+     - 5.3
+     - -2.41
+     - -1.03
+   * - ff_hot_low
+     - 0.09
+     - 2.4
+     - 1.7
+     - -2.19
+     - -0.88
+   * - ss_cold_lowrc
+     - 0.10
+     - 2.0
+     - 4.4
+     - -1.11
+     - -0.77
+   * - ff_hot_highrc
+     - 3.60
+     - 3.8
+     - 33.1
+     - -2.32
+     - -0.93
+
+Flatness stays within its 3 dB limit at every crossing.  start_up misses
+its 1 % at 3 us at ss_hot_low and ff_hot_highrc, where the high resistor
+corner lengthens the coupling and VB1 time constants, and the gates miss
+their 2 mV wherever VB1 is slow.  Both stand on signoff/pending.  The chain
+was not run again at the crossings, so its overload recovery there is known
+only from section 3.

@@ -299,13 +299,27 @@ the run that covers it.
        successive 0.4 us means agree within 0.2 %, else run longer, and a
        point that never agrees fails.  Then more 50 MHz gain at ff_hot
        from the shorter wiring and a narrower stage-2 pair.
-     - FLATNESS_COVER
+     - flatness_low, flatness_high and bandwidth_100 at every corner, each
+       point printed with its two windows and a settled flag.  In the
+       clean-clone run at commit e73d828 (extracted sense_core) the low
+       range reads -1.52, -1.22 and -2.08 dB at tt, ss_cold and ff_hot,
+       0.92 dB inside the limit at ff_hot but outside the 2 dB design
+       target (extraction_margins on the pending list).
    * - M4-2
      - The comparator's in-circuit offset is three to four times the
        fixture's, and the untrimmed error assumed none.
      - serious
-     - COMPARATOR_FIX
-     - COMPARATOR_COVER
+     - The untrimmed trip is taken from the search's reads: the codes
+       that read pass and fail at 30 mVpp, with the local slope between 28
+       and 32 mVpp.  The THR-side kickback capacitor was retuned (W 5.6 to
+       8 um) with the real dac_reference and dac_string at code 29, and the
+       model fits its comparator offset in that network.
+     - trim prints untrimmed_error from reads (-0.71, -0.77 and -1.33 mVpp
+       at tt, ss_cold and ff_hot) and comparator_offset_mv from the search
+       bracket (-1.68, -1.82 and -1.65 mV), and the model bench its
+       offset in the THR network (-0.01, -0.59 and +0.21 mV), all in the
+       run at commit e73d828.  The 1.6 to 1.8 mV between bracket and
+       ramp, with ripple on and TRIM high, is not yet separated.
    * - M4-3
      - The floorplan ran RA and RB 271 um, with 168 to 190 fF on each
        coupling node, and schematic sizes made up for it.
@@ -314,7 +328,13 @@ the run that covers it.
        tracks and columns, with matched nets on mirrored tracks.  The
        stage-1 load (W=2.4) and the filter diode (W=1.4) are back at their
        sizes before extraction.
-     - LAYOUT_COVER
+     - sense_core's sign-off in the run at commit e73d828 (DRC, LVS,
+       core_output 84 to 94 mV, the centroid fault), 64,300 um2 and
+       2,402 fF of extracted wiring against 65,600 um2 and 5,993 fF
+       before, and every extracted row of the whole run.  Slopes 4.07 to
+       4.32 and 0.85 to 0.93, linearity 3.52 and 3.25 % keep their design
+       targets; flatness at ff_hot and the crossing slopes (3.27 to 5.00)
+       do not (extraction_margins).
    * - M4-4
      - The detector mirrors' outputs sat 5.79 and 1.93 um from their
        diodes' centroids, one replica unit half under a plate edge.
@@ -332,7 +352,11 @@ the run that covers it.
      - Settle switches on the Catt plates, VB1 and VB2 at 40 uA with a
        quarter of their resistance, and a switched 4x filter diode under
        the start-up boost.
-     - STARTUP_COVER
+     - start_up (project row, every corner): DET - REP within 0.68,
+       0.68 and 0.38 % of its settled level 3 us after EN at tt, ss_cold
+       and ff_hot, run at commit e73d828.  start_up_gates (within 2 mV
+       1.5 us after EN) reads 1.9, 9.7 and 9.0 mV and stands open on the
+       pending list (see V1).
    * - M4-6
      - The triangle reading and the trimmed-trip spread are model records
        with no transistor counterpart.
@@ -349,8 +373,15 @@ the run that covers it.
      - The whole run took 229 CPU minutes, half of it the trim bench, and
        would not land on a 2-core machine in 120 minutes.
      - serious
-     - RUNTIME_FIX
-     - RUNTIME_COVER
+     - Benches as long as the circuit needs: bias_tree and sense_core
+       alone where the figure is DET - REP (flatness, start_up, crossing,
+       transfer with the clock held low), step limits of 1 to 2 ns checked
+       against 0.5 ns on one netlist, the chain clocked only where it is
+       read, KLU and a 1 ns step in the trim bench.
+     - The clean-clone run at commit e73d828: 140 CPU minutes and 22
+       minutes on 8 cores, against 229 to 250 CPU minutes before (doc "Run
+       time").  Still over 120 CPU minutes, so ci_runtime stays on the
+       pending list.
    * - V1
      - The gates miss the plan's start-up budget (within 2 mV of their bias
        1.5 us after EN): about 10 mV at ss_cold and ff_hot, because VB1

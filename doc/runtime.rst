@@ -5,106 +5,94 @@
 Run time
 ========
 
-Each bench run is one single-threaded ngspice process.  The times below are
-the wall time of each run in the whole ``signoff run`` that ``.ci/run`` made
-on a clean clone at commit 2efd5f3 (8 cores, eight runs at a time, sense_core
-extracted from its layout), taken from the run folders' file times.  With
-eight runs sharing the machine, a wall time overstates the CPU time of a run
-alone by a few per cent.  For the last 20 minutes of that run a mismatch run
-shared the machine as well, which lengthened the chain runs at ss_cold and
-ff_hot and the planted faults.
+Each bench run is one single-threaded ngspice process.  The whole
+``bash .ci/run`` on a clean clone at commit e73d828, with nothing beside it
+and an empty HOME, took 140 CPU minutes of user and system time (8,398 s,
+as ``/usr/bin/time`` printed it for the whole run) and 22 minutes on
+8 cores.  That is under the 30 minutes aimed at on 8 cores, but over the
+120 CPU minutes that a 2-core machine needs to land it within CI's limit, so
+ci_runtime stays on the pending list.  The run before this milestone's cuts
+took 229 to 250 CPU minutes.
 
 1 Benches
 ---------
 
-The following table gives the time of each bench against the budget of the
-block plan.
+The following table gives the time of each bench in that run, taken as the
+span of the file times in each run folder.  With eight runs sharing eight
+cores a span is close to the run's CPU time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated
+     - Circuit
      - Runs
      - Longest run
      - Total
-     - Budget
-   * - transfer
-     - 15.6 us
-     - 3
-     - 10.1 min
-     - 29.7 min
-     - 15 min
-   * - flatness
-     - 8.2 us, 0.2 ns steps
-     - 3
-     - 9.8 min
-     - 27.0 min
-     - 12 min
-   * - chain
-     - 14.2 us
-     - 3
-     - 11.0 min
-     - 31.2 min
-     - 15 min
    * - trim
-     - 17.4 us
+     - whole monitor, search co-simulated
      - 3 + 6 samples
-     - 14.0 min
-     - 111.7 min
-     - 45 min
-   * - crossing
-     - 5.5 us, bias_tree and sense_core
-     - 12
-     - 0.5 min
-     - 5.0 min
-     -
-   * - power
-     - 2.5 us
-     - 1
-     - 1.6 min
-     - 1.6 min
-     - 4 min with reference_loop
-   * - reference_loop
-     - AC
+     - 8.8 min
+     - 73.3 min
+   * - model
+     - block runs and a settled transfer
      - 3
+     - 6.1 min
+     - 17.9 min
+   * - chain
+     - whole monitor
+     - 3
+     - 5.7 min
+     - 15.3 min
+   * - transfer
+     - bias_tree and sense_core, clock held low
+     - 3
+     - 3.3 min
+     - 8.5 min
+   * - flatness
+     - bias_tree and sense_core, one run a point
+     - 3
+     - 2.5 min
+     - 7.1 min
+   * - start_up
+     - bias_tree and sense_core, two runs from EN
+     - 3
+     - 1.7 min
+     - 4.3 min
+   * - crossing
+     - bias_tree and sense_core
+     - 12
      - 0.2 min
-     - 0.5 min
-     -
-   * - planted faults
-     - chain at tt with the layout drawn again, trim_logic
-     - 2
-     -
-     - 9.7 min
-     - 25 min
-   * - sense_core sign-off
-     - DRC, LVS, extraction, core_output, layout fault
+     - 2.3 min
+   * - trim_flow
+     - OpenROAD flow of trim_search
      - 1
-     -
-     - 1.4 min
-     - 15 min with the logic
+     - 2.1 min
+     - 2.1 min
+   * - power, reference_loop
+     - whole monitor, AC
+     - 4
+     - 0.8 min
+     - 1.1 min
+   * - planted faults
+     - chain at tt twice, with the layout drawn again, and trim_logic
+     - 3
+     - 3.9 min
+     - 7.6 min
 
-The simulated benches come to about 206 CPU minutes, and the whole CI run
-took 43 minutes on 8 cores (spec 32 minutes, planted faults 10 minutes).
-That misses the aim of 30 minutes on 8 cores and the budget of 200 CPU
-minutes, which also has to hold the model and the flow that are not built
-yet.  Every transient takes about twice its time of the first whole run
-(transfer 4.7 to 9.9 minutes a run, chain 4.4 to 10.4, trim 4.5 to 12.4
-with its longer search), against the factor of 1.5 that the plan allowed
-for the extracted core.  The extracted core, the threshold buffer and gear
-integration in the chain bench all add to it, and their shares were not
-measured apart.
+sense_core's own sign-off (DRC, LVS, extraction, core_output and the
+centroid fault) took under a minute, and pytest two seconds.
 
 2 Cuts not yet made
 -------------------
 
-The following cuts were identified and not made, because each changes a
-bench whose figures are judged and needs a whole run to confirm.
+The trim bench is half of the run.  Its reads cannot be shortened further
+without reading the filter before it settles (1.4 us reads gave 5 to 10
+wrong reads at 29 and 31 mVpp), so the cuts left are these.
 
-- trim: trimmed read segments of 1.4 us instead of 1.8 us (16 reads still
-  judged in each), about 9 % of the bench.
-- flatness: a first step of 2.0 us instead of 2.9 us, now that the
-  threshold's base no longer drifts after EN.
-- transfer: settles sized to the extracted filter's time constants.
-- The range fault draws the layout again before its chain run, which is
-  the cheapest bench that shows it.
+- trim: the separate 1.6 us window that prints the ripple of DET - THR at
+  the clock edges could move into the search, about 9 % of the bench.
+- model: its two comparator ramps in the THR network take about 110 s each
+  a corner.
+- chain: the mirror-ratio fault could be aimed at a shorter bench than the
+  chain at tt, about 4 minutes.

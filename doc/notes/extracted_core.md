@@ -19,3 +19,5 @@ A `signoff run signoff/sense_core.toml` started beside `make mismatch` failed DR
 ## 4 Gain at the top of the window with the short wiring
 
 With the core redrawn in the order of the signal, the extracted wiring fell from 5,993 to 2,239 fF, and the core_output bench read 107.7, 115.8 and 101.6 mV at tt, ss_cold and ff_hot (extracted, run layout/signoff_final), 0.2 mV under the 116 mV limit at ss_cold. Cause: the narrower stage 1 load and filter diode of section 1 still make up for wiring that is no longer there. A copy of the cells with the stage 1 load at W=2.4, the filter diode at W=1.4 and its boost diode at W=5.6 (four times the filter diode), drawn with the same script at those sizes, read 85.4, 93.5 and 79.4 mV (extracted, run layout/trial/signoff2), near the middle of the window. Fix: those sizes return to the schematics, and the unit sizes of the layout script follow them.
+
+Those sizes are now the design's. With the start-up changes and the narrower stage-2 pair, the clean-clone run at commit e73d828 read core_output 88.99, 94.04 and 83.74 mV at tt, ss_cold and ff_hot, and 2,402 fF of extracted wiring (`signoff extract` of the same layout).
