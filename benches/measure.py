@@ -328,29 +328,11 @@ def trim_samples(log_text):
 
 
 def settling_error(samples, lsb, base=0.0):
-    """Largest THR - REP error against BASE + (code + 1/2) LSB at each search read.
-
-    A trial holds its code until the edge after its read, so the read is
-    judged on the last falling-edge sample before the comparator's edge,
-    which is the second last sample of the trial.
-    """
-    worst = None
-    for index in range(1, len(samples)):
-        _, _, code, _, trim, _ = samples[index]
-        if trim < 0.5 or code == samples[index - 1][2]:
-            continue
-        last = index
-        while (last + 1 < len(samples) and samples[last + 1][2] == code
-               and samples[last + 1][4] > 0.5):
-            last += 1
-        if last + 1 >= len(samples) or last - 1 <= index:
-            continue
-        read = samples[last - 1]
-        error = abs(read[3] - base - (code + 0.5) * lsb)
-        worst = error if worst is None else max(worst, error)
-    if worst is None:
+    """Largest THR - REP error against BASE + (code + 1/2) LSB at each search read."""
+    reads = search_reads(samples)
+    if not reads:
         raise MeasureError("no search read found")
-    return worst
+    return max(abs(thr_rep - base - (code + 0.5) * lsb) for _, code, _, thr_rep in reads)
 
 
 def base_drift(log_text):
