@@ -188,6 +188,14 @@ Catt covers its own columns, and its bottom plate was first dropped onto its VSS
 
 Where a net has stubs from both rows in one band, a source stub of the upper row can come down past the track of a gate stub of the lower row. The short check found two such places (ATTA and GA against VB1 under the input switches, O1A against O1B under the stage 1 pair), which the fixed row shifts of section 1 clear.
 
+### 7.11 Longer rows met the row below
+
+Widening the tail rows for the 40 uA VB1 and VB2 generators moved their centred units, and a tail2 drain stub of the stage-2 tail row landed on the same track as a dummy gate stub of the stage-2 pair below, 0.13 um apart (via1 spacing, Magic and KLayout). Cause: rows are centred, so a longer row shifts every stub in it. Fix: the stage-2 tail row is moved 0.5 um right in the row shift table.
+
+### 7.12 A fault left a track with nothing on it
+
+The range-polarity fault moved the range switch gates from HIGH to RANGEB, which left HIGH's track in the stage-1 load band with no stub, and the script refuses such a track, so the fault's build failed in a clean-clone run and counted as no catch. Cause: the patch changed the units but not the track table. Fix: the patch also drops HIGH from that band's tracks, and the patched layout passes DRC and LVS.
+
 ## 8 Open items
 
 - The extracted output sits at the top of the core_output window (section 6.4). The stage 1 load and filter diode sizes that made up for the old wiring should return to W = 2.4 and W = 1.4 in the schematics, with the unit sizes of the script to match.

@@ -36,7 +36,11 @@ The model bench over 12 fixed-seed mismatch samples at tt (`make model-records`)
 
 The first filter-diode fit took the specific current (near 1e-7 A) and the quiescent current (near 1e-6 A) as they are, and scipy ran out of evaluations on a known synthetic law in its pytest case. The fit now works in uA and on the logarithm of the specific current, and recovers that law within 3 %.
 
-## 9 What the model leaves out
+## 9 Stop messages inside printed results
+
+The model bench failed at ff_hot in a clean-clone run on a result line that read `point 4 0.04 1.37E-05 0.128479 0.12869342: condition met: stop when time > 1.49e-05`. ngspice writes the message of a met stop condition to stderr, unbuffered, while the printed results on stdout were block-buffered into the same log, so the message split a line. Fix: the block runs start ngspice under `stdbuf -oL`, as sign-off does for the decks, so every stdout line is whole before a message follows it.
+
+## 10 What the model leaves out
 
 The threshold buffer's offset (FOOT - REP) and the DAC are not in the model, so its untrimmed error lacks them, while the trimmed error does not depend on them. The noise is an estimate from .noise and is labelled so. The DC rectifier law gives 0.3 to 1.4 mV more than a forced 20 MHz sine of the same amplitude at tt, and the model reads 1 to 3 % of full scale above the transistors at every corner for that reason and for the amplifier's harmonic content.
 
