@@ -270,11 +270,14 @@ def chain_figures(log_text, settle=1.5e-6):
     return figures
 
 
-def first_fail_after(times, values, start, threshold):
+def first_fail_after(times, values, start, threshold, end=float("inf")):
+    """Time from START to the first fail read before END."""
+    if not any(start <= time < end for time in times):
+        raise MeasureError("no read after the step")
     for time, value in zip(times, values):
-        if time >= start and value > threshold:
+        if start <= time < end and value > threshold:
             return time - start
-    raise MeasureError("no fail read after the step")
+    raise MeasureError("no fail read within the step window")
 
 
 def untrimmed_error(out_low, out_high, threshold_default, threshold_trip, low=28.0, high=32.0):
@@ -343,19 +346,54 @@ def base_drift(log_text):
     return max(high - end, end - low)
 
 
-def sampled_ripple(log_text):
-    """Peak-to-peak of DET - THR over the rising-edge samples of the ripple window (V)."""
-    start, end = single_value(log_text, "ripple_window", 2)
-    values = []
+def sampled_ripple(log_text, settle_tag="level_settle"):
+    """Peak-to-peak of DET - THR at the rising edges of the ripple windows (V).
+
+    Each 'ripple_window START END' line names one window, and a SETTLE_TAG
+    line over the same span gives the means of DET - REP over its two
+    halves.  The windows sit at different levels and may still drift by a
+    fraction of a millivolt, so each is taken about its mean and the drift
+    that its two half means show before the peak-to-peak is read over all
+    of them.
+    """
+    bounds = []
+    for words in tagged_lines(log_text, "ripple_window"):
+        if len(words) != 2:
+            raise MeasureError(f"garbled ripple_window line: {words}")
+        start, end = parse_number(words[0]), parse_number(words[1])
+        if end <= start:
+            raise MeasureError(f"ripple window ends before it starts: {words}")
+        bounds.append((start, end))
+    if not bounds:
+        raise MeasureError("no ripple_window line")
+    halves = {}
+    for words in tagged_lines(log_text, settle_tag):
+        if len(words) != 5:
+            raise MeasureError(f"garbled {settle_tag} line: {words}")
+        start, middle, end, first, second = (parse_number(word) for word in words)
+        halves[(round(start * 1e9), round(end * 1e9))] = (middle, first, second)
+    edges = []
     for words in tagged_lines(log_text, "edge"):
         if len(words) != 2:
             raise MeasureError(f"garbled edge line: {words}")
-        time, value = parse_number(words[0]), parse_number(words[1])
-        if start <= time < end:
-            values.append(value)
-    if len(values) < 16:
-        raise MeasureError("fewer than 16 edges in the ripple window")
-    return max(values) - min(values)
+        edges.append((parse_number(words[0]), parse_number(words[1])))
+    deviations = []
+    for start, end in bounds:
+        key = (round(start * 1e9), round(end * 1e9))
+        if key not in halves:
+            raise MeasureError(f"no {settle_tag} line over the ripple window {start:.4g} to {end:.4g} s")
+        middle, first, second = halves[key]
+        if not start < middle < end:
+            raise MeasureError(f"{settle_tag} halves out of order over {start:.4g} to {end:.4g} s")
+        drift = (second - first) / (0.5 * (end - start))
+        inside = [(time, value) for time, value in edges if start <= time < end]
+        if len(inside) < 16:
+            raise MeasureError("fewer than 16 edges in a ripple window")
+        centre = 0.5 * (start + end)
+        detrended = [value - drift * (time - centre) for time, value in inside]
+        mean = sum(detrended) / len(detrended)
+        deviations += [value - mean for value in detrended]
+    return max(deviations) - min(deviations)
 
 
 def search_reads(samples):
@@ -451,7 +489,7 @@ def trim_figures(log_text, level_tolerance=1e-3, zero_tolerance=1e-3):
         raise MeasureError("the deck reported a failed measure")
     samples = trim_samples(log_text)
     threshold = single_value(log_text, "threshold")[0]
-    step = single_value(log_text, "step")[0]
+    step, step_end = single_value(log_text, "step", 2)
     search_end = single_value(log_text, "search_end")[0]
     out28, out32, thr28, base = single_value(log_text, "levels", 4)
     times = [sample[0] for sample in samples]
@@ -497,7 +535,7 @@ def trim_figures(log_text, level_tolerance=1e-3, zero_tolerance=1e-3):
     # A step that is never detected leaves detect_ns unprinted, so its row
     # reads as not measured while the other figures still stand.
     try:
-        figures["detect_ns"] = first_fail_after(times, fails, step, threshold) * 1e9
+        figures["detect_ns"] = first_fail_after(times, fails, step, threshold, step_end) * 1e9
     except MeasureError as error:
         print(f"measure.py trim: {error}", file=sys.stderr)
     return figures

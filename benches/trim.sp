@@ -7,27 +7,41 @@ trim: binary-search trim at 30 mVpp, reads after trim, detection time
 * ==============================================================================
 * Schedule
 * ==============================================================================
-* 0.1 us EN, 0.15 us reset released, 1.6 us start.  The search holds 30 mVpp
-* and ends at 6.325 us.  From 6.6 us it stays for one 1.6 us beat of ripple
-* and clock at the trimmed code.  Trimmed reads follow at 28, 31, 29 and
-* 32 mVpp from 8.2 us, all at 20.625 MHz, and each step's last 16 reads
-* are judged.  Every step reaches its level from the side of a wrong read
+* 0.1 us EN and 0.15 us reset released, at the default code 29 with TRIM
+* low.  Zero ripple until 3.4 us, because THR - REP is still settling
+* from EN 2.5 us after it at ss_cold.  Its reads from 2.6 us are judged
+* pass, and DET - REP must agree within 1 mV over their two halves before
+* the step to 50 mVpp at 3.4 us counts.  1 mV is a third of an LSB and
+* moves the first fail read of the step by a few ns.  The ripple drops to
+* 30 mVpp at 4.4 us, where the search starts, and moves to 20.625 MHz at
+* 4.8 us, where both sines cross zero, so the rail does not jump.  The
+* search ends at 9.125 us.  Trimmed reads follow at 28, 31, 29 and 32 mVpp
+* from 9.3 us, all at 20.625 MHz, and each step's last 16 reads are
+* judged.  Every step reaches its level from the side of a wrong read
 * (falling into a pass level, rising into a fail level), so a read taken
-* before DET has settled can only add wrong reads.  DET settles with a time
-* constant of about 0.35 us, so each step is held for its size: 2.0 us for
-* 28 and 31 mVpp, 1.6 us for 29 mVpp and 2.2 us for 32 mVpp.  The
-* 28 and 32 mVpp steps give the slope, so DET - REP must agree within 1 mV
-* over the two 0.4 us halves of their judged reads.  That leaves the
-* levels about 0.4 mV from settled, under 3 % of the slope.
-* At 16.0 us the ripple stops and the frequency moves to 20 MHz.  DET
-* falls slowest here, towards the quiescent diode, so the zero-ripple reads
-* from 18.4 us are judged pass and DET - REP must agree within 1 mV over
-* their two halves before the step to 50 mVpp at 19.2 us counts.  1 mV is
-* a third of an LSB and moves the first fail read of the step by a few ns.
-Vamp   amp    0      pwl(0 0.03 8.2u 0.03 8.201u 0.028 10.2u 0.028 10.201u 0.031 12.2u 0.031
-+                        12.201u 0.029 13.8u 0.029 13.801u 0.032 16.0u 0.032 16.001u 0
-+                        19.2u 0 19.201u 0.05)
-Vfreq  freq   0      pwl(0 20.625e6 16.0u 20.625e6 16.001u 20e6)
+* before DET has settled can only add wrong reads.  DET settles with a
+* time constant of about 0.35 us, so each step is held for its size:
+* 2.0 us for 28, 31 and 32 mVpp and 1.6 us for 29 mVpp.  The 28 and
+* 32 mVpp steps give the slope, so DET - REP must agree within 1 mV over
+* the two 0.4 us halves of their judged reads.  That leaves the levels
+* about 0.4 mV from settled, under 3 % of the slope.
+Vamp   amp    0      pwl(0 0 3.4u 0 3.401u 0.05 4.4u 0.05 4.401u 0.03 9.3u 0.03 9.301u 0.028
++                        11.3u 0.028 11.301u 0.031 13.3u 0.031 13.301u 0.029 14.9u 0.029
++                        14.901u 0.032)
+Vfreq  freq   0      pwl(0 20e6 4.8u 20e6 4.800001u 20.625e6)
+
+* ==============================================================================
+* Clock gate
+* ==============================================================================
+* CLK runs while reset is low, so that the search resets to its default
+* code, from 0.5 us before the zero reads through the step and the search,
+* and from 0.7 us before every trimmed window.  Elsewhere the gate holds CLK
+* low, because those decisions are never judged and cost a third of the
+* run.  Each gate edge lies 10 ns into a low clock phase.
+Vgate  gate   0      pwl(0 0 0.21u 0 0.211u 1 2.11u 1 2.111u 0 9.31u 0 9.311u 1 10.01u 1 10.011u 0 11.31u 0
++                        11.311u 1 12.01u 1 12.011u 0 13.31u 0 13.311u 1 13.61u 1 13.611u 0
++                        14.91u 0 14.911u 1 15.61u 1 15.611u 0)
+Bgate  clk    0      I = v(gate) * v(clk)
 
 * ==============================================================================
 * Enable, range and search control
@@ -38,7 +52,7 @@ Vrgs   rgs    0      0
 Rrg    rgs    range  1k
 Vrst   rsts   0      pwl(0 0 0.15u 0 0.1502u {vdig})
 Rrst   rsts   rstn   1k
-Vsta   stas   0      pwl(0 0 1.6u 0 1.6002u {vdig} 1.65u {vdig} 1.6502u 0)
+Vsta   stas   0      pwl(0 0 4.4u 0 4.4002u {vdig} 4.45u {vdig} 4.4502u 0)
 Rsta   stas   start  1k
 Vhalf  half   0      {vdd/2}
 Vdhalf dhalf  0      {vdig/2}
@@ -82,7 +96,7 @@ save fail half dhalf code5 code4 code3 code2 code1 code0 trim out_of_range xdut.
 cd $ROOT/build
 * The 1 ns step bound is for the 20 MHz ripple.  Without one DET - REP read
 * 2.8 mV low at 28 mVpp; 1 ns reads within 0.1 mV of 0.25 ns.
-tran 50n 20.2u 0 1n
+tran 50n 16.9u 0 1n
 
 let thr_rep = v(xdut.thr) - v(xdut.rep)
 let det_rep = v(xdut.det) - v(xdut.rep)
@@ -100,16 +114,16 @@ let read_threshold = v(half)[0]
 * each decision and read about 1 mV low.
 let out28 = -99
 let out32 = -99
-meas tran out28 avg det_rep from=9.4u to=10.2u
-meas tran out32 avg det_rep from=15.2u to=16.0u
+meas tran out28 avg det_rep from=10.5u to=11.3u
+meas tran out32 avg det_rep from=16.1u to=16.9u
 if out28 = -99 | out32 = -99
   echo "error a measure failed"
 end
 let thr28 = 0
 let foot28 = 0
 let level_count = 0
-let level_time = 9.4e-6
-while level_time < 10.19e-6
+let level_time = 10.5e-6
+while level_time < 11.29e-6
   let thr_point = -99
   let foot_point = -99
   meas tran thr_point find thr_rep at=$&level_time
@@ -128,17 +142,17 @@ else
   echo "error the threshold was sampled $&level_count times"
 end
 echo "threshold $&read_threshold"
-echo "segment 9.4e-6 10.2e-6 pass"
-echo "tight 11.4e-6 12.2e-6 fail"
-echo "tight 13.0e-6 13.8e-6 pass"
-echo "segment 15.2e-6 16.0e-6 fail"
-echo "segment 18.4e-6 19.2e-6 pass"
-echo "step 19.2e-6"
-echo "search_end 6.5e-6"
+echo "segment 2.6e-6 3.4e-6 pass"
+echo "segment 10.5e-6 11.3e-6 pass"
+echo "tight 12.5e-6 13.3e-6 fail"
+echo "tight 14.1e-6 14.9e-6 pass"
+echo "segment 16.1e-6 16.9e-6 fail"
+echo "step 3.4e-6 4.4e-6"
+echo "search_end 9.3e-6"
 
 * DET - REP over both halves of every judged window: the slope and zero
 * pairs must agree, the tight pairs are printed only
-compose window_starts values 9.4e-6 11.4e-6 13.0e-6 15.2e-6 18.4e-6
+compose window_starts values 2.6e-6 10.5e-6 12.5e-6 14.1e-6 16.1e-6
 let window_index = 0
 while window_index < 5
   let window_start = window_starts[window_index]
@@ -151,10 +165,10 @@ while window_index < 5
   if first_half = -99 | second_half = -99
     echo "error a measure failed"
   end
-  if window_index = 4
+  if window_index = 0
     echo "zero_settle $&window_start $&window_middle $&window_end $&first_half $&second_half"
   else
-    if window_index = 1 | window_index = 2
+    if window_index = 2 | window_index = 3
       echo "read_settle $&window_start $&window_middle $&window_end $&first_half $&second_half"
     else
       echo "level_settle $&window_start $&window_middle $&window_end $&first_half $&second_half"
@@ -164,31 +178,34 @@ while window_index < 5
 end
 
 * Drift of the threshold's base over the search trials, from the MSB trial
-* (3.55 us) to the end of the search (6.3 us).  REP is the replica's output
+* (6.35 us) to the end of the search (9.1 us).  REP is the replica's output
 * and carries no signal, so its excursion from its value at the end of the
 * search is the drift of DET - REP at zero ripple that the search sees.
 let rep_end = -99
 let rep_high = -99
 let rep_low = -99
-meas tran rep_end find v(xdut.rep) at=6.3u
-meas tran rep_high max v(xdut.rep) from=3.55u to=6.3u
-meas tran rep_low min v(xdut.rep) from=3.55u to=6.3u
+meas tran rep_end find v(xdut.rep) at=9.1u
+meas tran rep_high max v(xdut.rep) from=6.35u to=9.1u
+meas tran rep_low min v(xdut.rep) from=6.35u to=9.1u
 if rep_end = -99 | rep_high = -99 | rep_low = -99
   echo "error a measure failed"
 end
 echo "rep_span $&rep_end $&rep_high $&rep_low"
 
 * DET - THR at every rising CLK edge, as the comparator samples it, from
-* the MSB trial to the end of the beat at the trimmed code and 30 mVpp
-* (6.6 to 8.2 us, one period of the 625 kHz beat between ripple and clock).
-* The search reads give the untrimmed trip: the lowest code read pass and
-* the highest read fail bracket THR - REP at the trip for 30 mVpp, the
-* middle of DET - THR at those two edges is the comparator's offset in the
-* chip, and the slope between the 28 and 32 mVpp levels turns the distance
-* to code 29 into amplitude.
-echo "ripple_window 6.6e-6 8.2e-6"
-let edge_time = 3.625e-6
-while edge_time < 8.2e-6
+* the MSB trial to the end of the run.  The search reads give the
+* untrimmed trip: the lowest code read pass and the highest read fail
+* bracket THR - REP at the trip for 30 mVpp, the middle of DET - THR at
+* those two edges is the comparator's offset in the chip, and the slope
+* between the 28 and 32 mVpp levels turns the distance to code 29 into
+* amplitude.  The ripple at the edges is read over the judged 28 and
+* 32 mVpp windows.  Their starts lie 5.6 us apart, an odd multiple of half
+* the 1.6 us beat between ripple and clock, so the two windows sample every
+* phase of the ripple once.
+echo "ripple_window 10.5e-6 11.3e-6"
+echo "ripple_window 16.1e-6 16.9e-6"
+let edge_time = 6.425e-6
+while edge_time < 16.9e-6
   let edge_value = -99
   meas tran edge_value find det_thr at=$&edge_time
   if edge_value = -99

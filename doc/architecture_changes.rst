@@ -216,3 +216,29 @@ signal detector or any limit of the specification.
        1 %), and, in a run at zero ripple, the distance of each coupled
        gate and bias from its final level 1.5 us after EN (project row
        start_up_gates, at most 2 mV).
+   * - benches
+     - trim runs the search, the trimmed reads, and then a step from zero
+       to 50 mVpp.
+     - The step from a settled zero comes first, at the default code 29
+       with TRIM low, while the search has not yet started, and the search
+       starts as the step ends.  Zero ripple is held from EN to 3.4 us,
+       because THR - REP is still settling from EN 2.5 us after it at
+       ss_cold.  After the trimmed reads a zero would take 3.2 us to settle
+       from the 32 mVpp level, because DET falls slowest towards the
+       quiescent diode.  CLK is held low where no read is judged, as in
+       chain, and the ripple at the comparator is read over the judged 28
+       and 32 mVpp windows, whose starts lie an odd multiple of half the
+       1.6 us beat apart, instead of a separate 1.6 us window.  The bench
+       simulates 16.9 us instead of 20.2 us.
+   * - model
+     - Comparator offset from two ramps of 14 mV each way.
+     - 6 mV each way first, and 14 mV only when a trip lies outside.  The
+       offset at a corner is about 2 mV, so the narrow ramps take half the
+       time.
+   * - faults
+     - The detector mirror-ratio fault fails a transistor row of the
+       chain.
+     - It fails core_output in the configuration of the drawn core, where
+       the detector output at 30 mVpp leaves its window at every corner
+       (207 to 244 mV against at most 116 mV).  The chain at tt took
+       about 4 CPU minutes for the same catch.

@@ -36,9 +36,11 @@ REP_OHMS       = 46e3
 REP_LOAD       = 5e-12
 WIRE_LOADS     = (("rep", 30e-15), ("thr", 20e-15), ("foot", 20e-15), ("inp", 30e-15))
 
-# The ramp is centred on THR and its mismatch sigma is about 2.4 mV, so it
-# spans 14 mV each way.
-SPAN_MV        = 14.0
+# The ramp is centred on THR.  The offset at a corner is about 2 mV and its
+# mismatch sigma about 2.4 mV, so the ramp spans 6 mV each way and runs
+# again over 14 mV when the trip lies outside.
+SPAN_MV        = 6.0
+WIDE_SPAN_MV   = 14.0
 STEP_MV        = 0.5
 CHATTER_LIMIT_MV = 2.0
 LEAD_CYCLES    = 4
@@ -52,6 +54,10 @@ PAIR_DEVICES   = ("XMinp", "XMinn", "XMtail")
 # ==============================================================================
 # Ramp and decisions
 # ==============================================================================
+
+class TripOutsideRamp(SpiceError):
+    """Every read of a ramp decided the same way."""
+
 
 def ramp_levels(span, step, rising):
     """Differential input of each decision in mV, lead cycles excluded.
@@ -121,7 +127,7 @@ def trip_point(differential, decided, rising):
 
     changes = np.flatnonzero(decided[1:] != decided[:-1])
     if changes.size == 0:
-        raise SpiceError(f"no trip within {differential.min():.2f} to {differential.max():.2f} mV")
+        raise TripOutsideRamp(f"no trip within {differential.min():.2f} to {differential.max():.2f} mV")
     if decided[0] == rising or decided[-1] != rising:
         raise SpiceError("FAIL changes against the ramp direction")
     middles = 0.5 * (differential[changes] + differential[changes + 1])
@@ -338,7 +344,7 @@ def ramp_run(corner, rep_level, rising, span=SPAN_MV, step=STEP_MV, code=CODE):
     try:
         trip = trip_against_threshold(det, threshold, decided, rising, step)
     except SpiceError as error:
-        raise SpiceError(f"{name}: {error}") from None
+        raise type(error)(f"{name}: {error}") from None
 
     # input steps as read at the pin
     error = np.max(np.abs(np.abs(np.diff(det)) - step))
@@ -427,10 +433,24 @@ wrdata {data} inoise_spectrum
 # Block runs
 # ==============================================================================
 
-def comparator_runs(corner, rep_level, span=SPAN_MV, step=STEP_MV):
+def ramp_pair(corner, rep_level, span, step, wide_span):
+    """Rising and falling ramps over SPAN, or both over WIDE_SPAN when either finds no trip.
+
+    Returns (rise, fall, span used).
+    """
+    try:
+        return ramp_run(corner, rep_level, True, span, step), ramp_run(corner, rep_level, False, span, step), span
+    except TripOutsideRamp:
+        if wide_span <= span:
+            raise
+    rise = ramp_run(corner, rep_level, True, wide_span, step)
+    fall = ramp_run(corner, rep_level, False, wide_span, step)
+    return rise, fall, wide_span
+
+
+def comparator_runs(corner, rep_level, span=SPAN_MV, step=STEP_MV, wide_span=WIDE_SPAN_MV):
     """Offset in the chip's THR network from two DET ramps, and a noise estimate."""
-    rise = ramp_run(corner, rep_level, True, span, step)
-    fall = ramp_run(corner, rep_level, False, span, step)
+    rise, fall, span = ramp_pair(corner, rep_level, span, step, wide_span)
     figures = combine_directions(rise["trip"], fall["trip"], step)
 
     lengths = np.concatenate((rise["lengths"], fall["lengths"]))
@@ -462,6 +482,7 @@ def comparator_runs(corner, rep_level, span=SPAN_MV, step=STEP_MV):
         "threshold_v": rise["threshold_v"],
         "common_mode_v": bias["common"],
         "code": CODE,
+        "ramp_span_mv": span,
     })
     figures["noise_method"] = (
         "Estimate, not a periodic noise analysis. The input-referred .noise density of a copy "

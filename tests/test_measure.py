@@ -319,8 +319,10 @@ def test_main_fails_without_run_log(tmp_path, monkeypatch):
 # Trim
 # ==============================================================================
 
-def ripple_lines(values, start=9.0e-6, step=50e-9):
-    lines = [f"ripple_window {start} {start + len(values) * step}"]
+def ripple_lines(values, start=9.0e-6, step=50e-9, halves=(0.05, 0.05)):
+    end = start + len(values) * step
+    lines = [f"ripple_window {start} {end}",
+             f"level_settle {start} {0.5 * (start + end)} {end} {halves[0]} {halves[1]}"]
     lines += [f"edge {start + k * step:.6e} {value}" for k, value in enumerate(values)]
     return lines
 
@@ -340,7 +342,7 @@ def search_codes(det, offset, lsb, base):
 def trim_log(fail_after_step=True, search_done=True, lsb=0.003, thr_error=0.0, hold=5, base=0.0,
              det=0.084, offset=-0.006, zero=(0.0011, 0.0010), level=(0.0764, 0.0760)):
     trials, code = search_codes(det, offset, lsb, base)
-    lines = ["threshold 0.9", "step 7.0e-6", "search_end 3.0e-6",
+    lines = ["threshold 0.9", "step 7.0e-6 8.5e-6", "search_end 3.0e-6",
              f"levels 0.076 0.092 {base + code * lsb} {base}",
              "tight 3.0e-6 3.8e-6 pass", "tight 3.8e-6 4.6e-6 fail",
              "segment 4.6e-6 5.4e-6 pass", "segment 5.4e-6 6.2e-6 fail",
@@ -500,6 +502,23 @@ def test_trim_figures_fail_on_unfinished_search_and_omit_missing_detection():
         measure.trim_figures(trim_log() + "\nerror a measure failed")
 
 
+def test_detection_counts_only_reads_inside_the_step_window():
+    # the first fail read comes 200 ns after the step, after a window of 100 ns
+    short = trim_log().replace("step 7.0e-6 8.5e-6", "step 7.0e-6 7.1e-6")
+    assert "detect_ns" not in measure.trim_figures(short)
+    late = trim_log().replace("step 7.0e-6 8.5e-6", "step 6.9e-6 8.5e-6")
+    assert measure.trim_figures(late)["detect_ns"] == pytest.approx(300.0)
+    for line in ("step 7.0e-6", "step 7.0e-6 8.5e-6 9.0e-6", "step 7.0e-6 late"):
+        with pytest.raises(measure.MeasureError):
+            measure.trim_figures(trim_log().replace("step 7.0e-6 8.5e-6", line))
+
+
+def test_detection_fails_without_reads_after_the_step():
+    with pytest.raises(measure.MeasureError):
+        measure.first_fail_after([1e-6, 2e-6], [0.0, 1.8], 3e-6, 0.9)
+    assert measure.first_fail_after([1e-6, 2e-6, 3e-6], [1.8, 0.0, 1.8], 1.5e-6, 0.9) == pytest.approx(1.5e-6)
+
+
 def test_trim_settling_error_follows_the_read_delay():
     # 9 samples a trial (8 cycles to the read): the read is the eighth
     log = trim_log(thr_error=0.0009, hold=9)
@@ -536,6 +555,31 @@ def test_sampled_ripple_peak_to_peak_of_the_window():
     text = "\n".join(ripple_lines(values))
     assert measure.sampled_ripple(text) == pytest.approx(0.012)
     assert measure.sampled_ripple("\n".join(ripple_lines(values[::-1]))) == pytest.approx(0.012)
+
+
+def test_sampled_ripple_takes_each_window_about_its_own_mean():
+    # two windows 16 mV apart, each swinging 2 mV and 5 mV peak-to-peak
+    low = ripple_lines([0.076 + 0.001 * (k % 3 - 1) for k in range(16)], start=9.0e-6)
+    high = ripple_lines([0.092 + 0.0025 * (1 if k % 2 else -1) for k in range(16)], start=12.0e-6)
+    assert measure.sampled_ripple("\n".join(low + high)) == pytest.approx(0.005, rel=0.05)
+    assert measure.sampled_ripple("\n".join(high + low)) == pytest.approx(0.005, rel=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_ripple("\n".join(low + ["ripple_window 1.3e-5 1.2e-5"]))
+
+
+def test_sampled_ripple_takes_out_the_drift_of_the_half_means():
+    # 1 mV of drift over a window of 32 edges, whose halves differ by 0.8 mV,
+    # under 2 mV of alternating ripple
+    values = [0.05 + 1e-3 * (k - 15.5) / 20 + 0.001 * (1 if k % 2 else -1) for k in range(32)]
+    drifting = ripple_lines(values, halves=(0.0496, 0.0504))
+    assert measure.sampled_ripple("\n".join(drifting)) == pytest.approx(0.002, rel=0.02)
+    falling = ripple_lines([0.1 - value for value in values], halves=(0.0504, 0.0496))
+    assert measure.sampled_ripple("\n".join(falling)) == pytest.approx(0.002, rel=0.02)
+    # without the halves the drift adds to the ripple
+    flat = ripple_lines(values)
+    assert measure.sampled_ripple("\n".join(flat)) > 0.0028
+    with pytest.raises(measure.MeasureError):
+        measure.sampled_ripple("\n".join(line for line in drifting if not line.startswith("level_settle")))
 
 
 def test_sampled_ripple_ignores_edges_outside_the_window():

@@ -124,6 +124,33 @@ def test_trip_refuses_no_change_or_chatter():
         comparator.trip_point(wide, chatter, True)
 
 
+def test_ramp_pair_widens_only_when_a_trip_lies_outside(monkeypatch):
+    spans = []
+
+    def fake_ramp(corner, rep_level, rising, span, step):
+        spans.append((rising, span))
+        levels, decided = ramp_reads(-9.0, rising, span, step)
+        return {"trip": comparator.trip_point(levels, decided, rising)}
+
+    monkeypatch.setattr(comparator, "ramp_run", fake_ramp)
+    rise, fall, span = comparator.ramp_pair(None, 0.8, 6.0, 0.5, 14.0)
+    assert span == 14.0
+    assert spans == [(True, 6.0), (True, 14.0), (False, 14.0)]
+    assert rise["trip"] == pytest.approx(-9.0, abs=0.5)
+    assert fall["trip"] == pytest.approx(-9.0, abs=0.5)
+
+    spans.clear()
+    monkeypatch.setattr(comparator, "ramp_run", lambda corner, rep, rising, span, step: (
+        spans.append((rising, span)) or {"trip": comparator.trip_point(*ramp_reads(2.0, rising, span, step), rising)}))
+    assert comparator.ramp_pair(None, 0.8, 6.0, 0.5, 14.0)[2] == 6.0
+    assert spans == [(True, 6.0), (False, 6.0)]
+
+    monkeypatch.setattr(comparator, "ramp_run", lambda corner, rep, rising, span, step: {
+        "trip": comparator.trip_point(*ramp_reads(20.0, rising, span, step), rising)})
+    with pytest.raises(comparator.TripOutsideRamp):
+        comparator.ramp_pair(None, 0.8, 6.0, 0.5, 14.0)
+
+
 def test_trip_averages_narrow_chatter():
     differential = np.array([2.0, 2.5, 3.0, 3.5, 4.0])
     decided = np.array([False, True, False, True, True])

@@ -89,7 +89,7 @@ The following table gives the buffer's figures (schematic). The phase margin is 
 
 The input stage was checked at both ends of REP in a scratch copy of the reference_loop bench with REP forced (schematic, plain ngspice). At ss_cold on a 1.49 V rail with REP at 0.95 V, the FOOT-side input device keeps 0.36 V across it and the REP-side one 0.30 V. At ff_hot with REP at 0.55 V the tail keeps 0.15 V (0.11 V at 0.50 V) at 0.1 uA/um.
 
-The following table gives the trim bench's figures at each corner, from `signoff sim signoff/gotripplecheck.toml trim --corner CORNER --samples 0 --out build/dac/trim_CORNER` (schematic). thr_settling_mv compares THR - REP just before each search read with FOOT - REP plus (code + 1/2) LSB, both taken at the trimmed reads. rep_drift_mv is the largest excursion of REP from its value at the end of the search, over the search trials. det_thr_ripple_mv is the peak-to-peak of DET - THR at the rising CLK edges over one 1.6 us beat at the trimmed code and 30 mVpp.
+The following table gives the trim bench's figures at each corner, from `signoff sim signoff/gotripplecheck.toml trim --corner CORNER --samples 0 --out build/dac/trim_CORNER` (schematic). thr_settling_mv compares THR - REP just before each search read with FOOT - REP plus (code + 1/2) LSB, both taken at the trimmed reads. rep_drift_mv is the largest excursion of REP from its value at the end of the search, over the search trials. det_thr_ripple_mv is the peak-to-peak of DET - THR at the rising CLK edges over one 1.6 us beat at the trimmed code and 30 mVpp. The trim bench now reads that figure over the judged 28 and 32 mVpp windows, whose starts lie an odd multiple of half the beat apart, each window taken about its mean and the drift of its two half means.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
