@@ -13,7 +13,7 @@ Brail  vsrc   0      V = {vdd} + 0.5 * v(amp) * sin(6.283185307179586 * 20e6 * t
 Rrail  vsrc   vdd    1
 
 * ==============================================================================
-* Bias sinks as bias_tree gives them, 40 uA for VB1 and VB2, 10 uA others
+* Bias sinks as bias_tree gives them, 40 uA for VB1, VB2 and VPLATE, 10 uA others
 * ==============================================================================
 Ib1    ib1    0      10u
 Rb1    ib1    0      10meg
@@ -27,6 +27,9 @@ Cvb1   vb1    0      2p
 Ivb2   vb2    0      40u
 Rvb2   vb2    0      10meg
 Cvb2   vb2    0      2p
+Ivp    vplate 0      40u
+Rvp    vplate 0      10meg
+Cvp    vplate 0      2p
 Ivr    ibvr   0      10u
 Rvr    ibvr   0      10meg
 Cvr    ibvr   0      2p
@@ -46,7 +49,7 @@ Rrg    rgs    range  1k
 * ==============================================================================
 * Device under test, loaded by the comparator and DAC wires
 * ==============================================================================
-XDUT   det    rep    range  settle en     ib1    ib2    vb1    vb2    ibvr   vdd    0      sense_core
+XDUT   det    rep    range  settle en     ib1    ib2    vb1    vb2    vplate ibvr   vdd    0      sense_core
 CWDET  det    0      30f
 CWREP  rep    0      30f
 

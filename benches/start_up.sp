@@ -24,12 +24,13 @@ Rrg    rgs    range  1k
 .control
 set num_threads=1
 
-* Gate biases at zero ripple, 1.5 us after EN against the end of the run.
-* With ripple on, each coupling capacitor would also hold the ripple's
-* phase at the release of SETTLE, which is signal and not bias.
-save vb1 vb2 xcore.vr xcore.ga xcore.gb xcore.ra xcore.rb
+* Biases, gates and Catt plates at zero ripple, 1.5 us after EN against
+* the end of the run.  With ripple on, each coupling capacitor would also
+* hold the ripple's phase at the release of SETTLE, which is signal and not
+* bias.
+save vb1 vb2 vplate xcore.vr xcore.ga xcore.gb xcore.xin.atta xcore.xin.attb xcore.xamp.g2a xcore.xamp.g2b xcore.ra xcore.rb
 tran 10n 12.1u 0 0.5n
-foreach node vb1 vb2 xcore.vr xcore.ga xcore.gb xcore.ra xcore.rb
+foreach node vb1 vb2 vplate xcore.vr xcore.ga xcore.gb xcore.xin.atta xcore.xin.attb xcore.xamp.g2a xcore.xamp.g2b xcore.ra xcore.rb
   let early = -99
   let late = -99
   meas tran early avg v($node) from=1.5e-6 to=1.7e-6

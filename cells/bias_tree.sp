@@ -5,7 +5,7 @@
 * 0.12 V of compliance), matched to the five units of the IBIAS diode.  L=2
 * halves the drain-voltage pull of the tail and VR sinks, whose drains follow
 * the rail, against L=1.
-.subckt bias_tree ibias en settle ib1 ib2 vb1 vb2 ibvr ibdac vdd vss
+.subckt bias_tree ibias en settle ib1 ib2 vb1 vb2 vplate ibvr ibdac vdd vss
 
 * ==============================================================================
 * Enable
@@ -38,7 +38,7 @@ XB3   ib2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=
 XB4   ib2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB5   ib2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gate biases VB1 and VB2 40 uA each, rectifier bias VR 10 uA
+* gate and plate biases VB1, VB2 and VPLATE 40 uA each, rectifier bias VR 10 uA
 XV101  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV102  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV103  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -79,6 +79,26 @@ XV217  vb2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as
 XV218  vb2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV219  vb2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV220  vb2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP01  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP02  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP03  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP04  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP05  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP06  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP07  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP08  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP09  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP10  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP11  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP12  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP13  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP14  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP15  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP16  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP17  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP18  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP19  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVP20  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVR1   ibvr   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVR2   ibvr   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVR3   ibvr   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -95,14 +115,14 @@ XT1   itim   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=
 * ==============================================================================
 * SETTLE timer
 * ==============================================================================
-* 2 uA charges 1.1 pF to the inverter threshold in about 0.5 us.  The timing
-* follows C Vth / I, and Vth scales with the rail, so it stays inside
-* 0.3 to 0.8 us at every corner.
+* 2 uA charges 1 pF to the inverter threshold once the sinks conduct, so
+* SETTLE falls 0.72 us after EN at ss_cold, 0.66 us at tt and 0.63 us at
+* ff_hot, inside 0.3 to 0.8 us.
 XTPD  itim   itim   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2   l=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTPM  tc     itim   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2   l=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTPE  itim   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTRS  tc     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT   tc     vss    sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCT   tc     vss    sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7
 
 * threshold and buffers, SETTLE high while tc is below threshold
 XS1P  s1     tc     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

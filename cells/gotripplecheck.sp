@@ -9,8 +9,8 @@
 
 .subckt gotripplecheck VDD VSS IBIAS VREF EN RANGE CLK CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM FAIL
 
-XBIAS IBIAS EN settle ib1 ib2 vb1 vb2 ibvr ibdac VDD VSS bias_tree
-XCORE det rep RANGE settle EN ib1 ib2 vb1 vb2 ibvr VDD VSS sense_core
+XBIAS IBIAS EN settle ib1 ib2 vb1 vb2 vplate ibvr ibdac VDD VSS bias_tree
+XCORE det rep RANGE settle EN ib1 ib2 vb1 vb2 vplate ibvr VDD VSS sense_core
 XREF  VREF ibdac isrc rep foot EN VDD VSS dac_reference
 XDAC  isrc foot thr CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 TRIM VDD VSS dac_string
 XCMP  det thr CLK EN FAIL VDD VSS latch_comparator

@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------------------
 * input_network.sp : rail coupling, range attenuator, gate re-bias
 * ------------------------------------------------------------------------------
-* Catt keeps its bottom plate on VSS and its top plate at VB1 level in both
+* Catt keeps its bottom plate on VSS and its top plate at gate level in both
 * ranges, so a range change moves no DC level.  Gate B carries a matched copy
 * of every element, with its coupling capacitor to VSS instead of the rail.
-.subckt input_network ga gb vb1 range settle vdd vss
+.subckt input_network ga gb vb1 vplate range settle vdd vss
 
 * ==============================================================================
 * Coupling and dummy, 3 pF each
@@ -23,17 +23,22 @@ XSB   gb    settle vb1  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 * ==============================================================================
 * Attenuator, Catt = 4 (Cc + Cp) for a 5:1 ratio
 * ==============================================================================
-* Each Catt top plate returns to VB1 through its own 115 kohm, so it sits at
-* gate level in either range and VB1 itself carries no large capacitance.
+* Each Catt top plate returns to VPLATE, a copy of VB1 of its own, through
+* 115 kohm, so VB1 carries only the gates.
 XCAA  atta  vss   sky130_fd_pr__cap_mim_m3_1 w=79.8 l=79.8
 XCAB  attb  vss   sky130_fd_pr__cap_mim_m3_1 w=79.8 l=79.8
-XRTA  atta  vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=122.9
-XRTB  attb  vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=122.9
+XRTA  atta  vplate vss  sky130_fd_pr__res_high_po w=0.35 l=122.9
+XRTB  attb  vplate vss  sky130_fd_pr__res_high_po w=0.35 l=122.9
 
-* Catt plates precharged with the gates, because through 115 kohm alone they
-* take about 1.5 us to reach VB1 and hold VB1 down for as long
-XSTA  atta  settle vb1  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSTB  attb  settle vb1  vss   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* plate precharge and low-range hold
+* In the low range each plate is held on VPLATE, because through 115 kohm
+* alone (about 2 us at ss_cold) it was still tens of mV off 1.5 us after EN.
+* RB turns the hold off one inverter delay before HIGH closes the range
+* switch.
+XSTA  atta  settle vplate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSTB  attb  settle vplate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLTA  atta  rb    vplate vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLTB  attb  rb    vplate vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * range switches, 20 um keeps Ron Catt well under 1 ns
 XHA   atta  high  ga    vss   sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40 ps=40

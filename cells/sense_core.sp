@@ -5,12 +5,12 @@
 .include amplifier.sp
 .include detector.sp
 
-.subckt sense_core det rep range settle en ib1 ib2 vb1 vb2 ibvr vdd vss
+.subckt sense_core det rep range settle en ib1 ib2 vb1 vb2 vplate ibvr vdd vss
 
 * ==============================================================================
 * Signal chain
 * ==============================================================================
-XIN   ga    gb    vb1   range settle vdd   vss   input_network
+XIN   ga    gb    vb1   vplate range settle vdd   vss   input_network
 XAMP  ga    gb    ra    rb    vb1   vb2   vr    ib1   ib2   settle en    vdd   vss   amplifier
 XSIG  ra    rb    det   settle vdd  vss   detector
 XREP  vr    vr    rep   settle vdd  vss   detector
@@ -18,8 +18,13 @@ XREP  vr    vr    rep   settle vdd  vss   detector
 * ==============================================================================
 * Enable
 * ==============================================================================
-XENP  enb   en    vdd   vdd   sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XENN  enb   en    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* ENB falls through one long NMOS into 0.5 pF, so the gate bias generators
+* start about 0.1 us after EN, once the bias_tree sinks conduct.  Started
+* with EN, they charged the Catt plates above their level before any sink
+* drew current, and at ss_cold the plates took over 1 us to come back.
+XENP  enb   en    vdd   vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENN  enb   en    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * ==============================================================================
 * Pair gate biases VB1 and VB2
@@ -30,11 +35,13 @@ XENN  enb   en    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 
 * in parallel, each drawn as two bars with their own ends, so the drop is
 * that of the 10 uA generator's two bars of 15.65 um.  The end resistance
 * does not scale with length, so a quarter-length bar would not do.  VB1
-* charges both Catt plates and both gates (about 33 pF) within SETTLE, and
-* VB2 takes the kick of the stage-1 outputs through the coupling capacitors
-* at EN, which held the stage-2 bias off for over 2 us at ss_cold at 10 uA.  While
-* EN is low the series switch opens and the node is held at VSS, so it
-* starts from below and the diode charges it.
+* charges both gates (about 8 pF with its own capacitor) within SETTLE,
+* and VB2 takes the kick of the stage-1 outputs through the coupling
+* capacitors at EN, which held the stage-2 bias off for over 2 us at
+* ss_cold at 10 uA.  While EN is low the series switch opens and the node
+* is held at VSS.  The sinks still conduct little when the generators
+* start, so both nodes first rise above their level (VB1 to about 0.4 V
+* at ss_cold, against 0.158 V settled) and come down to it from above.
 XMV1S s1    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
 XMV1  x1    x1    s1    vdd   sky130_fd_pr__pfet_01v8 w=40   l=0.35 nf=8 ad=11.6 as=11.6 pd=82.4 ps=82.4
 XRV1A x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
@@ -46,7 +53,19 @@ XMV2  x2    x2    s2    vdd   sky130_fd_pr__pfet_01v8 w=62   l=0.35 nf=8 ad=18  
 XRV2A x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
 XRV2B x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
 XMV2D vb2   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XCV2  vb2   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCV2  vb2   vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* ==============================================================================
+* Catt plate bias VPLATE
+* ==============================================================================
+* A copy of the VB1 generator, so the plates sit at gate level.  In the low
+* range it holds both plates, about 25 pF, which kept VB1 settling past the
+* end of SETTLE while VB1 carried them.
+XMVPS sp    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
+XMVP  xp    xp    sp    vdd   sky130_fd_pr__pfet_01v8 w=40   l=0.35 nf=8 ad=11.6 as=11.6 pd=82.4 ps=82.4
+XRVPA xp    vplate vss  sky130_fd_pr__res_high_po w=0.35 l=14.7
+XRVPB xp    vplate vss  sky130_fd_pr__res_high_po w=0.35 l=14.7
+XMVPD vplate enb  vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ==============================================================================
 * Rectifier bias VR

@@ -13,7 +13,7 @@ set unit_size {
     rect      nfet_01v8        5     0.5   {detector MRA MRB, sense_core MVRN}
     fdio      nfet_01v8        1.4   2     {detector MF MFB}
     dsw       nfet_01v8        2     0.15  {detector SB SR2 SFB}
-    isw       nfet_01v8        1     0.15  {input_network SA SB STA STB}
+    isw       nfet_01v8        1     0.15  {input_network SA SB STA STB LTA LTB}
     hsw       nfet_01v8        5     0.15  {input_network HA HB}
     inv1n     nfet_01v8        0.5   0.15  {input_network I1N}
     inv2n     nfet_01v8        1     0.15  {input_network I2N}
@@ -28,15 +28,15 @@ set unit_size {
     tref      pfet_01v8        5     0.5   {amplifier_stage MTD, BRP}
     casc      pfet_01v8        8     0.35  {amplifier_stage_bled BRC}
     aen       pfet_01v8        1     0.15  {amplifier_stage MEN, sense_core ENP}
-    vbsw      pfet_01v8        4     0.15  {sense_core MV1S MV2S}
-    vb1d      pfet_01v8        5     0.35  {sense_core MV1}
+    vbsw      pfet_01v8        4     0.15  {sense_core MV1S MV2S MVPS}
+    vb1d      pfet_01v8        5     0.35  {sense_core MV1 MVP}
     vb2d      pfet_01v8        7.75  0.35  {sense_core MV2}
     load1     nfet_01v8_lvt    2.4   1     {amplifier_stage_bled LA LB}
     load2     nfet_01v8_lvt    2.5   1     {amplifier_stage LA LB}
     bleed     nfet_01v8        2     1     {amplifier_stage_bled BLA BLB BRN}
     asw       nfet_01v8        4     0.15  {amplifier S1A S1B S2A S2B}
-    vbdis     nfet_01v8        1     0.15  {sense_core MV1D MV2D}
-    enn       nfet_01v8        0.5   0.15  {sense_core ENN}
+    vbdis     nfet_01v8        1     0.15  {sense_core MV1D MV2D MVPD}
+    enslow    nfet_01v8        0.42  8     {sense_core ENN}
 }
 
 # Resistors are straight res_high_po bars in series.
@@ -45,7 +45,7 @@ set bar_size {
     rbias     20.485             6     {input_network RA RB RTA RTB, 122.9 um}
     rcoup     17.67              10    {amplifier R1A R1B R2A R2B, 176.7 um}
     rfilt     10.525             4     {detector R2, 42.1 um}
-    rvb       7.35               2     {sense_core RV1A to RV2B, 14.7 um}
+    rvb       7.35               2     {sense_core RV1A to RVPB, 14.7 um}
 }
 
 # MIM capacitors, square, top plate net first
@@ -64,7 +64,8 @@ set mim_size {
     C2_s      det      vss      50
     C2_r      rep      vss      50
     CV1       vb1      vss      22.4
-    CV2       vb2      vss      50
+    CV2       vb2      vss      31.6
+    CEN       enb      vss      16
     CVR       vr       vss      31.6
 }
 
@@ -90,22 +91,29 @@ proc mirrored {half {middle {}}} {
     return [concat $half $middle $other]
 }
 
-# coupling, attenuator and re-bias of the gates
+# Catt plate generator below the input network
+set row_plate_generator [concat [lrepeat 4 {vbsw enb sp vdd}] [lrepeat 8 {vb1d xp xp sp}]]
+
+# coupling, attenuator and re-bias of the gates, plate generator drop
 set row_input_resistors [mirrored {
-    {rbias  atta   vb1}
+    {rvb    xp     vplate}
+    {rbias  atta   vplate}
     {rbias  ga     vb1}
 }]
 
 set row_input_switches [concat {
     {inv1n  range   rangeb  vss}
     {inv2n  rangeb  high    vss}
-    {isw    settle  atta    vb1}
+    {isw    rangeb  atta    vplate}
+    {isw    settle  atta    vplate}
     {isw    settle  ga      vb1}
 } [lrepeat 2 {hsw high atta ga} {hsw high attb gb} {hsw high attb gb} {hsw high atta ga}] {
     {isw    settle  vb1     gb}
-    {isw    settle  vb1     attb}
+    {isw    settle  vplate  attb}
+    {isw    rangeb  vplate  attb}
     {vbdis  enb     vb1     vss}
-    {enn    en      enb     vss}
+    {vbdis  enb     vplate  vss}
+    {enslow en      enb     vss}
 }]
 
 # Stage 1.  The bleed sinks are ABBAABB, then load A, the bleed reference and
@@ -242,6 +250,7 @@ set row_filter_resistors [mirrored {
 
 # name, kind, net of the ring, where resistor ends face, units
 set rows [list \
+    plate_generator      pmos vdd   {}   $row_plate_generator \
     input_resistors      res  {}    up   $row_input_resistors \
     input_switches       nmos vss   {}   $row_input_switches \
     stage1_loads         nmos vss   {}   $row_stage1_loads \
@@ -258,12 +267,12 @@ set rows [list \
     filter               nmos vss   {}   $row_filter \
     filter_resistors     res  {}    down $row_filter_resistors]
 
-set ports {det rep range settle en ib1 ib2 vb1 vb2 ibvr vdd vss}
+set ports {det rep range settle en ib1 ib2 vb1 vb2 vplate ibvr vdd vss}
 
 # Rows are centred, and these are moved right (um) so that no source or
 # drain stub meets a gate stub of the row below in a shared band.
 array set row_shift {
-    input_resistors  1.1
+    input_resistors  0.3
     stage1_pair      0.5
     stage2_tail      0.5
 }
@@ -279,8 +288,9 @@ array set row_shift {
 # phase never lie side by side, and each matched pair has tracks of the same
 # nets beside it.
 set tracks {
-    input_resistors      {}
-    input_switches       {vss atta ga vb1 gb attb vss rangeb high enb}
+    plate_generator      {vdd sp xp}
+    input_resistors      {xp enb}
+    input_switches       {xp vss atta ga vb1 gb attb vss vplate rangeb high enb}
     stage1_loads         {range rangeb high settle en enb vss o1a bref o1b vss}
     stage1_pair          {bref vss o1a vss o1b vss tail1}
     stage1_tail          {vss ga vss gb vss tail1 vdd ib1 bsrc x1 s1 enb rangeb high}
@@ -310,7 +320,7 @@ set columns_left {
     {tail1 filt_s}
     {bref ra}
     {o1a o2a det}
-    high range rangeb {ib1 vb2} vb1 vr settle vdd vss
+    high range rangeb {ib1 vb2} vb1 {vr vplate} settle vdd vss
 }
 set columns_right {
     {attb g2b rect_r}
@@ -318,7 +328,7 @@ set columns_right {
     {tail1 filt_r}
     {bref rb}
     {o1b o2b rep}
-    {x1 x2} {bsrc ib2} {vb2 ibvr} en enb vr vb1 vdd vss
+    {x1 x2 xp} {bsrc ib2} {vb2 ibvr} en enb vr vb1 vdd vss
 }
 
 # ==============================================================================
@@ -341,9 +351,10 @@ set plates {
     {C2B   right   stage2_loads}
     {CF_r  right   stage2_tail}
     {C2_r  right   rectifier_resistors}
-    {CV1   middle  stage1_tail     0  left}
-    {CVR   middle  stage1_tail     0  right}
-    {CV2   middle  stage2_loads    0  right}
+    {CV1   middle  stage1_tail       0  left}
+    {CVR   middle  stage1_tail       0  right}
+    {CV2   middle  stage2_resistors  0  right}
+    {CEN   middle  stage2_loads      0  right}
 }
 
 # ==============================================================================

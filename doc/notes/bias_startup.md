@@ -45,3 +45,37 @@ Cause: the boost current met the diode at five times its quiescent density. Fix:
 The first 40 uA generators used one 7.825 um res_high_po (a quarter of 31.3 um) for RV1 and RV2, drawn as two bars. The resistor's end resistance does not scale with its length, so the schematic read about 8.6 kohm instead of 7.5 kohm, and the extracted pair of bars, each with its own ends, read more again. VB1 and VB2 then sat lower, the stage-2 pair lost drain margin at ss, 125 C, 1.62 V, and the crossing bench on the extracted core read slope_low 2.79, under the locked 3.0.
 
 Cause: a resistor ratio set by length alone on a device with fixed end resistance. Fix: each generator uses resistors with the same share of end resistance as the 10 uA generator, whose 31.3 um resistor is drawn as two bars. Four 31.3 um resistors in parallel gave a crossing slope of 3.24 but widened the core to 71,007 um2, over its 0.07 mm2, so each generator now has two 14.7 um resistors in parallel, each drawn as two bars, which extract to the same drop. The same crossing then read 3.27 (5.00 at 1.98 V), and the core measures 64,300 um2.
+
+## 9 Gates and Catt plates 1.5 us after EN
+
+The coupled gates and biases must be within 2 mV of their final level 1.5 us after EN at zero ripple. The start_up bench at 9d0dc72 read 9.66 mV at ss_cold (extracted core), with VB1 3.4 mV and gates A and B 9.6 mV above their final level, against 1.9 mV at tt and 9.0 mV at ff_hot in the clean-clone run at e73d828.
+
+Cause: VB1 carried both gates and, through the settle switches, both Catt plates, about 33 pF on a generator whose output resistance is about 10 kohm. The sinks of bias_tree follow the IBIAS diode, which takes about 0.3 us to reach its level, so VB1 first rose above its level while no sink drew current (0.224 V at 0.4 us after EN at ss_cold, against 0.157 V settled, schematic) and was still about 28 mV high when SETTLE fell, 0.715 us after EN. The gates kept that error and relaxed through 115 kohm with a time constant near 0.64 us, and the plates through their own 115 kohm with one near 2 us. The comments of sense_core and bias_tree stated that VB1 starts from below and that SETTLE falls about 0.5 us after EN, and both were wrong.
+
+Fix: the plates get a generator of their own, VPLATE, and VB1 carries only the gates. The following table lists the devices that were added or changed.
+
+| Device | Size | Reason |
+|---|---|---|
+| MVP, MVPS, RVPA, RVPB | as MV1, MV1S, RV1A, RV1B (40 uA) | a copy of the VB1 generator, so the plates sit at gate level in either range |
+| 20 sink units on VPLATE in bias_tree | 2 uA each, as for VB1 | the generator's current |
+| MVPD | as MV1D | holds VPLATE at VSS while EN is low |
+| RTA, RTB, STA, STB | return and settle switch moved from VB1 to VPLATE | VB1 no longer carries the plates |
+| LTA, LTB | nfet W = 1 um, L = 0.15 um, gate RB | hold each plate on VPLATE in the low range |
+| ENN | nfet W = 0.42 um, L = 8 um (was 0.5 by 0.15 um) | ENB falls in about 0.1 us |
+| CEN | cap_mim_m3_1, 16 by 16 um (0.5 pF), ENB to VSS | sets that delay |
+| CV2 | 31.6 by 31.6 um (was 50 by 50 um) | VB2 recovers faster from the stage-1 kick |
+| CT in bias_tree | 22.7 by 22.7 um (was 23.5 by 23.5 um) | SETTLE falls as before with the extra sink load |
+
+The plates are held on VPLATE in the low range because, returned through 115 kohm alone, they were still 24.6 mV off 1.5 us after EN at ss_cold with the 40 uA generator. A 10 uA generator at the same density and drop (31.3 um resistor) was too slow from below even with the hold: the plate was 14.7, 78 and 123 mV low at ss_cold, tt and ff_hot, and with a 20 uA one it was 3.7 mV high, 10.7 and 17.7 mV low. With 40 uA and the hold, the plate was 2.4 mV off at ss_cold, because the generator charged the plates to 0.31 V before the sinks drew current. The slow fall of ENB starts the three gate bias generators about 0.1 us after EN, which cuts that overshoot at ss_cold and costs little at ff_hot, where the plates come up from below. The stage-2 gates, 2.1 mV off at ss_cold as drawn, came to 0.6 mV with CV2 at 2 pF. Those trials were scratch transients of bias_tree and sense_core on the schematic, outside the committed benches.
+
+The start_up bench now also watches VPLATE, both plates and both stage-2 gates. The following table gives the largest error among the watched nodes and the error of DET - REP 3 us after EN (start_up bench, `signoff sim`).
+
+| Corner | Gates and biases, schematic (mV) | Gates and biases, extracted (mV) | DET - REP, schematic (%) | DET - REP, extracted (%) |
+|---|---|---|---|---|
+| tt | 0.36 | 0.50 | 0.24 | 0.24 |
+| ss_cold | 0.99 | 0.87 | 0.47 | 0.63 |
+| ff_hot | 0.63 | 1.08 | 0.38 | 0.50 |
+
+On the extracted core the worst node is gate B at tt, stage-2 gate B at ss_cold and a Catt plate at ff_hot. SETTLE now falls 0.72, 0.66 and 0.63 us after EN at ss_cold, tt and ff_hot (schematic). The 40 uA generator raises the power bench at tt to 1.097 mW (extracted core), against 1.026 mW before and the design's own ceiling of 1.1 mW. The crossing bench at ss_cold and tt, both at 125 C and 1.62 V, reads slope_low 3.28 and 3.73 mV/mVpp (extracted core). The transfer bench at tt reads slope_low 4.17 and slope_high 0.878 mV/mVpp, the chain bench at tt has no wrong read, the flatness bench reads -2.05 and -1.20 dB on the low range at ff_hot and ss_cold, and the model bench at tt agrees within 2.42 % FS (extracted core). The core measures 67,183 um² and passes DRC, LVS, core_output and the centroid fault in `signoff run signoff/sense_core.toml`.
+
+In the high range the plates sit on the gates and return to VPLATE through RTA and RTB, so the gates settle to the mean of VB1 and VPLATE, which match by construction. Start-up in the high range was not run.

@@ -2,15 +2,15 @@
 
 ## 1 Design
 
-The layout of sense_core is drawn by one Magic script, layout/sense_core.tcl, which `make layout` runs to write build/layout/sense_core.gds. Every transistor and resistor comes from the kit's device generators in Magic. Each transistor is drawn as single-finger units of the schematic's finger width, so that a device can be split and mixed with its match, and LVS merges the parallel units again. Each long res_high_po is a chain of straight bars of equal length joined in m1, which LVS merges into one resistor. The MIM capacitors are painted by the script as capm over an m3 bottom plate, because the generator's defaults stop at 30 um a side and the plates here are 22.4 to 79.8 um.
+The layout of sense_core is drawn by one Magic script, layout/sense_core.tcl, which `make layout` runs to write build/layout/sense_core.gds. Every transistor and resistor comes from the kit's device generators in Magic. Each transistor is drawn as single-finger units of the schematic's finger width, so that a device can be split and mixed with its match, and LVS merges the parallel units again. Each long res_high_po is a chain of straight bars of equal length joined in m1, which LVS merges into one resistor. The MIM capacitors are painted by the script as capm over an m3 bottom plate, because the generator's defaults stop at 30 um a side and the plates here are 16 to 79.8 um.
 
-The devices sit in rows that follow the signal from the bottom up: input network, stage 1, stage 2, rectifier, detector mirrors and filter. Every gate is taken up and every source, drain or resistor end is taken down in m1 to a band of horizontal m2 tracks between two rows. The script holds an explicit table of the tracks of every band, from the bottom up, and a table of the m1 columns in the channels beside the rows. A gate stub lands on the lowest track of its net and a source, drain or resistor stub on the highest, so a net can have a second track as a shield, joined at its columns only. Nets of different tiers share a column place where their heights do not overlap. Side A of the amplifier and the signal detector use the left channel, side B and the replica the right one, on mirrored places.
+The devices sit in rows that follow the signal from the bottom up: Catt plate generator, input network, stage 1, stage 2, rectifier, detector mirrors and filter. Every gate is taken up and every source, drain or resistor end is taken down in m1 to a band of horizontal m2 tracks between two rows. The script holds an explicit table of the tracks of every band, from the bottom up, and a table of the m1 columns in the channels beside the rows. A gate stub lands on the lowest track of its net and a source, drain or resistor stub on the highest, so a net can have a second track as a shield, joined at its columns only. Nets of different tiers share a column place where their heights do not overlap. Side A of the amplifier and the signal detector use the left channel, side B and the replica the right one, on mirrored places.
 
-The rows are centred, and where a source or drain stub of a row would meet a gate stub of the row below in a band that both nets share, the row carries a fixed shift in a small table (1.1 um for the input resistors, 0.5 um for the stage 1 pair). Before writing, the script compares every metal shape that it drew with every other shape of another net and stops on any pair closer than the metal spacing, so a short or a spacing error is named with its nets and place instead of being found by LVS.
+The rows are centred, and where a source or drain stub of a row would meet a gate stub of the row below in a band that both nets share, the row carries a fixed shift in a small table (0.3 um for the input resistors, 0.5 um for the stage 1 pair and the stage 2 tails). Before writing, the script compares every metal shape that it drew with every other shape of another net and stops on any pair closer than the metal spacing, so a short or a spacing error is named with its nets and place instead of being found by LVS.
 
 Each transistor row has its own tap ring. NMOS rows have a p+ ring to VSS. PMOS rows have an n+ ring in their n-well, tied to VDD for the mirrors and tails, and to the common source for each input pair and for the bleed cascode, whose wells are their own. The sides of every ring are strapped in m1 and its top and bottom in m2 over the ring, with a contact about every 10 um where no stub crosses. VDD and VSS have a column in both channels, and every ring on a supply is tapped into both.
 
-The MIM plates stand in two mirrored columns outside the channels, in the order of the signal, and the bias plates (CV1, CVR, CV2) lie over the amplifier rows as a VSS shield. A top plate is reached through one 3 um contact pad with m4 over it at the edge facing its column, and a short m4 tab runs to a via stack on the column. The bottom plate leaves by an m3 tab. Catt is wider than its column and covers the channel, so both of its tabs leave over its top edge, because no via may lie under capm. No plate lies over the rectifier, mirror or filter rows.
+The MIM plates stand in two mirrored columns outside the channels, in the order of the signal, and the bias plates (CV1, CVR, CV2 and CEN, the ENB delay capacitor) lie over the amplifier rows as a VSS shield. A top plate is reached through one 3 um contact pad with m4 over it at the edge facing its column, and a short m4 tab runs to a via stack on the column. The bottom plate leaves by an m3 tab. Catt is wider than its column and covers the channel, so both of its tabs leave over its top edge, because no via may lie under capm. No plate lies over the rectifier, mirror or filter rows.
 
 ## 2 Floorplan
 
@@ -18,8 +18,9 @@ The rows are listed below from the bottom up.
 
 | Tier | Row | Ring | Contents |
 |---|---|---|---|
-| Input network | Input resistors | none | RTA, RA, RB, RTB (six bars each) |
-| Input network | Input switches | p+, VSS | range inverters, STA, SA, HA and HB, SB, STB, MV1D, ENN |
+| Input network | Plate generator | n+, VDD | MVPS, MVP |
+| Input network | Input resistors | none | RVPA (two bars), RTA, RA, RB, RTB (six bars each), RVPB (two bars) |
+| Input network | Input switches | p+, VSS | range inverters, LTA, STA, SA, HA and HB, SB, STB, LTB, MV1D, MVPD, ENN |
 | Stage 1 | Loads | p+, VSS | bleed sinks, lvt loads, bleed reference |
 | Stage 1 | Pair | n+, TAIL1 | input pair |
 | Stage 1 | Tails | n+, VDD | tail mirror and its diode, BRP, MEN, ENP, range inverters, MV1S, MV1 |
@@ -40,7 +41,7 @@ The plates are listed below from the bottom up, with the tier beside which they 
 |---|---|---|---|
 | CAA | CAB | | Input network |
 | CC | CD | CV1, CVR | Stage 1 |
-| C1A | C1B | CV2 | Stage 2 |
+| C1A | C1B | CV2, CEN | Stage 2 |
 | C2A | C2B | | Stage 2 and rectifier |
 | CF of the signal | CF of the replica | | Detector |
 | C2 of the signal | C2 of the replica | | Detector |
@@ -58,7 +59,7 @@ The column places are listed below from the rows outwards. A place shared by sev
 | 3 | TAIL1, filter node of the signal | TAIL1, filter node of the replica |
 | 4 | BREF, RA | BREF, RB |
 | 5 | O1A, O2A, DET | O1B, O2B, REP |
-| 6 to 14 | HIGH, RANGE, RANGEB, IB1 and VB2, VB1, VR, SETTLE, VDD, VSS | X1 and X2, BSRC and IB2, VB2 and IBVR, EN, ENB, VR, VB1, VDD, VSS |
+| 6 to 14 | HIGH, RANGE, RANGEB, IB1 and VB2, VB1, VR and VPLATE, SETTLE, VDD, VSS | X1, X2 and XP, BSRC and IB2, VB2 and IBVR, EN, ENB, VR, VB1, VDD, VSS |
 
 No high-impedance net runs further than to its neighbour tier. Each stage output (O1A, O2A) sits at least three places from its own stage's input, so its column never runs beside the gate column that it would load as a Miller capacitance.
 
@@ -84,7 +85,7 @@ Every dummy has gate, source, drain and body on one net, so LVS drops it and the
 
 ## 5 Area
 
-The bounding box is 196.3 by 313.7 um, which is 61,575 um² (the lvs figure sense_core.area_um2 of run layout/signoff_final), within the 0.07 mm² of the architecture's section 4 and 4,025 um² less than the previous floorplan. The rows reach 315 um and the plate columns 309 um. Each channel holds 14 column places.
+The bounding box is 205.9 by 326.1 um, which is 67,183 um² (sense_core.area_um2 of `signoff run signoff/sense_core.toml` with the Catt plate generator drawn), within the 0.07 mm² of the architecture's section 4. The plate generator row and its bands add about 15 um of height, and its two resistors fill the input resistor row to the width of the stage 2 resistor row, which sets the width. The rows reach 328 um and the plate columns 321 um. Each channel holds 14 column places, because VPLATE shares a place with VR and XP with X1 and X2.
 
 ## 6 Results
 
