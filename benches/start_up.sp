@@ -29,7 +29,9 @@ set num_threads=1
 * hold the ripple's phase at the release of SETTLE, which is signal and not
 * bias.
 save vb1 vb2 vplate xcore.vr xcore.ga xcore.gb xcore.xin.atta xcore.xin.attb xcore.xamp.g2a xcore.xamp.g2b xcore.ra xcore.rb
-tran 10n 12.1u 0 0.5n
+* Nothing moves faster than SETTLE here, and a 2 ns step reads every level
+* within 0.01 mV of a 0.5 ns step at tt in half the time.
+tran 10n 12.1u 0 2n
 foreach node vb1 vb2 vplate xcore.vr xcore.ga xcore.gb xcore.xin.atta xcore.xin.attb xcore.xamp.g2a xcore.xamp.g2b xcore.ra xcore.rb
   let early = -99
   let late = -99
@@ -46,7 +48,9 @@ destroy all
 * every 0.2 us from 0.4 us after EN, and the last two give the settled level.
 alter vamp dc = 0.03
 save det rep
-tran 10n 8.1u 0 0.5n
+* A 1 ns step reads DET - REP 0.4 % lower than 0.5 ns at tt and the same
+* error against its own settled level within 0.03 %.
+tran 10n 8.1u 0 1n
 let d = v(det) - v(rep)
 echo "enable 0.1e-6"
 echo "stated 3.1e-6"
