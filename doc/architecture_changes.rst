@@ -216,6 +216,27 @@ signal detector or any limit of the specification.
        1 %), and, in a run at zero ripple, the distance of each coupled
        gate and bias from its final level 1.5 us after EN (project row
        start_up_gates, at most 2 mV).
+   * - sense_core, input_network
+     - Catt top plates return to VB1 through their own 115 kohm, with a
+       settle switch beside each.
+     - The plates return to VPLATE, a 40 uA copy of the VB1 generator
+       with 20 sink units of its own in bias_tree, and in the low range a
+       hold switch (W=1 um, gate RB) ties each plate to VPLATE.  VB1 then
+       carries only the gates, about 8 pF.  With the plates on VB1 the
+       gates were still 9.7 mV off 1.5 us after EN at ss_cold, and with
+       the plates on their own generator but held only through 115 kohm
+       the plates were 24.6 mV off.  The generator adds 40 uA, and the
+       power bench at tt reads 1.097 mW against 1.026 mW.
+   * - sense_core
+     - The gate bias generators start with EN.
+     - ENB falls through one long NMOS (L=8 um) into 0.5 pF, so the VB1,
+       VB2 and VPLATE generators start about 0.1 us after EN, once the
+       bias_tree sinks conduct.  Started with EN they charged the plates
+       and gates above their level before any sink drew current.  VB2's
+       capacitor is 2 pF instead of 5 pF, so it recovers from the stage-1
+       kick within SETTLE, and the SETTLE capacitor is 22.7 um square so
+       that SETTLE still falls 0.63 to 0.72 us after EN under the extra
+       sink load.
    * - benches
      - trim runs the search, the trimmed reads, and then a step from zero
        to 50 mVpp.
