@@ -34,8 +34,8 @@ Vfreq  freq   0      pwl(0 20e6 4.8u 20e6 4.800001u 20.625e6)
 * Clock gate
 * ==============================================================================
 * CLK runs while reset is low, so that the search resets to its default
-* code, from 0.5 us before the zero reads through the step and the search,
-* and from 0.7 us before every trimmed window.  Elsewhere the gate holds CLK
+* code, from 0.49 us before the zero reads through the step and the search,
+* and from 0.49 us before every trimmed window.  Elsewhere the gate holds CLK
 * low, because those decisions are never judged and cost a third of the
 * run.  Each gate edge lies 10 ns into a low clock phase.
 Vgate  gate   0      pwl(0 0 0.21u 0 0.211u 1 2.11u 1 2.111u 0 9.31u 0 9.311u 1 10.01u 1 10.011u 0 11.31u 0
