@@ -13,7 +13,8 @@ Brail  vsrc   0      V = {vdd} + 0.5 * v(amp) * sin(6.283185307179586 * 20e6 * t
 Rrail  vsrc   vdd    1
 
 * ==============================================================================
-* Bias sinks as bias_tree gives them, 40 uA for VB1, VB2 and VPLATE, 10 uA others
+* Bias sinks as bias_tree gives them, 30 uA for VB1, 40 uA for VB2, 50 uA for
+* VPLATE, 10 uA others
 * ==============================================================================
 Ib1    ib1    0      10u
 Rb1    ib1    0      10meg
@@ -21,13 +22,13 @@ Cb1    ib1    0      2p
 Ib2    ib2    0      10u
 Rb2    ib2    0      10meg
 Cb2    ib2    0      2p
-Ivb1   vb1    0      40u
+Ivb1   vb1    0      30u
 Rvb1   vb1    0      10meg
 Cvb1   vb1    0      2p
 Ivb2   vb2    0      40u
 Rvb2   vb2    0      10meg
 Cvb2   vb2    0      2p
-Ivp    vplate 0      40u
+Ivp    vplate 0      50u
 Rvp    vplate 0      10meg
 Cvp    vplate 0      2p
 Ivr    ibvr   0      10u

@@ -31,21 +31,22 @@ XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ==============================================================================
 * Each is a PMOS diode at its pair's current density (1 uA/um for stage 1,
 * 0.67 uA/um for stage 2) less a 0.3 V drop, so the tail keeps the same
-* headroom at every corner.  Each runs at 40 uA into two 14.7 um resistors
-* in parallel, each drawn as two bars with their own ends, so the drop is
-* that of the 10 uA generator's two bars of 15.65 um.  The end resistance
-* does not scale with length, so a quarter-length bar would not do.  VB1
-* charges both gates (about 8 pF with its own capacitor) within SETTLE,
-* and VB2 takes the kick of the stage-1 outputs through the coupling
-* capacitors at EN, which held the stage-2 bias off for over 2 us at
-* ss_cold at 10 uA.  While EN is low the series switch opens and the node
-* is held at VSS.  The sinks still conduct little when the generators
-* start, so both nodes first rise above their level (VB1 to about 0.4 V
-* at ss_cold, against 0.158 V settled) and come down to it from above.
-XMV1S s1    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
-XMV1  x1    x1    s1    vdd   sky130_fd_pr__pfet_01v8 w=40   l=0.35 nf=8 ad=11.6 as=11.6 pd=82.4 ps=82.4
+* headroom at every corner.  Each 20 uA branch flows through a 14.7 um
+* resistor and each 10 uA branch through a 31.3 um one, both drawn as two
+* bars, which extract to the same drop.  The end resistance does not scale
+* with length, so a quarter-length bar would not do.  VB1 runs at 30 uA and charges both
+* gates (about 8 pF with its own capacitor) within SETTLE.  VB2 runs at
+* 40 uA, because it takes the kick of the stage-1 outputs through the
+* coupling capacitors at EN, which held the stage-2 bias off for over 2 us
+* at ss_cold at 10 uA and held the stage-2 gates 8 mV off at 20 uA.  While
+* EN is low the series switch opens and the node is held at VSS.  The sinks
+* still conduct little when the generators start, so both nodes first rise
+* above their level (VB1 to about 0.31 V at ss_cold, against 0.158 V
+* settled) and come down to it from above.
+XMV1S s1    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=12   l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7  ps=25.7
+XMV1  x1    x1    s1    vdd   sky130_fd_pr__pfet_01v8 w=30   l=0.35 nf=6 ad=8.7  as=8.7  pd=61.8 ps=61.8
 XRV1A x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
-XRV1B x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
+XRV1B x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
 XMV1D vb1   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XCV1  vb1   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMV2S s2    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
@@ -58,13 +59,16 @@ XCV2  vb2   vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * ==============================================================================
 * Catt plate bias VPLATE
 * ==============================================================================
-* A copy of the VB1 generator, so the plates sit at gate level.  In the low
-* range it holds both plates, about 25 pF, which kept VB1 settling past the
-* end of SETTLE while VB1 carried them.
-XMVPS sp    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
-XMVP  xp    xp    sp    vdd   sky130_fd_pr__pfet_01v8 w=40   l=0.35 nf=8 ad=11.6 as=11.6 pd=82.4 ps=82.4
+* VB1's generator at the same density and drop, so the plates sit at gate
+* level.  In the low range it holds both plates, about 25 pF, which it
+* charges from VSS.  At 40 uA its time constant was about 0.35 us at 125 C,
+* and the plates were still 6 mV low 1.5 us after EN, so it takes 10 uA
+* from VB1's share.
+XMVPS sp    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=5 ad=5.8  as=5.8  pd=42.9  ps=42.9
+XMVP  xp    xp    sp    vdd   sky130_fd_pr__pfet_01v8 w=50   l=0.35 nf=10 ad=14.5 as=14.5 pd=103 ps=103
 XRVPA xp    vplate vss  sky130_fd_pr__res_high_po w=0.35 l=14.7
 XRVPB xp    vplate vss  sky130_fd_pr__res_high_po w=0.35 l=14.7
+XRVPC xp    vplate vss  sky130_fd_pr__res_high_po w=0.35 l=31.3
 XMVPD vplate enb  vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ==============================================================================

@@ -45,7 +45,8 @@ set bar_size {
     rbias     20.485             6     {input_network RA RB RTA RTB, 122.9 um}
     rcoup     17.67              10    {amplifier R1A R1B R2A R2B, 176.7 um}
     rfilt     10.525             4     {detector R2, 42.1 um}
-    rvb       7.35               2     {sense_core RV1A to RVPB, 14.7 um}
+    rvb       7.35               2     {sense_core RV1A RV2A RV2B RVPA RVPB, 14.7 um}
+    rvbt      15.65              2     {sense_core RV1B RVPC, 31.3 um}
 }
 
 # MIM capacitors, square, top plate net first
@@ -92,14 +93,14 @@ proc mirrored {half {middle {}}} {
 }
 
 # Catt plate generator below the input network
-set row_plate_generator [concat [lrepeat 4 {vbsw enb sp vdd}] [lrepeat 8 {vb1d xp xp sp}]]
+set row_plate_generator [concat [lrepeat 5 {vbsw enb sp vdd}] [lrepeat 10 {vb1d xp xp sp}]]
 
 # coupling, attenuator and re-bias of the gates, plate generator drop
-set row_input_resistors [mirrored {
+set row_input_resistors [concat {{rvbt xp vplate}} [mirrored {
     {rvb    xp     vplate}
     {rbias  atta   vplate}
     {rbias  ga     vb1}
-}]
+}]]
 
 set row_input_switches [concat {
     {inv1n  range   rangeb  vss}
@@ -150,7 +151,7 @@ set row_stage1_tail [concat \
     {{tail vdd vdd vdd}} \
     {{aen en ib1 vdd} {aen en enb vdd} {inv1p range rangeb vdd}
      {inv2p rangeb high vdd}} \
-    [lrepeat 4 {vbsw enb s1 vdd}] [lrepeat 8 {vb1d x1 x1 s1}]]
+    [lrepeat 3 {vbsw enb s1 vdd}] [lrepeat 6 {vb1d x1 x1 s1}]]
 
 set row_stage1_cascode {
     {casc  bsrc  bsrc  bsrc}
@@ -159,7 +160,7 @@ set row_stage1_cascode {
 }
 
 # stage 2 with its coupling re-bias and the VB1 and VB2 drops
-set row_stage2_resistors [concat [lrepeat 2 {rvb x1 vb1}] {
+set row_stage2_resistors [concat {{rvb x1 vb1} {rvbt x1 vb1}} {
     {rcoup  g2a    vb2}
     {rcoup  vb2    g2b}
 } [lrepeat 2 {rvb vb2 x2}]]
@@ -270,9 +271,11 @@ set rows [list \
 set ports {det rep range settle en ib1 ib2 vb1 vb2 vplate ibvr vdd vss}
 
 # Rows are centred, and these are moved right (um) so that no source or
-# drain stub meets a gate stub of the row below in a shared band.
+# drain stub meets a gate stub of the row below in a shared band.  The input
+# resistors also go left by half of the 31.3 um chain at their left end, so
+# the other chains keep their places under the switches.
 array set row_shift {
-    input_resistors  0.3
+    input_resistors  -2.4
     stage1_pair      0.5
     stage2_tail      0.5
 }
