@@ -163,19 +163,21 @@ signal detector or any limit of the specification.
      - Change and reason
    * - sense_core
      - VB1 and VB2 from 10 uA into 30 kohm.
-     - 40 uA into two 14.7 um resistors in parallel, each drawn as two
-       bars like the old 31.3 um one, with a pfet diode four times as wide,
-       so each level is unchanged and its source resistance is a quarter.
-       One quarter-length resistor would not do, because the end
-       resistance does not scale with length.  VB1
-       charges both Catt plates and both gates, about 33 pF, and at 10 uA
+     - VB2 at 40 uA into two 14.7 um resistors in parallel, each drawn
+       as two bars like the old 31.3 um one, with a pfet diode four times
+       as wide, so the level is unchanged and its source resistance is a
+       quarter.  VB1 at 30 uA, with one 14.7 um and one 31.3 um resistor
+       in parallel, both drawn as two bars, and a pfet diode three times
+       as wide.  One quarter-length resistor would not do, because the end
+       resistance does not scale with length.  VB1 charges both gates
+       within SETTLE, and at 10 uA, when it also carried the Catt plates,
        it was still rising 7 us after EN at ff_hot.  VB2 takes the kick of
        the stage-1 outputs through the coupling capacitors at EN, and at
        10 uA it held the stage-2 bias 30 mV off for over 2 us at ss_cold,
-       which reached the rectifier gates as a common-mode drift.  The two
-       generators add 60 uA to the supply current, so the re-bias
-       generators of the supply budget take 90 uA instead of 15 uA and the
-       budget's total at tt is about 455 uA (0.82 mW).
+       which reached the rectifier gates as a common-mode drift.  The
+       three gate and plate generators take 120 uA, so the re-bias
+       generators of the supply budget take 130 uA instead of 15 uA and
+       the budget's total at tt is about 495 uA (0.89 mW).
    * - input_network
      - Catt top plates return to VB1 through their own 115 kohm.
      - A settle switch beside each return resistor, as on the gates, so
@@ -219,20 +221,32 @@ signal detector or any limit of the specification.
    * - sense_core, input_network
      - Catt top plates return to VB1 through their own 115 kohm, with a
        settle switch beside each.
-     - The plates return to VPLATE, a 40 uA copy of the VB1 generator
-       with 20 sink units of its own in bias_tree, and in the low range a
-       hold switch (W=1 um, gate RB) ties each plate to VPLATE.  VB1 then
-       carries only the gates, about 8 pF.  With the plates on VB1 the
-       gates were still 9.7 mV off 1.5 us after EN at ss_cold, and with
-       the plates on their own generator but held only through 115 kohm
-       the plates were 24.6 mV off.  The generator adds 40 uA, and the
-       power bench at tt reads 1.097 mW against 1.026 mW.
+     - The plates return to VPLATE, a generator at VB1's density and
+       drop with 25 sink units of its own in bias_tree (50 uA), and in the
+       low range a hold switch (W=1 um, gate RB) ties each plate to
+       VPLATE.  VB1 then carries only the gates, about 8 pF.  With the
+       plates on VB1 the gates were still 9.7 mV off 1.5 us after EN at
+       ss_cold, and with the plates on their own generator but held only
+       through 115 kohm the plates were 24.6 mV off.  At 40 uA, the same
+       as VB1, VPLATE charged the plates from VSS with a time constant of
+       about 0.35 us at 125 C, and the plates were 6.0 mV (ss, 125 C,
+       1.62 V) and 10.1 mV (ff, 125 C, 1.98 V, high R and C) low 1.5 us
+       after EN on the extracted core, so VPLATE takes 10 uA of VB1's
+       share and reads 2.3 and 3.4 mV there.  The plate generator adds
+       40 uA in all, and the power bench at tt reads 1.097 mW against
+       1.026 mW before it.  The 2 mV start-up budget applies to the low
+       range.  In the high range each gate and its plate (about 16 pF)
+       settle through 57.5 kohm and were 8.2 mV off 1.5 us after EN at
+       ss_cold, in common mode (gates A and B within 0.02 mV), while
+       DET - REP at 150 mVpp was within 0.55 % 3 us after EN.
    * - sense_core
      - The gate bias generators start with EN.
      - ENB falls through one long NMOS (L=8 um) into 0.5 pF, so the VB1,
        VB2 and VPLATE generators start about 0.1 us after EN, once the
        bias_tree sinks conduct.  Started with EN they charged the plates
-       and gates above their level before any sink drew current.  VB2's
+       and gates above their level before any sink drew current.  A
+       start taken from the VR diode gate came later than the delayed
+       ENB at 125 C and left the gates below their level instead.  VB2's
        capacitor is 2 pF instead of 5 pF, so it recovers from the stage-1
        kick within SETTLE, and the SETTLE capacitor is 22.7 um square so
        that SETTLE still falls 0.63 to 0.72 us after EN under the extra

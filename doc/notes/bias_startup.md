@@ -79,3 +79,48 @@ The start_up bench now also watches VPLATE, both plates and both stage-2 gates. 
 On the extracted core the worst node is gate B at tt, stage-2 gate B at ss_cold and a Catt plate at ff_hot. SETTLE now falls 0.72, 0.66 and 0.63 us after EN at ss_cold, tt and ff_hot (schematic). The 40 uA generator raises the power bench at tt to 1.097 mW (extracted core), against 1.026 mW before and the design's own ceiling of 1.1 mW. The crossing bench at ss_cold and tt, both at 125 C and 1.62 V, reads slope_low 3.28 and 3.73 mV/mVpp (extracted core). The transfer bench at tt reads slope_low 4.17 and slope_high 0.878 mV/mVpp, the chain bench at tt has no wrong read, the flatness bench reads -2.05 and -1.20 dB on the low range at ff_hot and ss_cold, and the model bench at tt agrees within 2.42 % FS (extracted core). The core measures 67,183 um² and passes DRC, LVS, core_output and the centroid fault in `signoff run signoff/sense_core.toml`.
 
 In the high range the plates sit on the gates and return to VPLATE through RTA and RTB, so the gates settle to the mean of VB1 and VPLATE, which match by construction. Start-up in the high range was not run.
+
+## 10 The plates were slow at 125 C
+
+At 125 C the Catt plates missed the 2 mV start-up budget. The start_up bench on the extracted core read 6.05 mV at ss_hot_low (ss, 125 C, 1.62 V, high R and C) and 10.1 mV at ff_hot_highrc (ff, 125 C, 1.98 V, high R and C), with VPLATE and both plates below their level in both runs.
+
+Cause: VPLATE charges both plates (about 25 pF) from VSS through a source resistance of about 14 kohm at ss, 125 C (resistor, diode and enable switch), so it rises with a time constant of about 0.35 us and has 0.4 to 0.77 V to cover. The gate bias generators overshoot while the sinks are still starting, but the plate generator comes up from below at every corner, so the full step decays through that time constant. In the schematic run at ss_hot_low, VPLATE was 35 mV low when SETTLE fell and 3.6 mV low 1.5 us after EN.
+
+Fix: 10 uA of VB1's 40 uA moves to VPLATE. The supply current is unchanged, and both levels stay at the same density and drop. The following table lists the devices that changed.
+
+| Device | Size | Reason |
+|---|---|---|
+| MV1, MV1S | pfet W = 30 um (6 fingers of 5) and W = 12 um (3 fingers of 4) | 30 uA at the stage-1 pair density |
+| RV1B | 31.3 um res_high_po drawn as two bars (was 14.7 um) | a 10 uA branch with the drop of a 20 uA branch of 14.7 um |
+| MVP, MVPS | pfet W = 50 um (10 fingers) and W = 20 um (5 fingers) | 50 uA at the same density |
+| RVPC | 31.3 um res_high_po, two bars, added | the third branch of VPLATE |
+| sinks of bias_tree | 15 units on VB1, 25 units on VPLATE (was 20 and 20) | the new currents |
+
+The 31.3 um branch is the resistor of the first 10 uA generators, whose two bars of 15.65 um extract to the drop of two bars of 7.35 um at twice the current, as section 8 found. A 4-bar chain of 29.4 um would have matched the share of end resistance exactly, but it widened the input resistor row to 74.9 um and the core to 70,381 um², over its 0.07 mm². The core now measures 68,945 um².
+
+The split was chosen from schematic runs of the start_up bench at tt, ss_cold, ff_hot, ss_hot_low and ff_hot_highrc. The following table gives the largest error among the watched nodes 1.5 us after EN for each split that was run.
+
+| VB1, VB2, VPLATE (uA) | tt (mV) | ss_cold (mV) | ff_hot (mV) | ss_hot_low (mV) | ff_hot_highrc (mV) |
+|---|---|---|---|---|---|
+| 40, 40, 40 (before) | 0.36 | 0.99 | 0.63 | 3.99 | 7.55 |
+| 20, 40, 60 | 2.66 | 3.82 | not run | 1.27 | 0.95 |
+| 40, 20, 60 | 4.51 | 8.42 | 1.94 | 10.3 | 6.42 |
+| 30, 40, 50 | 1.09 | 1.47 | 0.54 | 1.59 | 2.28 |
+
+At 20 uA VB1 comes down from its overshoot too slowly at ss_cold and tt, and the gates keep the error that it has when SETTLE falls. At 20 uA VB2 leaves the stage-2 gates up to 10 mV off. Two other changes were tried on the schematic with the 20, 40, 60 split and dropped. A switch that joined VB1 to VPLATE while SETTLE was high held the gates 4.2 mV off at ss_cold, because VB1 then had to pull the plates down from the overshoot. A start taken from the VR diode (a pfet copy of MVRD charging an inverter that EN low resets) started the gate bias generators later than the delayed ENB, because the VR diode gate must fall by a threshold before the copy conducts. At ss_hot_low it fell about 0.1 us later, and the gates were 4.4 mV (tt) and 15.7 mV (ff_hot_highrc) low 1.5 us after EN. The delayed ENB therefore stays.
+
+The following table gives the start_up bench on the extracted core (`signoff sim`, extracted sense_core, bias_tree schematic) after the change, with the figures before it.
+
+| Corner | Gates and biases (mV) | Before (mV) | DET - REP at 3 us (%) | Before (%) |
+|---|---|---|---|---|
+| tt | 1.33 | 0.51 | 0.21 | 0.21 |
+| ss_cold | 1.57 | 0.85 | 0.56 | 0.62 |
+| ff_hot | 0.63 | 1.08 | 0.44 | 0.44 |
+| ss_hot_low | 2.25 | 6.05 | 1.56 | 1.56 |
+| ff_hot_highrc | 3.38 | 10.1 | 3.47 | 3.45 |
+| ff_hot_low | 1.05 | not run | 0.26 | not run |
+| ss_cold_lowrc | 0.32 | not run | 0.19 | not run |
+
+The worst node is gate B at tt and ss_cold, and a Catt plate at ss_hot_low and ff_hot_highrc, where the plates are still 2.3 and 3.4 mV low. Those two crossings stay over the 2 mV budget, and DET - REP at 3 us stays over 1 % there, as it was before the plate generator existed (1.27 and 3.60 %). That error comes from the coupling networks, which hold the ripple's phase when SETTLE falls and recover with their own time constants, and not from the bias generators. A faster plate generator needs more current than the supply budget leaves, since the power bench at tt reads 1.097 mW against the design's ceiling of 1.1 mW. The same bench reads 1.097 mW after the change. The crossing bench at ss_cold, 125 C, 1.62 V reads slope_low 3.27 mV/mVpp (extracted core, 3.28 before). `signoff run signoff/sense_core.toml` passes DRC, LVS, extraction, core_output and both faults. The start-up with EN pulsed low for 0.2 us was not run again.
+
+In the high range the hold switches are off and each plate sits on its gate, so the gate and plate node of each side (about 16 pF) returns through RA or RB and RTA or RTB in parallel (57.5 kohm) and settles with a time constant near 0.9 us. That node carries no bias of its own, and its error is common mode. With RANGE high from EN at ss_cold (extracted core), the gates and plates were 8.2 mV above their final level 1.5 us after EN, gates A and B agreed within 0.02 mV, and DET - REP at 150 mVpp was within 0.55 % of its settled level 3 us after EN. The 2 mV start-up budget therefore applies to the low range only. In the high range the error is common mode at both gates of the first pair, which rejects it, and a high-range start is judged by DET - REP instead.
