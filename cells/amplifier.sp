@@ -24,6 +24,16 @@ XMB   outb  inb   tail tail sky130_fd_pr__pfet_01v8     w=64    l=0.35 nf=10 ad=
 * diode loads, gain is gm(pair) / gm(diode), lvt L=1
 XLA   outa  outa  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
 XLB   outb  outb  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
+
+* overload clamps
+* In overload the whole tail steers to one side and the other diode cuts
+* off, so the outputs spend longer low than high and their mean falls.  The
+* coupling capacitors keep that shift after the overload, and the rectifier
+* reads it as ripple.  Each clamp feeds the low output from the rail once
+* it lies about 0.7 V below the other.  A full-scale swing reaches 0.4 V,
+* where the clamp is off by two decades.
+XCA   vdd   outb  outa vss  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=2.32  as=2.32  pd=17.16 ps=17.16
+XCB   vdd   outa  outb vss  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=2.32  as=2.32  pd=17.16 ps=17.16
 .ends amplifier_stage
 
 
@@ -65,9 +75,12 @@ XBLB  outb  bref  vss  vss  sky130_fd_pr__nfet_01v8     w={wbleed} l=1 nf={nfble
 * ==============================================================================
 * amplifier : stage 1, coupling to VB2, stage 2, coupling to VR
 * ==============================================================================
-* Outputs are the rectifier gates.  Each coupling network is 2 pF into about
-* 165 kohm (high-pass near 0.42 MHz), and a settle switch shorts every re-bias
-* resistor while SETTLE is high.
+* Outputs are the rectifier gates.  Each coupling network is 2 pF into its
+* re-bias resistor, with the high-pass near 0.47 MHz into stage 2 and near
+* 0.49 MHz into the rectifier, the top of the budget.  The short time
+* constants shorten the recovery from overload, whose common-mode shift on
+* the rectifier gates decays with them.  A settle switch shorts every
+* re-bias resistor while SETTLE is high.
 .subckt amplifier ina inb outa outb vb1 vb2 vr ib1 ib2 settle en vdd vss
 
 * stage 1, 200 uA tail, bleed 64 % (64 of 100 uA a side), diode 36 uA.
@@ -80,8 +93,8 @@ X1    ina   inb   o1a   o1b   ib1   vb1   en    vdd   vss   amplifier_stage_bled
 * coupling into stage 2
 XC1A  g2a   o1a   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XC1B  g2b   o1b   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XR1A  g2a   vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=176.7
-XR1B  g2b   vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=176.7
+XR1A  g2a   vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=159
+XR1B  g2b   vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=159
 XS1A  g2a   settle vb2  vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS1B  g2b   settle vb2  vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -93,8 +106,8 @@ X2    g2a   g2b   o2a   o2b   ib2   en    vdd   vss   amplifier_stage wload=2.5
 * coupling into the rectifier
 XC2A  outa  o2a   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XC2B  outb  o2b   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XR2A  outa  vr    vss   sky130_fd_pr__res_high_po w=0.35 l=176.7
-XR2B  outb  vr    vss   sky130_fd_pr__res_high_po w=0.35 l=176.7
+XR2A  outa  vr    vss   sky130_fd_pr__res_high_po w=0.35 l=150.2
+XR2B  outb  vr    vss   sky130_fd_pr__res_high_po w=0.35 l=150.2
 XS2A  outa  settle vr   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2B  outb  settle vr   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends amplifier

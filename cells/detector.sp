@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * The rectifier pair runs between weak and strong inversion, so its summed
 * current grows with the square of the differential drive.  The PMOS diode
-* current is divided 1:5 into the filter diode, whose gate-source voltage
+* current is divided 5:2 into the filter diode, whose gate-source voltage
 * is the first filter pole with Cf.  R2 C2 is the second pole.
 .subckt detector ina inb out settle vdd vss
 
@@ -12,23 +12,30 @@
 XMRA  rect  ina   vss   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=2.9  as=2.9  pd=20 ps=20
 XMRB  rect  inb   vss   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=2.9  as=2.9  pd=20 ps=20
 
-* rectifier load and 1:5 current division
+* rectifier load and 5:2 current division
 XMPD  rect  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=25  l=0.35 nf=5 ad=7.25 as=7.25 pd=50 ps=50
-XMPM  filt  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPM  filt  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.35 nf=2 ad=2.9  as=2.9  pd=20 ps=20
 
-* filter diode at 2.9 uA/um and 5 pF, a first pole near 150 ns
-XMF   filt  filt  vss   vss  sky130_fd_pr__nfet_01v8 w=1.4 l=2   nf=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* filter diode at 2.9 uA/um and 5 pF
+XMF   filt  filt  vss   vss  sky130_fd_pr__nfet_01v8 w=2.8 l=2   nf=2 ad=0.81 as=0.81 pd=6.76 ps=6.76
 XCF   filt  vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* second pole, 42 kohm and 5 pF, about 210 ns
-XR2   filt  out   vss   sky130_fd_pr__res_high_po w=0.35 l=42.1
-XC2   out   vss   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* second pole, 84 kohm and 2.5 pF
+* The two poles load each other, because the filter diode also drains C2
+* through R2, so the slow pole lies well above either time constant.  After
+* a five-fold overload the output falls back with that slow pole, and a
+* large C2 lengthens it most.  C2 is therefore small against Cf, and the
+* filter current is twice that of a 1:5 division, at the same density, so
+* the law is unchanged.
+XR2   filt  out   vss   sky130_fd_pr__res_high_po w=0.35 l=84.2
+XC2   out   vss   sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 
 * start-up boost
-* While SETTLE is high a 4x mirror copy joins the filter current and R2 is
-* shorted, so Cf and C2 charge at 20 uA instead of 4 uA and both outputs
-* reach their level within SETTLE.  A 4x copy of the filter diode takes the
-* boost at the same density, so the boosted level is the quiescent one.
+* While SETTLE is high a mirror copy of twice the filter current joins it
+* and R2 is shorted, so Cf and C2 charge at 24 uA instead of 8 uA and both
+* outputs reach their level within SETTLE.  A 2x copy of the filter diode
+* takes the boost at the same density, so the boosted level is the
+* quiescent one.
 * Without it both outputs settled 0.1 V high at tt and fell back for over
 * 2 us after SETTLE.  Signal and replica carry the same boost.
 XMPB  boost rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=20  l=0.35 nf=4 ad=5.8  as=5.8  pd=40 ps=40

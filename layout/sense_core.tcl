@@ -35,6 +35,7 @@ set unit_size {
     load2     nfet_01v8_lvt    2.5   1     {amplifier_stage LA LB}
     bleed     nfet_01v8        2     1     {amplifier_stage_bled BLA BLB BRN}
     asw       nfet_01v8        4     0.15  {amplifier S1A S1B S2A S2B}
+    clamp     nfet_01v8        4     1     {amplifier_stage CA CB}
     vbdis     nfet_01v8        1     0.15  {sense_core MV1D MV2D}
     enn       nfet_01v8        0.5   0.15  {sense_core ENN}
 }
@@ -43,8 +44,9 @@ set unit_size {
 #   key       length of one bar  bars  schematic
 set bar_size {
     rbias     20.485             6     {input_network RA RB RTA RTB, 122.9 um}
-    rcoup     17.67              10    {amplifier R1A R1B R2A R2B, 176.7 um}
-    rfilt     10.525             4     {detector R2, 42.1 um}
+    rcoup1    15.9               10    {amplifier R1A R1B, 159 um}
+    rcoup2    15.02              10    {amplifier R2A R2B, 150.2 um}
+    rfilt     10.525             8     {detector R2, 84.2 um}
     rvb       7.35               2     {sense_core RV1A to RV2B, 14.7 um}
 }
 
@@ -61,8 +63,8 @@ set mim_size {
     C2B       rb       o2b      31.6
     CF_s      filt_s   vss      50
     CF_r      filt_r   vss      50
-    C2_s      det      vss      50
-    C2_r      rep      vss      50
+    C2_s      det      vss      35.36
+    C2_r      rep      vss      35.36
     CV1       vb1      vss      22.4
     CV2       vb2      vss      50
     CVR       vr       vss      31.6
@@ -152,17 +154,21 @@ set row_stage1_cascode {
 
 # stage 2 with its coupling re-bias and the VB1 and VB2 drops
 set row_stage2_resistors [concat [lrepeat 2 {rvb x1 vb1}] {
-    {rcoup  g2a    vb2}
-    {rcoup  vb2    g2b}
+    {rcoup1 g2a    vb2}
+    {rcoup1 vb2    g2b}
 } [lrepeat 2 {rvb vb2 x2}]]
 
 set row_stage2_loads {
     {vbdis  enb     vb2     vss}
     {asw    settle  g2a     vb2}
+    {clamp  o2b     vdd     o2a}
+    {clamp  o2a     o2b     vdd}
     {load2  vss     vss     vss}
     {load2  o2a     o2a     vss}
     {load2  o2b     o2b     vss}
     {load2  vss     vss     vss}
+    {clamp  o2b     vdd     o2a}
+    {clamp  o2a     o2b     vdd}
     {asw    settle  vb2     g2b}
 }
 
@@ -180,8 +186,8 @@ set row_stage2_tail [concat \
 
 # rectifier with its coupling re-bias, the VR diode units at both ends
 set row_rectifier_resistors {
-    {rcoup  ra     vr}
-    {rcoup  vr     rb}
+    {rcoup2 ra     vr}
+    {rcoup2 vr     rb}
 }
 
 set row_rectifier {
@@ -201,13 +207,13 @@ set row_rectifier {
     {asw   settle  vr      rb}
 }
 
-# Detector mirrors, D diode, B boost copy, M the 1:5 output.  The replica is
-# the signal mirrored about the middle, and each side's output sits at the
-# centroid of its own diode units (positions 9 and 10) and its boost copy.
+# Detector mirrors, D diode, B boost copy, M the output.  The replica is
+# the signal mirrored about the middle, and each side's diode, boost and
+# output units share one centroid (positions 11 and 12 of 22).
 proc mirror_row {} {
     set order {
-        D_s D_s D_r B_s B_r D_r D_r B_s B_r M_s
-        M_r B_s B_r D_s D_s B_s B_r D_s D_r D_r
+        D_s B_s D_r D_r B_r D_s B_r B_s D_s M_s M_r
+        M_s M_r D_r B_r B_s D_r B_s D_s D_s B_r D_r
     }
     set row {{pmir vdd vdd vdd}}
     foreach unit $order {
@@ -231,6 +237,7 @@ set row_filter [mirrored {
     {dsw   settle  fdb_s    filt_s}
     {fdio  filt_s  fdb_s    vss}
     {fdio  filt_s  fdb_s    vss}
+    {fdio  filt_s  filt_s   vss}
     {fdio  filt_s  filt_s   vss}
     {fdio  filt_s  fdb_s    vss}
     {fdio  filt_s  fdb_s    vss}
@@ -286,7 +293,7 @@ set tracks {
     stage1_tail          {vss ga vss gb vss tail1 vdd ib1 bsrc x1 s1 enb rangeb high}
     stage1_cascode       {vdd ib1 x1 en enb range rangeb bsrc bref}
     stage2_resistors     {bsrc vb1}
-    stage2_loads         {x1 vb1 x2 vss g2a vb2 g2b vss o2a vss o2b vss}
+    stage2_loads         {x1 vb1 x2 vss g2a vb2 g2b vss o2a vss o2b vss vdd}
     stage2_pair          {enb settle vss o2a vss o2b vss tail2}
     stage2_tail          {vss g2a vss g2b vss tail2 vdd ib2 x2 s2 ibvr vr}
     rectifier_resistors  {vdd ib2 x2 en enb ibvr}
