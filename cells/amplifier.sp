@@ -30,10 +30,10 @@ XLB   outb  outb  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad=
 * off, so the outputs spend longer low than high and their mean falls.  The
 * coupling capacitors keep that shift after the overload, and the rectifier
 * reads it as ripple.  Each clamp feeds the low output from the rail once
-* it lies about 0.7 V below the other.  A full-scale swing reaches 0.4 V,
-* where the clamp is off by two decades.
-XCA   vdd   outb  outa vss  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=2.32  as=2.32  pd=17.16 ps=17.16
-XCB   vdd   outa  outb vss  sky130_fd_pr__nfet_01v8     w=8     l=1    nf=2  ad=2.32  as=2.32  pd=17.16 ps=17.16
+* it lies about 0.7 V below the other, while a full-scale swing reaches
+* about 0.4 V.
+XCA   vdd   outb  outa vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=2  ad=1.16  as=1.16  pd=9.16  ps=9.16
+XCB   vdd   outa  outb vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=2  ad=1.16  as=1.16  pd=9.16  ps=9.16
 .ends amplifier_stage
 
 
@@ -58,8 +58,13 @@ XMA   outa  ina   tail tail sky130_fd_pr__pfet_01v8     w=100   l=0.35 nf=10 ad=
 XMB   outb  inb   tail tail sky130_fd_pr__pfet_01v8     w=100   l=0.35 nf=10 ad=29    as=29    pd=200   ps=200
 
 * diode loads, gain is gm(pair) / gm(diode), lvt L=1
-XLA   outa  outa  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
-XLB   outb  outb  vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
+* Each gate returns to its drain through 20 um of poly, so the load rises
+* with frequency above 1 / (Rg Cgs) and offsets the output pole near
+* 100 MHz.  The DC gain is unchanged.
+XLA   outa  gla   vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
+XLB   outb  glb   vss  vss  sky130_fd_pr__nfet_01v8_lvt w={wload} l=1  nf=1  ad={0.29*wload} as={0.29*wload} pd={2*wload+0.58} ps={2*wload+0.58}
+XRGA  gla   outa  vss  sky130_fd_pr__res_high_po w=0.35 l=20
+XRGB  glb   outb  vss  sky130_fd_pr__res_high_po w=0.35 l=20
 
 * bleed reference, one tail unit at the tail's own drop
 XBRP  bsrc  ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58

@@ -35,7 +35,7 @@ set unit_size {
     load2     nfet_01v8_lvt    2.5   1     {amplifier_stage LA LB}
     bleed     nfet_01v8        2     1     {amplifier_stage_bled BLA BLB BRN}
     asw       nfet_01v8        4     0.15  {amplifier S1A S1B S2A S2B}
-    clamp     nfet_01v8        4     1     {amplifier_stage CA CB}
+    clamp     nfet_01v8        2     0.5   {amplifier_stage CA CB}
     vbdis     nfet_01v8        1     0.15  {sense_core MV1D MV2D}
     enn       nfet_01v8        0.5   0.15  {sense_core ENN}
 }
@@ -45,6 +45,7 @@ set unit_size {
 set bar_size {
     rbias     20.485             6     {input_network RA RB RTA RTB, 122.9 um}
     rcoup1    15.9               10    {amplifier R1A R1B, 159 um}
+    rgate     10                 2     {amplifier_stage_bled RGA RGB, 20 um}
     rcoup2    15.02              10    {amplifier R2A R2B, 150.2 um}
     rfilt     10.525             8     {detector R2, 84.2 um}
     rvb       7.35               2     {sense_core RV1A to RV2B, 14.7 um}
@@ -82,7 +83,7 @@ set mim_size {
 # A half row with its mirror image, in which side A and the signal become
 # side B and the replica, and the terminals of each unit change places.
 proc mirrored {half {middle {}}} {
-    set swap {atta attb ga gb o1a o1b ra rb det rep filt_s filt_r boost_s boost_r fdb_s fdb_r}
+    set swap {atta attb ga gb o1a o1b gla glb ra rb det rep filt_s filt_r boost_s boost_r fdb_s fdb_r}
     set swap [dict merge [dict create {*}$swap] [dict create {*}[lreverse $swap]]]
     set other {}
     foreach unit [lreverse $half] {
@@ -92,8 +93,10 @@ proc mirrored {half {middle {}}} {
     return [concat $half $middle $other]
 }
 
-# coupling, attenuator and re-bias of the gates
+# coupling, attenuator and re-bias of the gates, and the gate resistors of
+# the stage-1 loads at the outer ends
 set row_input_resistors [mirrored {
+    {rgate  gla    o1a}
     {rbias  atta   vb1}
     {rbias  ga     vb1}
 }]
@@ -122,7 +125,7 @@ set row_stage1_loads [mirrored {
     {bleed  bref  o1a   vss}
     {bleed  bref  o1b   vss}
     {bleed  bref  o1b   vss}
-    {load1  o1a   o1a   vss}
+    {load1  gla   o1a   vss}
 } {{bleed bref bref vss}}]
 
 proc pair_row {stage gate_a gate_b} {
@@ -287,9 +290,9 @@ array set row_shift {
 # nets beside it.
 set tracks {
     input_resistors      {}
-    input_switches       {vss atta ga vb1 gb attb vss rangeb high enb}
+    input_switches       {vss o1a gla atta ga vb1 gb attb glb o1b vss rangeb high enb}
     stage1_loads         {range rangeb high settle en enb vss o1a bref o1b vss}
-    stage1_pair          {bref vss o1a vss o1b vss tail1}
+    stage1_pair          {gla bref vss o1a vss o1b vss tail1 glb}
     stage1_tail          {vss ga vss gb vss tail1 vdd ib1 bsrc x1 s1 enb rangeb high}
     stage1_cascode       {vdd ib1 x1 en enb range rangeb bsrc bref}
     stage2_resistors     {bsrc vb1}
@@ -317,6 +320,7 @@ set columns_left {
     {tail1 filt_s}
     {bref ra}
     {o1a o2a det}
+    gla
     high range rangeb {ib1 vb2} vb1 vr settle vdd vss
 }
 set columns_right {
@@ -325,6 +329,7 @@ set columns_right {
     {tail1 filt_r}
     {bref rb}
     {o1b o2b rep}
+    glb
     {x1 x2} {bsrc ib2} {vb2 ibvr} en enb vr vb1 vdd vss
 }
 
