@@ -216,3 +216,50 @@ signal detector or any limit of the specification.
        1 %), and, in a run at zero ripple, the distance of each coupled
        gate and bias from its final level 1.5 us after EN (project row
        start_up_gates, at most 2 mV).
+
+4 Changes for overload recovery and flatness
+--------------------------------------------
+
+The chain bench at the hot crossings with high R and C read fail for up to
+1.85 us after a 250 mVpp overload of the low range, and flatness_low read
+-2.08 dB at ff_hot on the extracted core.  The changes below answer both
+(design note on overload recovery and flatness).  None of them moves the
+detector law or the replica's match to the signal detector.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Block
+     - Plan
+     - Change and reason
+   * - detector
+     - Mirror 1:N with N from 4 to 8 into the filter diode, C2 with R2 as a
+       second pole of 150 to 300 ns.
+     - Division 5:2 (N = 2.5), the filter diode twice as wide at the same
+       current density, C2 of 2.5 pF and R2 of 84.2 um, so R2 C2 is kept.
+       The filter diode drains C2 through R2 as well as Cf, and DET fell
+       back from an overload with a time constant near 0.68 us at ff,
+       1.98 V, 125 C with high R and C.  With twice the filter gm and half
+       the C2 it falls with about 0.4 us there.  The
+       start-up boost keeps its 16 uA, now twice the filter current, with
+       its diode at the same density.
+   * - amplifier, stage 2
+     - Diode loads alone.
+     - An nfet from the rail to each output, gated by the other output
+       (W=4, L=0.5).  In overload one diode cuts off and the output means
+       fall, which the coupling capacitors carry to the rectifier gates as
+       a common-mode rise after the overload.  The clamp holds the low
+       output about 0.7 V below the high one, while a full-scale swing
+       reaches about 0.4 V.
+   * - amplifier, coupling
+     - Each coupling corner 0.35 to 0.5 MHz, about 0.42 MHz.
+     - About 0.47 MHz into stage 2 and 0.49 MHz into the rectifier, so the
+       common-mode shift of the rectifier gates after an overload decays
+       faster.
+   * - amplifier, stage 1
+     - Diode-connected lvt loads.
+     - Each load's gate returns to its drain through 20 um of
+       res_high_po, which offsets the output pole near 100 MHz.
+       flatness_low at ff_hot moved from -2.08 to -1.09 dB on the
+       extracted core.

@@ -23,17 +23,17 @@ STEP_EDGE      = 1e-9
 SAMPLE_AHEAD   = 1e-9
 
 SOURCE_OHMS    = 1e3
-DET_LOAD       = 5e-12
+DET_LOAD       = 2.5e-12
 FAIL_LOAD      = 50e-15
 
 # THR comes from the chip's own string, switch tree, 0.6 pF filter and
 # buffer loop at the default code, and REP from a DC source through the
-# replica's second pole (R2 about 46 kohm, C2 about 5 pF).
+# replica's second pole (R2 about 92 kohm, C2 about 2.5 pF).
 CODE           = 29
 DAC_BIAS       = 4e-6
 REFERENCE_V    = 0.6
-REP_OHMS       = 46e3
-REP_LOAD       = 5e-12
+REP_OHMS       = 92e3
+REP_LOAD       = 2.5e-12
 WIRE_LOADS     = (("rep", 30e-15), ("thr", 20e-15), ("foot", 20e-15), ("inp", 30e-15))
 
 # The ramp is centred on THR and its mismatch sigma is about 2.4 mV, so it
