@@ -35,6 +35,7 @@ set unit_size {
     load2     nfet_01v8_lvt    2.5   1     {amplifier_stage LA LB}
     bleed     nfet_01v8        2     1     {amplifier_stage_bled BLA BLB BRN}
     asw       nfet_01v8        4     0.15  {amplifier S1A S1B S2A S2B}
+    clamp     nfet_01v8        2     0.5   {amplifier_stage CA CB}
     vbdis     nfet_01v8        1     0.15  {sense_core MV1D MV2D MVPD}
     enslow    nfet_01v8        0.42  8     {sense_core ENN}
 }
@@ -43,8 +44,10 @@ set unit_size {
 #   key       length of one bar  bars  schematic
 set bar_size {
     rbias     20.485             6     {input_network RA RB RTA RTB, 122.9 um}
-    rcoup     17.67              10    {amplifier R1A R1B R2A R2B, 176.7 um}
-    rfilt     10.525             4     {detector R2, 42.1 um}
+    rcoup1    15.9               10    {amplifier R1A R1B, 159 um}
+    rgate     10                 2     {amplifier_stage_bled RGA RGB, 20 um}
+    rcoup2    15.02              10    {amplifier R2A R2B, 150.2 um}
+    rfilt     10.525             8     {detector R2, 84.2 um}
     rvb       7.35               2     {sense_core RV1A RV2A RV2B RVPA RVPB, 14.7 um}
     rvbt      15.65              2     {sense_core RV1B RVPC, 31.3 um}
 }
@@ -62,8 +65,8 @@ set mim_size {
     C2B       rb       o2b      31.6
     CF_s      filt_s   vss      50
     CF_r      filt_r   vss      50
-    C2_s      det      vss      50
-    C2_r      rep      vss      50
+    C2_s      det      vss      35.36
+    C2_r      rep      vss      35.36
     CV1       vb1      vss      22.4
     CV2       vb2      vss      31.6
     CEN       enb      vss      16
@@ -82,7 +85,7 @@ set mim_size {
 # A half row with its mirror image, in which side A and the signal become
 # side B and the replica, and the terminals of each unit change places.
 proc mirrored {half {middle {}}} {
-    set swap {atta attb ga gb o1a o1b ra rb det rep filt_s filt_r boost_s boost_r fdb_s fdb_r}
+    set swap {atta attb ga gb o1a o1b gla glb ra rb det rep filt_s filt_r boost_s boost_r fdb_s fdb_r}
     set swap [dict merge [dict create {*}$swap] [dict create {*}[lreverse $swap]]]
     set other {}
     foreach unit [lreverse $half] {
@@ -95,8 +98,10 @@ proc mirrored {half {middle {}}} {
 # Catt plate generator below the input network
 set row_plate_generator [concat [lrepeat 5 {vbsw enb sp vdd}] [lrepeat 10 {vb1d xp xp sp}]]
 
-# coupling, attenuator and re-bias of the gates, plate generator drop
+# coupling, attenuator and re-bias of the gates, the plate generator drop,
+# and the gate resistors of the stage-1 loads at the outer ends
 set row_input_resistors [concat {{rvbt xp vplate}} [mirrored {
+    {rgate  gla    o1a}
     {rvb    xp     vplate}
     {rbias  atta   vplate}
     {rbias  ga     vb1}
@@ -129,7 +134,7 @@ set row_stage1_loads [mirrored {
     {bleed  bref  o1a   vss}
     {bleed  bref  o1b   vss}
     {bleed  bref  o1b   vss}
-    {load1  o1a   o1a   vss}
+    {load1  gla   o1a   vss}
 } {{bleed bref bref vss}}]
 
 proc pair_row {stage gate_a gate_b} {
@@ -161,17 +166,21 @@ set row_stage1_cascode {
 
 # stage 2 with its coupling re-bias and the VB1 and VB2 drops
 set row_stage2_resistors [concat {{rvb x1 vb1} {rvbt x1 vb1}} {
-    {rcoup  g2a    vb2}
-    {rcoup  vb2    g2b}
+    {rcoup1 g2a    vb2}
+    {rcoup1 vb2    g2b}
 } [lrepeat 2 {rvb vb2 x2}]]
 
 set row_stage2_loads {
     {vbdis  enb     vb2     vss}
     {asw    settle  g2a     vb2}
+    {clamp  o2b     vdd     o2a}
+    {clamp  o2a     o2b     vdd}
     {load2  vss     vss     vss}
     {load2  o2a     o2a     vss}
     {load2  o2b     o2b     vss}
     {load2  vss     vss     vss}
+    {clamp  o2b     vdd     o2a}
+    {clamp  o2a     o2b     vdd}
     {asw    settle  vb2     g2b}
 }
 
@@ -189,8 +198,8 @@ set row_stage2_tail [concat \
 
 # rectifier with its coupling re-bias, the VR diode units at both ends
 set row_rectifier_resistors {
-    {rcoup  ra     vr}
-    {rcoup  vr     rb}
+    {rcoup2 ra     vr}
+    {rcoup2 vr     rb}
 }
 
 set row_rectifier {
@@ -210,13 +219,13 @@ set row_rectifier {
     {asw   settle  vr      rb}
 }
 
-# Detector mirrors, D diode, B boost copy, M the 1:5 output.  The replica is
-# the signal mirrored about the middle, and each side's output sits at the
-# centroid of its own diode units (positions 9 and 10) and its boost copy.
+# Detector mirrors, D diode, B boost copy, M the output.  The replica is
+# the signal mirrored about the middle, and each side's diode, boost and
+# output units share one centroid (positions 11 and 12 of 22).
 proc mirror_row {} {
     set order {
-        D_s D_s D_r B_s B_r D_r D_r B_s B_r M_s
-        M_r B_s B_r D_s D_s B_s B_r D_s D_r D_r
+        D_s B_s D_r D_r B_r D_s B_r B_s D_s M_s M_r
+        M_s M_r D_r B_r B_s D_r B_s D_s D_s B_r D_r
     }
     set row {{pmir vdd vdd vdd}}
     foreach unit $order {
@@ -240,6 +249,7 @@ set row_filter [mirrored {
     {dsw   settle  fdb_s    filt_s}
     {fdio  filt_s  fdb_s    vss}
     {fdio  filt_s  fdb_s    vss}
+    {fdio  filt_s  filt_s   vss}
     {fdio  filt_s  filt_s   vss}
     {fdio  filt_s  fdb_s    vss}
     {fdio  filt_s  fdb_s    vss}
@@ -293,13 +303,13 @@ array set row_shift {
 set tracks {
     plate_generator      {vdd sp xp}
     input_resistors      {xp enb}
-    input_switches       {xp vss atta ga vb1 gb attb vss vplate rangeb high enb}
+    input_switches       {xp vss o1a gla atta ga vb1 gb attb glb o1b vss vplate rangeb high enb}
     stage1_loads         {range rangeb high settle en enb vss o1a bref o1b vss}
-    stage1_pair          {bref vss o1a vss o1b vss tail1}
+    stage1_pair          {gla bref vss o1a vss o1b vss tail1 glb}
     stage1_tail          {vss ga vss gb vss tail1 vdd ib1 bsrc x1 s1 enb rangeb high}
     stage1_cascode       {vdd ib1 x1 en enb range rangeb bsrc bref}
     stage2_resistors     {bsrc vb1}
-    stage2_loads         {x1 vb1 x2 vss g2a vb2 g2b vss o2a vss o2b vss}
+    stage2_loads         {x1 vb1 x2 vss g2a vb2 g2b vss o2a vss o2b vss vdd}
     stage2_pair          {enb settle vss o2a vss o2b vss tail2}
     stage2_tail          {vss g2a vss g2b vss tail2 vdd ib2 x2 s2 ibvr vr}
     rectifier_resistors  {vdd ib2 x2 en enb ibvr}
@@ -323,6 +333,7 @@ set columns_left {
     {tail1 filt_s}
     {bref ra}
     {o1a o2a det}
+    gla
     high range rangeb {ib1 vb2} vb1 {vr vplate} settle vdd vss
 }
 set columns_right {
@@ -331,6 +342,7 @@ set columns_right {
     {tail1 filt_r}
     {bref rb}
     {o1b o2b rep}
+    glb
     {x1 x2 xp} {bsrc ib2} {vb2 ibvr} en enb vr vb1 vdd vss
 }
 
@@ -895,10 +907,10 @@ proc draw_plate {name x1 y1 side} {
         # both tabs leave over the top edge.
         set pad_x $top_x
         set pad_y [expr {$y2 - $c - 0.2}]
-        set top_y [clear_y $side [expr {$y2 + $mim_plate + 1.0}] $y2 [expr {$y2 + 15.0}]]
+        set top_y [clear_y $side [expr {$y2 + $mim_plate + 1.0}] $y2 [expr {$y2 + 20.0}]]
         rect m4 [expr {$top_x - $tab_width / 2.0}] $pad_y [expr {$top_x + $tab_width / 2.0}] $top_y $top
         top_stack $top $side $top_x $top_y
-        set bottom_y [clear_y $side [expr {$top_y + 2.0}] $y2 [expr {$y2 + 15.0}]]
+        set bottom_y [clear_y $side [expr {$top_y + 2.0}] $y2 [expr {$y2 + 20.0}]]
         rect m3 [expr {$bottom_x - $tab_width / 2.0}] $y2 \
             [expr {$bottom_x + $tab_width / 2.0}] $bottom_y $bottom
         bottom_stack $bottom $side $bottom_x $bottom_y
