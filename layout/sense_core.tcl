@@ -98,10 +98,8 @@ proc mirrored {half {middle {}}} {
 # Catt plate generator below the input network
 set row_plate_generator [concat [lrepeat 5 {vbsw enb sp vdd}] [lrepeat 10 {vb1d xp xp sp}]]
 
-# coupling, attenuator and re-bias of the gates, the plate generator drop,
-# and the gate resistors of the stage-1 loads at the outer ends
+# coupling, attenuator and re-bias of the gates, the plate generator drop
 set row_input_resistors [concat {{rvbt xp vplate}} [mirrored {
-    {rgate  gla    o1a}
     {rvb    xp     vplate}
     {rbias  atta   vplate}
     {rbias  ga     vb1}
@@ -165,10 +163,14 @@ set row_stage1_cascode {
 }
 
 # stage 2 with its coupling re-bias and the VB1 and VB2 drops
-set row_stage2_resistors [concat {{rvb x1 vb1} {rvbt x1 vb1}} {
+set row_stage2_resistors {
+    {rgate  gla    o1a}
+    {rvb    x1     vb1}
     {rcoup1 g2a    vb2}
     {rcoup1 vb2    g2b}
-} [lrepeat 2 {rvb vb2 x2}]]
+    {rvbt   vb1    x1}
+    {rgate  o1b    glb}
+}
 
 set row_stage2_loads {
     {vbdis  enb     vb2     vss}
@@ -198,8 +200,10 @@ set row_stage2_tail [concat \
 
 # rectifier with its coupling re-bias, the VR diode units at both ends
 set row_rectifier_resistors {
+    {rvb    x2     vb2}
     {rcoup2 ra     vr}
     {rcoup2 vr     rb}
+    {rvb    vb2    x2}
 }
 
 set row_rectifier {
@@ -303,17 +307,17 @@ array set row_shift {
 set tracks {
     plate_generator      {vdd sp xp}
     input_resistors      {xp enb}
-    input_switches       {xp vss o1a gla atta ga vb1 gb attb glb o1b vss vplate rangeb high enb}
+    input_switches       {xp vss atta ga vb1 gb attb vss vplate rangeb high enb}
     stage1_loads         {range rangeb high settle en enb vss o1a bref o1b vss}
     stage1_pair          {gla bref vss o1a vss o1b vss tail1 glb}
     stage1_tail          {vss ga vss gb vss tail1 vdd ib1 bsrc x1 s1 enb rangeb high}
     stage1_cascode       {vdd ib1 x1 en enb range rangeb bsrc bref}
     stage2_resistors     {bsrc vb1}
-    stage2_loads         {x1 vb1 x2 vss g2a vb2 g2b vss o2a vss o2b vss vdd}
+    stage2_loads         {gla x1 vb1 o1a vss g2a vb2 g2b vss o1b glb vss o2a vss o2b vss vdd}
     stage2_pair          {enb settle vss o2a vss o2b vss tail2}
     stage2_tail          {vss g2a vss g2b vss tail2 vdd ib2 x2 s2 ibvr vr}
     rectifier_resistors  {vdd ib2 x2 en enb ibvr}
-    rectifier            {vss ra vr rb vss rect_s vss rect_r vss}
+    rectifier            {x2 vb2 vss ra vr rb vss rect_s vss rect_r vss}
     mirror               {settle vss ra vr rb vss rect_s filt_s boost_s vdd boost_r filt_r rect_r}
     filter               {rect_s vdd rect_r vdd det boost_s fdb_s filt_s vss filt_r fdb_r boost_r rep}
     filter_resistors     {settle vss filt_s vss filt_r vss det vss rep}
@@ -342,8 +346,8 @@ set columns_right {
     {tail1 filt_r}
     {bref rb}
     {o1b o2b rep}
-    glb
-    {x1 x2 xp} {bsrc ib2} {vb2 ibvr} en enb vr vb1 vdd vss
+    {glb ibvr}
+    {x1 x2 xp} {bsrc ib2} vb2 en enb vr vb1 vdd vss
 }
 
 # ==============================================================================
@@ -907,7 +911,7 @@ proc draw_plate {name x1 y1 side} {
         # both tabs leave over the top edge.
         set pad_x $top_x
         set pad_y [expr {$y2 - $c - 0.2}]
-        set top_y [clear_y $side [expr {$y2 + $mim_plate + 1.0}] $y2 [expr {$y2 + 20.0}]]
+        set top_y [clear_y $side [expr {$y2 + $mim_plate + 2.0}] $y2 [expr {$y2 + 20.0}]]
         rect m4 [expr {$top_x - $tab_width / 2.0}] $pad_y [expr {$top_x + $tab_width / 2.0}] $top_y $top
         top_stack $top $side $top_x $top_y
         set bottom_y [clear_y $side [expr {$top_y + 2.0}] $y2 [expr {$y2 + 20.0}]]
