@@ -14,6 +14,14 @@ XENP  enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.2
 XENN  enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XOFF  ibias  enb    vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* IBIAS start kick
+* The IBIAS node carries 83 unit gates and is charged by the 10 uA
+* bench current alone, so the DAC reference started late and THR - REP
+* stayed below zero until 1.5 us after EN at ss_cold.  EN couples about
+* 2.9 pC into the node as it rises, which brings the sinks up at once, and
+* the diode takes any excess off within a few ns.
+XKICK en     ibias  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * ==============================================================================
 * IBIAS diode, five units for 10 uA
 * ==============================================================================
@@ -115,14 +123,14 @@ XT1   itim   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=
 * ==============================================================================
 * SETTLE timer
 * ==============================================================================
-* 2 uA charges 1 pF to the inverter threshold once the sinks conduct, so
-* SETTLE falls 0.72 us after EN at ss_cold, 0.66 us at tt and 0.63 us at
-* ff_hot, inside 0.3 to 0.8 us.
+* 2 uA charges 1.46 pF to the inverter threshold, so SETTLE falls 0.72 us
+* after EN at ss_cold, 0.62 us at tt and 0.57 us at ff_hot, inside 0.3 to
+* 0.8 us.
 XTPD  itim   itim   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2   l=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTPM  tc     itim   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2   l=1    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTPE  itim   en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTRS  tc     enb    vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT   tc     vss    sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7
+XCT   tc     vss    sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * threshold and buffers, SETTLE high while tc is below threshold
 XS1P  s1     tc     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -251,6 +251,15 @@ signal detector or any limit of the specification.
        kick within SETTLE, and the SETTLE capacitor is 22.7 um square so
        that SETTLE still falls 0.63 to 0.72 us after EN under the extra
        sink load.
+   * - bias_tree
+     - The IBIAS diode is charged by the bench current alone.
+     - A 1.8 pF MIM capacitor from EN to the IBIAS node couples about
+       2.9 pC into it as EN rises, so every sink conducts at once, and the
+       SETTLE capacitor is 27 um square so that SETTLE still falls 0.57 to
+       0.72 us after EN.  With the plate generator's sinks the node carries
+       83 unit gates, and the DAC reference came up so late that THR - REP
+       was below zero until 1.5 us after EN at ss_cold, where the chain
+       judges its first reads.
    * - benches
      - trim runs the search, the trimmed reads, and then a step from zero
        to 50 mVpp.

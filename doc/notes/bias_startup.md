@@ -124,3 +124,13 @@ The following table gives the start_up bench on the extracted core (`signoff sim
 The worst node is gate B at tt and ss_cold, and a Catt plate at ss_hot_low and ff_hot_highrc, where the plates are still 2.3 and 3.4 mV low. Those two crossings stay over the 2 mV budget, and DET - REP at 3 us stays over 1 % there, as it was before the plate generator existed (1.27 and 3.60 %). That error comes from the coupling networks, which hold the ripple's phase when SETTLE falls and recover with their own time constants, and not from the bias generators. A faster plate generator needs more current than the supply budget leaves, since the power bench at tt reads 1.097 mW against the design's ceiling of 1.1 mW. The same bench reads 1.097 mW after the change. The crossing bench at ss_cold, 125 C, 1.62 V reads slope_low 3.27 mV/mVpp (extracted core, 3.28 before). `signoff run signoff/sense_core.toml` passes DRC, LVS, extraction, core_output and both faults. The start-up with EN pulsed low for 0.2 us was not run again.
 
 In the high range the hold switches are off and each plate sits on its gate, so the gate and plate node of each side (about 16 pF) returns through RA or RB and RTA or RTB in parallel (57.5 kohm) and settles with a time constant near 0.9 us. That node carries no bias of its own, and its error is common mode. With RANGE high from EN at ss_cold (extracted core), the gates and plates were 8.2 mV above their final level 1.5 us after EN, gates A and B agreed within 0.02 mV, and DET - REP at 150 mVpp was within 0.55 % of its settled level 3 us after EN. The 2 mV start-up budget therefore applies to the low range only. In the high range the error is common mode at both gates of the first pair, which rejects it, and a high-range start is judged by DET - REP instead.
+
+## 11 The threshold started late at ss_cold
+
+With the plate generator's 20 sink units and the detector and amplifier changes for overload recovery, the chain at ss_cold (whole circuit, extracted core, `signoff sim ... chain`, run with the crossing records) read one wrong read at 1.70 us, the first judged read of the zero-ripple segment. A short copy of the chain deck that printed the internal levels every 0.1 us showed DET - REP within 10 mV of zero from 0.8 us, and THR - REP below zero from 1.0 to 1.6 us after EN (down to -96 mV) before it settled at the 60 mV of code 20 by 2.0 us.
+
+Cause: the IBIAS diode node carries 83 unit gates (about 5 pF) and is charged by the 10 uA bench current alone, so every sink, the DAC reference's among them, came up about 0.5 us after EN at ss_cold. The threshold buffer and the DAC reference then started after the detector, and the foot buffer held FOOT about 0.15 V below REP while the string current was still missing.
+
+Fix: a 1.8 pF MIM capacitor from EN to the IBIAS node, which couples about 2.9 pC into it as EN rises, so the sinks conduct at once. The SETTLE capacitor grows from 22.7 to 27 um square, so that SETTLE still falls 0.72, 0.62 and 0.57 us after EN at ss_cold, tt and ff_hot (probe copy of the chain deck, schematic bias_tree). THR - REP is then right from about 1.5 us after EN at ss_cold, and the chain at ss_cold has no wrong read (ready from 1.3 us). The start_up bench reads 0.48, 0.71 and 0.64 mV for the gates and 0.27, 0.21 and 0.05 % for DET - REP at ss_cold, tt and ff_hot (extracted core). A kick of 1.25 pF left the threshold 0.1 us from the first judged read, and one of 2.45 pF took the hot crossings further from their start-up budget.
+
+The kick starts the sinks before the gate bias generators, whose start waits for the delayed ENB, so the hot crossings start from further below. At ss, 125 C, 1.62 V the start_up bench reads 4.28 mV and 1.15 % (2.28 mV and 0.29 % without the kick), and at ff, 125 C, 1.98 V with high R and C 6.76 mV and 1.08 % (3.40 mV and 1.19 %). Both crossings stay on the pending list.
