@@ -210,5 +210,117 @@ Flatness stays within its 3 dB limit at every crossing.  start_up misses
 its 1 % at 3 us at ss_hot_low and ff_hot_highrc, where the high resistor
 corner lengthens the coupling and VB1 time constants, and the gates miss
 their 2 mV wherever VB1 is slow.  Both stand on signoff/pending.  The chain
-was not run again at the crossings, so its overload recovery there is known
-only from section 3.
+was not run again at the crossings in that record.  Sections 2 to 4 keep
+the figures of earlier cores, and section 5 gives those of the final one.
+
+5 Crossings of the final core
+-----------------------------
+
+The plate generator, the faster detector filter with the stage-2 overload
+clamps, the stage-1 load gate resistors and the IBIAS start kick changed
+sense_core and bias_tree, so every bench of ``scripts/crossings.sh`` and
+the start_up and flatness benches were run again at the five crossings, on
+the extracted core.  The crossing, flatness, reference_loop,
+threshold_ripple and power benches ran at commit ce14038, before the IBIAS
+kick, which moves only the first microsecond after EN.  The chain and
+start_up benches ran with the kick (commit 57cb777 and its working tree
+before that commit).  The following table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - slope_low (mV/mVpp, limit 3.0 to 5.5)
+     - 4.05
+     - 3.32
+     - 3.65
+     - 3.75
+     - 4.78
+   * - deviation of the three points (% FS)
+     - 2.1
+     - 2.1
+     - 5.6
+     - 2.7
+     - 4.9
+   * - flatness_low (dB, limit 3)
+     - 0.05
+     - -0.95
+     - -1.02
+     - -0.17
+     - -0.53
+   * - flatness_high (dB, limit 3)
+     - 0.38
+     - 0.27
+     - 0.23
+     - 0.14
+     - 0.76
+   * - reference loop phase margin (deg, limit 60)
+     - 71.3
+     - 74.5
+     - 75.7
+     - 72.9
+     - 73.7
+   * - buffer phase margin (deg, limit 60)
+     - 78.4
+     - 75.2
+     - 67.9
+     - 74.0
+     - 73.7
+   * - rail to THR - REP, 5 to 50 MHz (V/V)
+     - 0.030
+     - 0.019
+     - 0.024
+     - 0.027
+     - 0.016
+   * - FOOT - REP shift, 0 to 250 mVpp (mV)
+     - -0.04
+     - -0.12
+     - -0.10
+     - -0.03
+     - -0.11
+   * - power (mW)
+     - 0.952
+     - 1.005
+     - 1.008
+     - 0.953
+     - 1.295
+   * - chain wrong reads of 69 (limit 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - last fail read after the 250 mVpp overload (us after the change)
+     - none
+     - 1.10
+     - none
+     - none
+     - 1.25
+   * - start_up, DET - REP 3 us after EN (%, limit 1)
+     - 0.27
+     - 1.15
+     - 0.06
+     - 0.03
+     - 1.08
+   * - start_up_gates, 1.5 us after EN (mV, limit 2)
+     - 0.48
+     - 4.28
+     - 0.41
+     - 0.12
+     - 6.76
+
+The chain has no wrong read at any crossing.  After the five-fold overload
+of the low range its reads are right 1.10 and 1.25 us after the change at
+the two hot crossings with high R and C, against 1.75 and 2.0 us in
+section 3 and the 1.5 us after which the bench judges reads.  "none" means
+that the first clocked read, 1.05 us after the change, is already right.
+Flatness now lies within 1.1 dB at every crossing.  start_up and
+start_up_gates miss their limits at ss_hot_low and ff_hot_highrc, where
+the delayed start of the gate bias generators is slowest, and both stand on
+signoff/pending.  The power at ff_hot_highrc (1.295 mW) lies above the
+1.2 mW that the specification sets at the typical corner only.

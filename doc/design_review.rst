@@ -301,10 +301,10 @@ the run that covers it.
        from the shorter wiring and a narrower stage-2 pair.
      - flatness_low, flatness_high and bandwidth_100 at every corner, each
        point printed with its two windows and a settled flag.  In the
-       clean-clone run at commit e73d828 (extracted sense_core) the low
-       range reads -1.52, -1.22 and -2.08 dB at tt, ss_cold and ff_hot,
-       0.92 dB inside the limit at ff_hot but outside the 2 dB design
-       target (extraction_margins on the pending list).
+       clean-clone run at commit c32eda8 (extracted sense_core) the low
+       range reads -0.31, +0.06 and -0.95 dB at tt, ss_cold and ff_hot,
+       within the 2 dB design target, after the stage-1 load gate
+       resistors of section 4 of the change record.
    * - M4-2
      - The comparator's in-circuit offset is three to four times the
        fixture's, and the untrimmed error assumed none.
@@ -328,12 +328,13 @@ the run that covers it.
        tracks and columns, with matched nets on mirrored tracks.  The
        stage-1 load (W=2.4) and the filter diode (W=1.4) are back at their
        sizes before extraction.
-     - sense_core's sign-off in the run at commit e73d828 (DRC, LVS,
-       core_output 84 to 94 mV, the centroid fault), 64,300 um2 and
-       2,402 fF of extracted wiring against 65,600 um2 and 5,993 fF
-       before, and every extracted row of the whole run.  Slopes 4.07 to
-       4.32 and 0.85 to 0.93, linearity 3.52 and 3.25 % keep their design
-       targets; flatness at ff_hot and the crossing slopes (3.27 to 5.00)
+     - sense_core's sign-off in the run at commit c32eda8 (DRC, LVS,
+       core_output 85 to 95 mV, both faults), 69,932 um2 and 2,682 fF of
+       extracted wiring with the plate generator and the gate resistors,
+       against 65,600 um2 and 5,993 fF before the redraw, and every
+       extracted row of the whole run.  Slopes 4.11 to 4.36 and 0.86 to
+       0.94, linearity 3.43 and 3.16 % and flatness within 1 dB keep their
+       design targets.  The crossing slopes at ss, 125 C (3.33 and 5.10)
        do not (extraction_margins).
    * - M4-4
      - The detector mirrors' outputs sat 5.79 and 1.93 um from their
@@ -352,11 +353,10 @@ the run that covers it.
      - Settle switches on the Catt plates, VB1 and VB2 at 40 uA with a
        quarter of their resistance, and a switched 4x filter diode under
        the start-up boost.
-     - start_up (project row, every corner): DET - REP within 0.68,
-       0.68 and 0.38 % of its settled level 3 us after EN at tt, ss_cold
-       and ff_hot, run at commit e73d828.  start_up_gates (within 2 mV
-       1.5 us after EN) reads 1.9, 9.7 and 9.0 mV and stands open on the
-       pending list (see V1).
+     - start_up (project row, every corner): DET - REP within 0.21,
+       0.27 and 0.05 % of its settled level 3 us after EN at tt, ss_cold
+       and ff_hot, and start_up_gates 0.71, 0.48 and 0.64 mV against
+       2 mV, in the clean-clone run at commit c32eda8 (see V1).
    * - M4-6
      - The triangle reading and the trimmed-trip spread are model records
        with no transistor counterpart.
@@ -378,27 +378,30 @@ the run that covers it.
        transfer with the clock held low), step limits of 1 to 2 ns checked
        against 0.5 ns on one netlist, the chain clocked only where it is
        read, KLU and a 1 ns step in the trim bench.
-     - The clean-clone run at commit e73d828: 140 CPU minutes and 22
-       minutes on 8 cores, against 229 to 250 CPU minutes before (doc "Run
-       time").  Still over 120 CPU minutes, so ci_runtime stays on the
-       pending list.
+     - The clean-clone run at commit c32eda8: 112.3 CPU minutes and
+       18.7 minutes on 8 cores, against 140 at commit e73d828 and 229 to
+       250 CPU minutes before (doc "Run time"), after the trim bench was
+       reordered and the comparator ramps, start_up steps and mirror fault
+       were cut.
    * - V1
      - The gates miss the plan's start-up budget (within 2 mV of their bias
        1.5 us after EN): about 10 mV at ss_cold and ff_hot, because VB1
        still carries about 33 pF when SETTLE ends and the Catt plates then
        relax through 115 kohm.
      - serious
-     - Not mended.  A matched generator of their own for the Catt plates
-       would leave VB1 about 7 pF.
-     - start_up_gates (project row, at every corner), open on the pending
-       list.
+     - The Catt plates return to VPLATE, a generator of their own, and
+       are held on it in the low range (review section 4, W1 and W6).
+     - start_up_gates (project row, at every corner): 0.71, 0.48 and
+       0.64 mV in the run at commit c32eda8.
    * - V2
      - start_up misses 1 % at the crossings ss, 125 C, 1.62 V and ff,
        125 C, 1.98 V, high R and C.
      - serious
-     - Not mended.  Listed with its figures.
-     - start_up at the crossings (doc "Crossings"), open on the pending
-       list as crossing_start_up.
+     - Mended at ss, 125 C, 1.62 V by the faster detector filter, and
+       moved by the plate generator and the IBIAS kick (W1, W6).
+     - start_up at the crossings (doc "Crossings", section 5): 1.15 % and
+       1.08 %, still over 1 %, open on the pending list as
+       crossing_start_up.
    * - V3
      - start_up took the gates' final level at 4 us, where VB1 still moved,
        and read 1.3 to 1.5 us after EN.
@@ -437,3 +440,100 @@ the run that covers it.
      - The bench prints the length run and a settled flag, and measure.py
        refuses a point without it.
      - The flatness cases of the pytest run.
+
+4 Findings of the reviews of the start-up and overload changes
+--------------------------------------------------------------
+
+The plate generator, the delayed start of the gate bias generators and the
+reordered trim bench (doc "Changes to the plan", section 3) were reviewed
+by one reviewer who read only the specification, the plan and the change.
+The changes for overload recovery and flatness (section 4 of the same
+document) were reviewed in turn by another.  Their findings carry the ids
+W1 onwards and X1 onwards.  The following table gives each finding, its
+severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At 125 C the delayed ENB is slow and VPLATE charged the plates
+       from below with a time constant of about 0.37 us.  At ss, 125 C,
+       1.62 V start_up_gates read 6.05 mV and start_up 1.56 %, and at ff,
+       125 C, 1.98 V with high R and C the plates were 10.1 mV off.
+     - serious
+     - VPLATE at 50 uA and VB1 at 30 uA, the same total.  A start taken
+       from the sinks was tried and came later at 125 C.  The IBIAS kick
+       added afterwards for the threshold's start (W6) starts the sinks
+       before the generators and takes part of the gain back.
+     - start_up at the crossings (doc "Crossings", section 5): 4.28 mV and
+       1.15 % at ss, 125 C, 1.62 V, 6.76 mV and 1.08 % at ff, 125 C,
+       1.98 V with high R and C.  Open on the pending list
+       (crossing_start_up).
+   * - W2
+     - Started in the high range at ss_cold, the gates and plates are
+       8.2 mV off 1.5 us after EN, because the hold switch is off and the
+       gate-and-plate node settles through 57.5 kohm.
+     - minor
+     - Not mended.  The change record states that the 2 mV start-up
+       budget applies to the low range.  The error is common mode, and
+       DET - REP at 150 mVpp is within 0.55 % 3 us after EN.  A chain run
+       that starts in the high range (X2) shows one wrong read.
+     - Open, on the pending list (high_range_start_up).
+   * - W3
+     - signoff/pending still listed start_up_gates, and crossing_start_up
+       gave figures from before the change.
+     - minor
+     - The pending list was rewritten from this session's runs.
+     - signoff/pending against doc "Crossings", section 5.
+   * - W4
+     - The mirror-ratio fault patch applied only with fuzz after the
+       sense_core port list changed.
+     - minor
+     - Every fault patch regenerated against the final tree, and each is
+       checked with ``git apply --check``.
+     - The faults check of both configurations in the CI run.
+   * - W5
+     - The trim bench's comment gave the clock gate 0.7 us of lead, where
+       the gate opens 0.49 us before each judged window.
+     - minor
+     - Comment corrected.  The reviewer's gated and ungated runs at
+       ss_cold agree within 0.03 mV and give the same code.
+     - The trim bench at every corner.
+   * - W6
+     - With the plate generator's sinks the IBIAS node carries 83 unit
+       gates, and the chain at ss_cold read one wrong read at 1.70 us,
+       because THR - REP stayed below zero until 1.5 us after EN.  Found
+       by the crossing record of the chain, not by the reviewers.
+     - serious
+     - A 1.8 pF capacitor from EN to the IBIAS node brings the sinks up
+       at once, with the SETTLE capacitor re-centred (bias start-up design
+       note, section 11).
+     - function at ss_cold in the CI run, and the chain at the crossings.
+   * - X1
+     - The residual ripple of DET at 5 MHz and 50 mVpp is 2.83, 2.40 and
+       3.64 mV peak at tt, ss_cold and ff_hot, against the plan's 2 mV,
+       because the filter current doubled while Cf R2 C2 stayed.  At
+       20 MHz it is 0.20 to 0.26 mV, inside its 0.5 mV.
+     - minor
+     - Not mended.  A Cf of about 10 pF restores it at the cost of
+       0.005 mm2 and a slower overload recovery.  No row reads at 5 MHz
+       near the trip.
+     - Open, on the pending list (residual_ripple_5mhz).
+   * - X2
+     - A chain run that starts in the high range gives one wrong read
+       1.5 us after EN at ss_cold, with DET 25 to 99 mV above THR from
+       1.0 to 1.7 us.  The core of commit 79586cd shows the same, so the
+       overload change did not cause it.  A change from the high range at
+       250 mVpp to the low range at 0 crosses zero 1.45 us after the edge
+       at ff, 125 C, 1.98 V with high R and C.
+     - minor
+     - Not mended.  The chain starts in the low range, as the plan's
+       schedule does, and the range changes both ways belong to the
+       mission-mode work.
+     - Open, on the pending list (high_range_start_up).

@@ -6,20 +6,21 @@ Run time
 ========
 
 Each bench run is one single-threaded ngspice process.  The whole
-``bash .ci/run`` on a clean clone at commit e73d828, with nothing beside it
-and an empty HOME, took 140 CPU minutes of user and system time (8,398 s,
-as ``/usr/bin/time`` printed it for the whole run) and 22 minutes on
-8 cores.  That is under the 30 minutes aimed at on 8 cores, but over the
-120 CPU minutes that a 2-core machine needs to land it within CI's limit, so
-ci_runtime stays on the pending list.  The run before this milestone's cuts
-took 229 to 250 CPU minutes.
+``bash .ci/run`` on a clean clone at commit c32eda8, with nothing beside it
+and an empty HOME, took 112.3 CPU minutes of user and system time
+(6,680 s and 57 s, as ``/usr/bin/time`` printed them for the whole run)
+and 18.7 minutes on 8 cores.  That is within the 120 CPU minutes that a
+2-core machine needs to land it within CI's limit, with 7.7 minutes to
+spare.  The run at commit e73d828, before the cuts below, took 140 CPU
+minutes.
 
 1 Benches
 ---------
 
 The following table gives the time of each bench in that run, taken as the
-span of the file times in each run folder.  With eight runs sharing eight
-cores a span is close to the run's CPU time.
+span of the file times in each run folder.  With up to eight runs sharing
+eight cores a span is close to the run's CPU time, and a run alone on the
+machine takes about two thirds of it.
 
 .. list-table::
    :header-rows: 1
@@ -32,67 +33,75 @@ cores a span is close to the run's CPU time.
    * - trim
      - whole monitor, search co-simulated
      - 3 + 6 samples
-     - 8.8 min
-     - 73.3 min
-   * - model
-     - block runs and a settled transfer
-     - 3
-     - 6.1 min
-     - 17.9 min
+     - 7.5 min
+     - 58.5 min
    * - chain
      - whole monitor
      - 3
-     - 5.7 min
-     - 15.3 min
+     - 5.8 min
+     - 17.1 min
    * - transfer
-     - bias_tree and sense_core, clock held low
+     - whole monitor, clock held low
      - 3
-     - 3.3 min
-     - 8.5 min
+     - 3.9 min
+     - 10.1 min
+   * - model
+     - block runs and a settled transfer
+     - 3
+     - 3.2 min
+     - 9.2 min
    * - flatness
      - bias_tree and sense_core, one run a point
      - 3
      - 2.5 min
-     - 7.1 min
-   * - start_up
-     - bias_tree and sense_core, two runs from EN
-     - 3
-     - 1.7 min
-     - 4.3 min
+     - 6.9 min
    * - crossing
      - bias_tree and sense_core
      - 12
-     - 0.2 min
-     - 2.3 min
+     - 0.3 min
+     - 2.5 min
    * - trim_flow
      - OpenROAD flow of trim_search
      - 1
-     - 2.1 min
-     - 2.1 min
+     - 1.7 min
+     - 1.7 min
+   * - start_up
+     - bias_tree and sense_core, two runs from EN
+     - 3
+     - 0.6 min
+     - 1.6 min
    * - power, reference_loop
      - whole monitor, AC
      - 4
-     - 0.8 min
      - 1.1 min
+     - 1.3 min
    * - planted faults
-     - chain at tt twice, with the layout drawn again, and trim_logic
-     - 3
-     - 3.9 min
-     - 7.6 min
+     - chain at tt with the layout drawn again, trim_logic, and sense_core's
+       two faults
+     - 4
+     - about 4 min
+     - 4.2 min
 
-sense_core's own sign-off (DRC, LVS, extraction, core_output and the
-centroid fault) took under a minute, and pytest two seconds.
+sense_core's own sign-off (DRC, LVS, extraction, core_output and its two
+faults) took under a minute, and pytest two seconds.
 
-2 Cuts not yet made
--------------------
+2 Cuts made
+-----------
 
-The trim bench is half of the run.  Its reads cannot be shortened further
-without reading the filter before it settles (1.4 us reads gave 5 to 10
-wrong reads at 29 and 31 mVpp), so the cuts left are these.
+The following cuts took the run from 140 to 112 CPU minutes.  Each bench
+was checked at one corner against its figures before the cut.
 
-- trim: the separate 1.6 us window that prints the ripple of DET - THR at
-  the clock edges could move into the search, about 9 % of the bench.
-- model: its two comparator ramps in the THR network take about 110 s each
-  a corner.
-- chain: the mirror-ratio fault could be aimed at a shorter bench than the
-  chain at tt, about 4 minutes.
+- trim: the step from a settled zero comes before the search at the
+  default code, where the chip settles from EN anyway, instead of after the
+  trimmed reads, where DET took 3.2 us to fall to zero.  The ripple at the
+  comparator is read over the judged 28 and 32 mVpp windows instead of a
+  separate 1.6 us window, and CLK is held low where no read is judged.  The
+  bench simulates 16.9 us instead of 20.2 us and takes about two thirds of
+  its former CPU time with the same trim codes and detection times and the
+  untrimmed error within 0.1 mVpp at tt and ff_hot.
+- model: the comparator ramps span 6 mV each way and run over 14 mV only
+  when a trip lies outside, which halves their time.
+- start_up: 2 ns steps for the zero-ripple run and 1 ns for DET - REP,
+  checked against 0.5 ns at tt, which halves the bench.
+- faults: the detector mirror-ratio fault is caught by core_output in
+  sense_core's configuration in seconds, instead of by the chain at tt.
