@@ -719,6 +719,10 @@ corners or beyond the specification.
   and are 8.2 mV off 1.5 us after EN at ss_cold, and one chain read 1.5 us
   after EN comes out wrong.  The start-up figures above hold for a start in
   the low range.
+- Start-up is shown with 2 pF on IBIAS and 0.2 ns EN edges, as the
+  benches drive them.  With 5 pF on IBIAS or a 100 ns EN rise at ss_cold the
+  first reads or SETTLE come late, because the IBIAS pin drives every sink
+  gate and its start kick comes from EN.
 - The residual ripple of DET at 5 MHz and 50 mVpp is 2.4 to 3.6 mV peak,
   against the plan's 2 mV, since the filter current doubled for the
   overload recovery.  At 20 MHz it is 0.20 to 0.26 mV.

@@ -537,3 +537,52 @@ severity, the fix and the run that covers it.
        schedule does, and the range changes both ways belong to the
        mission-mode work.
      - Open, on the pending list (high_range_start_up).
+
+The IBIAS kick of W6 was reviewed in turn by a third reviewer who read only
+the specification, the plan and that change.  Its findings carry the ids K1
+onwards.  The following table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The kick makes start-up worse at the hot crossings: at ss, 125 C,
+       1.62 V start_up_gates goes from 2.28 to 4.28 mV and start_up from
+       0.29 to 1.16 %, at ff, 125 C, 1.98 V with high R and C the gates
+       from 3.40 to 6.76 mV.  IBIAS overshoots its level at 125 C
+       (0.573 V against 0.563 V, still 5.9 mV high 0.3 us after EN).
+     - serious
+     - Not mended.  A kick that stops at a level copied from a replica
+       diode, or a smaller one with the threshold's start made faster in
+       the DAC reference, is the mend to try.  The locked corners meet
+       both rows.
+     - start_up at the crossings (doc "Crossings", section 5), open on
+       the pending list (crossing_start_up).
+   * - K2
+     - SETTLE now depends on the EN edge: with a 100 ns EN rise at
+       ss_cold it falls 0.85 us after the edge's midpoint, outside 0.3 to
+       0.8 us, and with a 1 us rise the gates are 6.9 mV off 1.5 us after
+       EN.  The bench's edge is 0.2 ns.
+     - minor
+     - Not mended.  Driving the kick from an inverter on the die would
+       fix the edge, but every inverter here runs on the rail, whose ripple
+       would then reach IBIAS.
+     - Open, on the pending list (enable_edge).
+   * - K3
+     - The kick is a fixed charge shared with whatever sits on the IBIAS
+       pin.  With 5 pF on IBIAS instead of the bench's 2 pF, two judged
+       reads of the chain at ss_cold are wrong, and with 10 pF eight are
+       (twelve before the kick), with SETTLE 1.27 us after EN.  The 83
+       sink gates on the pin make start-up depend on the source's
+       capacitance with or without the kick.
+     - serious
+     - Not mended.  The pin should drive a small diode and the sink gate
+       line a buffer or a replica precharge, and the largest IBIAS source
+       capacitance must be stated and benched.
+     - Open, on the pending list (ibias_source_capacitance).
