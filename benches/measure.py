@@ -366,25 +366,16 @@ def sampled_ripple(log_text, settle_tag="level_settle"):
         bounds.append((start, end))
     if not bounds:
         raise MeasureError("no ripple_window line")
-    halves = {}
-    for words in tagged_lines(log_text, settle_tag):
-        if len(words) != 5:
-            raise MeasureError(f"garbled {settle_tag} line: {words}")
-        start, middle, end, first, second = (parse_number(word) for word in words)
-        halves[(round(start * 1e9), round(end * 1e9))] = (middle, first, second)
-    edges = []
-    for words in tagged_lines(log_text, "edge"):
-        if len(words) != 2:
-            raise MeasureError(f"garbled edge line: {words}")
-        edges.append((parse_number(words[0]), parse_number(words[1])))
+    halves = {(round(start * 1e9), round(end * 1e9)): (first, second)
+              for start, _, end, first, second in settle_lines(log_text, settle_tag)}
+    edges = edge_lines(log_text)
     deviations = []
     for start, end in bounds:
         key = (round(start * 1e9), round(end * 1e9))
         if key not in halves:
             raise MeasureError(f"no {settle_tag} line over the ripple window {start:.4g} to {end:.4g} s")
-        middle, first, second = halves[key]
-        if not start < middle < end:
-            raise MeasureError(f"{settle_tag} halves out of order over {start:.4g} to {end:.4g} s")
+        # the half means are centred half a window apart
+        first, second = halves[key]
         drift = (second - first) / (0.5 * (end - start))
         inside = [(time, value) for time, value in edges if start <= time < end]
         if len(inside) < 16:
@@ -418,14 +409,19 @@ def search_reads(samples):
     return reads
 
 
-def edge_at(log_text, time, tolerance=1e-9):
-    """DET - THR printed for the rising CLK edge at TIME (V)."""
-    found = []
+def edge_lines(log_text):
+    """(time, DET - THR) of every 'edge TIME VALUE' line."""
+    edges = []
     for words in tagged_lines(log_text, "edge"):
         if len(words) != 2:
             raise MeasureError(f"garbled edge line: {words}")
-        if abs(parse_number(words[0]) - time) <= tolerance:
-            found.append(parse_number(words[1]))
+        edges.append((parse_number(words[0]), parse_number(words[1])))
+    return edges
+
+
+def edge_at(log_text, time, tolerance=1e-9):
+    """DET - THR printed for the rising CLK edge at TIME (V)."""
+    found = [value for edge_time, value in edge_lines(log_text) if abs(edge_time - time) <= tolerance]
     if len(found) != 1:
         raise MeasureError(f"expected one edge line at {time:.6g} s, found {len(found)}")
     return found[0]
@@ -452,22 +448,33 @@ def search_bracket(log_text, samples, threshold, clock_period=50e-9):
     return low_pass[3], high_fail[3], edge_pass, edge_fail
 
 
-def settle_check(log_text, tag, tolerance):
-    """Largest difference of two successive window means on TAG lines (V).
+def settle_lines(log_text, tag):
+    """(start, middle, end, first, second) of every TAG line, in order.
 
-    Each line holds START MIDDLE END FIRST SECOND.  A difference above
-    TOLERANCE refuses the run.
+    Each line holds START MIDDLE END FIRST SECOND: the means of two
+    successive windows, from START to MIDDLE and from MIDDLE to END.
     """
     found = tagged_lines(log_text, tag)
     if not found:
         raise MeasureError(f"no {tag} line")
-    worst = 0.0
+    lines = []
     for words in found:
         if len(words) != 5:
             raise MeasureError(f"garbled {tag} line: {words}")
         start, middle, end, first, second = (parse_number(word) for word in words)
         if not start < middle < end:
             raise MeasureError(f"{tag} windows out of order: {words}")
+        lines.append((start, middle, end, first, second))
+    return lines
+
+
+def settle_check(log_text, tag, tolerance):
+    """Largest difference of two successive window means on TAG lines (V).
+
+    A difference above TOLERANCE refuses the run.
+    """
+    worst = 0.0
+    for _, _, end, first, second in settle_lines(log_text, tag):
         difference = abs(second - first)
         if tolerance is not None and difference > tolerance:
             raise MeasureError(f"{tag} at {end:.4g} s still moves {difference * 1e3:.3g} mV between windows")
