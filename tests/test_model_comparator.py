@@ -124,15 +124,18 @@ def test_trip_refuses_no_change_or_chatter():
         comparator.trip_point(wide, chatter, True)
 
 
+def fake_ramps(trip, spans):
+    """A ramp_run stand-in that trips at TRIP mV and records each span it ran."""
+    def ramp(corner, rep_level, rising, span, step):
+        spans.append((rising, span))
+        levels, decided = ramp_reads(trip, rising, span, step)
+        return {"trip": comparator.trip_point(levels, decided, rising)}
+    return ramp
+
+
 def test_ramp_pair_widens_only_when_a_trip_lies_outside(monkeypatch):
     spans = []
-
-    def fake_ramp(corner, rep_level, rising, span, step):
-        spans.append((rising, span))
-        levels, decided = ramp_reads(-9.0, rising, span, step)
-        return {"trip": comparator.trip_point(levels, decided, rising)}
-
-    monkeypatch.setattr(comparator, "ramp_run", fake_ramp)
+    monkeypatch.setattr(comparator, "ramp_run", fake_ramps(-9.0, spans))
     rise, fall, span = comparator.ramp_pair(None, 0.8, 6.0, 0.5, 14.0)
     assert span == 14.0
     assert spans == [(True, 6.0), (True, 14.0), (False, 14.0)]
@@ -140,13 +143,11 @@ def test_ramp_pair_widens_only_when_a_trip_lies_outside(monkeypatch):
     assert fall["trip"] == pytest.approx(-9.0, abs=0.5)
 
     spans.clear()
-    monkeypatch.setattr(comparator, "ramp_run", lambda corner, rep, rising, span, step: (
-        spans.append((rising, span)) or {"trip": comparator.trip_point(*ramp_reads(2.0, rising, span, step), rising)}))
+    monkeypatch.setattr(comparator, "ramp_run", fake_ramps(2.0, spans))
     assert comparator.ramp_pair(None, 0.8, 6.0, 0.5, 14.0)[2] == 6.0
     assert spans == [(True, 6.0), (False, 6.0)]
 
-    monkeypatch.setattr(comparator, "ramp_run", lambda corner, rep, rising, span, step: {
-        "trip": comparator.trip_point(*ramp_reads(20.0, rising, span, step), rising)})
+    monkeypatch.setattr(comparator, "ramp_run", fake_ramps(20.0, []))
     with pytest.raises(comparator.TripOutsideRamp):
         comparator.ramp_pair(None, 0.8, 6.0, 0.5, 14.0)
 
