@@ -8,10 +8,11 @@ trim: binary-search trim at 30 mVpp, reads after trim, detection time
 * Schedule
 * ==============================================================================
 * 0.1 us EN and 0.15 us reset released, at the default code 29 with TRIM
-* low.  Zero ripple until 3.4 us, because THR - REP is still settling
-* from EN 2.5 us after it at ss_cold.  Its reads from 2.6 us are judged
-* pass, and DET - REP must agree within 1 mV over their two halves before
-* the step to 50 mVpp at 3.4 us counts.  1 mV is a third of an LSB and
+* low.  Zero ripple until 3.4 us, so that the reads from 2.6 us lie about
+* 1 us after the threshold has started (THR - REP is right from about
+* 1.5 us after EN at ss_cold).  Those reads are judged pass, and
+* DET - REP must agree within 1 mV over their two halves before the step
+* to 50 mVpp at 3.4 us counts.  1 mV is a third of an LSB and
 * moves the first fail read of the step by a few ns.  The ripple drops to
 * 30 mVpp at 4.4 us, where the search starts, and moves to 20.625 MHz at
 * 4.8 us, where both sines cross zero, so the rail does not jump.  The

@@ -266,8 +266,9 @@ signal detector or any limit of the specification.
      - The step from a settled zero comes first, at the default code 29
        with TRIM low, while the search has not yet started, and the search
        starts as the step ends.  Zero ripple is held from EN to 3.4 us,
-       because THR - REP is still settling from EN 2.5 us after it at
-       ss_cold.  After the trimmed reads a zero would take 3.2 us to settle
+       so that the judged zero reads from 2.6 us lie about 1 us after the
+       threshold has started (THR - REP is right from about 1.5 us after
+       EN at ss_cold).  After the trimmed reads a zero would take 3.2 us to settle
        from the 32 mVpp level, because DET falls slowest towards the
        quiescent diode.  CLK is held low where no read is judged, as in
        chain, and the ripple at the comparator is read over the judged 28

@@ -206,3 +206,11 @@ The range-polarity fault moved the range switch gates from HIGH to RANGEB, which
 
 The tables above describe the drawing before the plate generator, the 5:2 detector mirrors, the stage-2 clamps and the stage-1 load gate resistors. The detector mirror row now holds two output units for each detector at the centroid of its diode units, the stage-1 gate resistors stand at the ends of the stage-2 coupling resistor row, VB2's drop stands at the ends of the rectifier coupling resistor row, and the plate generator has its own row below the input network. At commit c32eda8 the core measures 69,932 um2 (213.1 by 328.2 um) with 2,682 fF of extracted wiring (sense_core's sign-off in the clean-clone CI run). The per-net tables were not made again.
 
+
+### 7.x Merge of the plate generator with the overload and flatness rows
+
+The layout of the plate generator and the layout of the overload and flatness changes were drawn on separate copies, and merging the two tables failed three times (`make layout`, then `signoff run signoff/sense_core.toml`).
+
+- "no clear height for a tab between 95.835 and 110.835": the top-plate tab search over CAA found room for one tab but not for the bottom-plate tab below the next row band. Fix: the search window over a plate's top edge is 20 um instead of 15 um.
+- DRC capm.2b and capm.11 at (+-46.25, 96.4): the top-plate tab started 1.0 um above the plate, so its metal3 landing lay 0.67 um from the plate's bottom metal3 against 1.2 um. Fix: the tab starts 2.0 um above the plate.
+- Area 73,164 um2 against the 0.07 mm2 budget: the input resistor row, with the plate generator's drop and the stage-1 gate resistors, was 81.3 um wide, the widest row. Fix: the gate resistors moved to the ends of the stage-2 coupling resistor row, VB2's drop to the ends of the rectifier coupling resistor row, and ibvr shares its column with glb. A column shared by vb2 and ibvr had shorted them once VB2's drop moved up. The core then measured 69,932 um2.

@@ -17,3 +17,11 @@ When the .vvp file cannot be opened, ngspice prints `Unable to open input file`,
 ## 4 Time-step tolerance with XSPICE devices
 
 With any XSPICE `A` device in the circuit, ngspice sets `trtol` to 1 for the run and prints `Reducing trtol to 1 for xspice 'A' devices`. A `.option trtol=7` line is overridden. The control variable `set xtrtol=7` keeps the usual value (`Override trtol to 7 for xspice 'A' devices`). In the logic-only deck this changed the number of time points from 50588 to 49437. Its effect on the run time of a transistor-level deck has not been measured.
+
+## 5 Search left without its default code under a gated clock
+
+The reordered trim bench first held CLK low from 0 to 2.11 us to save run time. Every zero-ripple read then failed at tt, ss_cold and ff_hot (16 wrong reads each, `signoff sim ... trim --samples 0`, extracted core), and the samples printed code 0. The reset of trim_search is asynchronous on the falling edge of rst_n, and rst_n starts low at time 0, so Icarus saw no edge and no clock edge arrived while reset was low. The registers stayed unknown and the output bridges drove them as 0. Fix: the gate lets CLK run until 0.21 us, past the release of reset at 0.15 us, so the search resets to its default code 29 as it would with a running clock.
+
+## 6 Zero reads taken too early
+
+A first reordered schedule judged the zero-ripple reads from 1.4 us after EN. At tt DET - REP still moved 4 mV between the two halves of that window, so measure.py refused the run, and ss_cold failed as well (same runs, extracted core). Fix: zero ripple until 3.4 us with the reads judged from 2.6 us, then the step to 50 mVpp. At 1.4 us the filter outputs were still coming up after SETTLE.
