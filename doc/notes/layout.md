@@ -202,12 +202,12 @@ The range-polarity fault moved the range switch gates from HIGH to RANGEB, which
 - The extracted output sits at the top of the core_output window (section 6.4). The stage 1 load and filter diode sizes that made up for the old wiring should return to W = 2.4 and W = 1.4 in the schematics, with the unit sizes of the script to match.
 - The chain's benches with this extracted core (transfer, linearity and flatness at every corner) have not been run.
 
-## Later changes
+## 9 Later changes
 
 The tables above describe the drawing before the plate generator, the 5:2 detector mirrors, the stage-2 clamps and the stage-1 load gate resistors. The detector mirror row now holds two output units for each detector at the centroid of its diode units, the stage-1 gate resistors stand at the ends of the stage-2 coupling resistor row, VB2's drop stands at the ends of the rectifier coupling resistor row, and the plate generator has its own row below the input network. At commit c32eda8 the core measures 69,932 um2 (213.1 by 328.2 um) with 2,682 fF of extracted wiring (sense_core's sign-off in the clean-clone CI run). The per-net tables were not made again.
 
 
-### 7.x Merge of the plate generator with the overload and flatness rows
+### 9.1 Merge of the plate generator with the overload and flatness rows
 
 The layout of the plate generator and the layout of the overload and flatness changes were drawn on separate copies, and merging the two tables failed three times (`make layout`, then `signoff run signoff/sense_core.toml`).
 
