@@ -716,8 +716,8 @@ corners or beyond the specification.
   level 3 us after EN, against 2 mV and 1 % at the locked corners.  Reads
   there are right from 1.5 us after EN in the chain bench.
 - Started in the high range, the gates and plates settle through 57.5 kohm
-  and are 8.2 mV off 1.5 us after EN at ss_cold, and one chain read 1.5 us
-  after EN comes out wrong.  The start-up figures above hold for a start in
+  and are 2.6 mV off 1.5 us after EN at ss_cold (start_up bench with RANGE
+  high, extracted core).  The start-up figures above hold for a start in
   the low range.
 - Start-up is shown with 2 pF on IBIAS and 0.2 ns EN edges, as the
   benches drive them.  With 5 pF on IBIAS or a 100 ns EN rise at ss_cold the
@@ -728,8 +728,9 @@ corners or beyond the specification.
   overload recovery.  At 20 MHz it is 0.20 to 0.26 mV.
 - The crossing slope at ss, 125 C lies outside the design target of 3.4 to
   5.0 mV/mVpp (3.33 at 1.62 V, 5.10 at 1.98 V), though inside the limits.
-- The spread of DET - REP at zero ripple over mismatch was 14.3 mV (sigma)
-  on the third milestone's core, and has not been measured again.
+- The spread of DET - REP at zero ripple over mismatch is 8.9 mV (sigma,
+  12 samples of the model bench at tt on the final extracted core) against
+  the plan's 5 mV.  The trim absorbs it.
 - The model's triangle reading and trimmed-trip spread have no transistor
   run beside them, and its tests do not yet catch every factor-of-2 or
   sign slip.

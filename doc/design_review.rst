@@ -344,8 +344,10 @@ the run that covers it.
        detector rows.
      - The layout of sense_core (doc "sense_core layout", section 3), LVS
        and the centroid fault in sense_core's sign-off.  The replica
-       offset over mismatch was not measured again (replica_offset_sigma
-       on the pending list).
+       offset over 12 mismatch samples of the model bench at tt on the
+       final core spreads -13.0 to +15.7 mV (sigma 8.9 mV, 14.3 mV before),
+       still over the plan's 5 mV (replica_offset_sigma on the pending
+       list).
    * - M4-5
      - VB1 still rose 7 us after EN at ff_hot, and DET - REP was 2.7 %
        low 3 us after EN.  No row watched start-up.
@@ -484,7 +486,9 @@ severity, the fix and the run that covers it.
        budget applies to the low range.  The error is common mode, and
        DET - REP at 150 mVpp is within 0.55 % 3 us after EN.  A chain run
        that starts in the high range (X2) shows one wrong read.
-     - Open, on the pending list (high_range_start_up).
+     - With the IBIAS kick the same start reads 2.61 mV (start_up bench
+       with RANGE high, ss_cold, extracted core).  Open, on the pending
+       list (high_range_start_up).
    * - W3
      - signoff/pending still listed start_up_gates, and crossing_start_up
        gave figures from before the change.
