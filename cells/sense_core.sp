@@ -19,9 +19,9 @@ XREP  vr    vr    rep   settle vdd  vss   detector
 * Enable
 * ==============================================================================
 * ENB falls through one long NMOS into 0.5 pF, so the gate bias generators
-* start about 0.1 us after EN, once the bias_tree sinks conduct.  Started
-* with EN, they charged the Catt plates above their level before any sink
-* drew current, and at ss_cold the plates took over 1 us to come back.
+* start about 0.1 us after EN, after the bias_tree sinks.  Started with EN
+* and ahead of the sinks, they charged the Catt plates above their level,
+* and at ss_cold the plates took over 1 us to come back.
 XENP  enb   en    vdd   vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENN  enb   en    vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -34,15 +34,16 @@ XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * headroom at every corner.  Each 20 uA branch flows through a 14.7 um
 * resistor and each 10 uA branch through a 31.3 um one, both drawn as two
 * bars, which extract to the same drop.  The end resistance does not scale
-* with length, so a quarter-length bar would not do.  VB1 runs at 30 uA and charges both
-* gates (about 8 pF with its own capacitor) within SETTLE.  VB2 runs at
-* 40 uA, because it takes the kick of the stage-1 outputs through the
-* coupling capacitors at EN, which held the stage-2 bias off for over 2 us
-* at ss_cold at 10 uA and held the stage-2 gates 8 mV off at 20 uA.  While
-* EN is low the series switch opens and the node is held at VSS.  The sinks
-* still conduct little when the generators start, so both nodes first rise
-* above their level (VB1 to about 0.31 V at ss_cold, against 0.158 V
-* settled) and come down to it from above.
+* with length, so a quarter-length bar would not do.  VB1 runs at 30 uA
+* and charges both gates (about 8 pF with its own capacitor) within
+* SETTLE.  VB2 runs at 40 uA, because it takes the kick of the stage-1
+* outputs through the coupling capacitors at EN, which held the stage-2
+* bias off for over 2 us at ss_cold at 10 uA and held the stage-2 gates
+* 8 mV off at 20 uA.  While EN is low the series switch opens and the node
+* is held at VSS.  The IBIAS kick brings the sinks up before the
+* generators start, so both nodes come up to their level from below (VB1
+* at ss_cold: 0.087 V 0.2 us after EN, 0.139 V 0.6 us after EN, against
+* 0.141 V settled).
 XMV1S s1    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=12   l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7  ps=25.7
 XMV1  x1    x1    s1    vdd   sky130_fd_pr__pfet_01v8 w=30   l=0.35 nf=6 ad=8.7  as=8.7  pd=61.8 ps=61.8
 XRV1A x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7

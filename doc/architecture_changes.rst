@@ -248,9 +248,10 @@ signal detector or any limit of the specification.
        start taken from the VR diode gate came later than the delayed
        ENB at 125 C and left the gates below their level instead.  VB2's
        capacitor is 2 pF instead of 5 pF, so it recovers from the stage-1
-       kick within SETTLE, and the SETTLE capacitor is 22.7 um square so
-       that SETTLE still falls 0.63 to 0.72 us after EN under the extra
-       sink load.
+       kick within SETTLE.  The SETTLE capacitor went to 22.7 um square
+       for the extra sink load, and then to 27 um with the IBIAS kick of
+       the next row, which brings the sinks up at EN, so that the
+       generators now start after the sinks.
    * - bias_tree
      - The IBIAS diode is charged by the bench current alone.
      - A 1.8 pF MIM capacitor from EN to the IBIAS node couples about
