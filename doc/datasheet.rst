@@ -577,10 +577,10 @@ which gives +0.2 to +0.7 mV.  The trim bench's search reads bracket the
 trip in the running chip within one code, at +0.1, -2.9 and -0.2 mV, with
 ripple on the rail and TRIM high.  They agree with the ramps within that
 bracket at tt and ff_hot, and lie 3.1 mV lower at ss_cold, which is not yet
-separated.  The
-flatness record of the model and the plots below come from the model
-records of the third milestone's core (doc/model_records.rst), which were
-not made again for the redrawn core.
+separated.  The model records and the plots below were made again on the
+final circuit (the cells of commit c32eda8, extracted core) by
+``make model-records`` and ``make mismatch`` after the CI run, and the
+plots by ``make plots`` from that run's spec records.
 
 The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.  It is 0.37 mV rms at tt,
@@ -599,17 +599,22 @@ transistor figures of the flatness bench (marks).
 
 The trim search run on the tt model over 10,000 mismatch draws (seed
 20261224) with the sigmas of 12 mismatch samples of the block runs leaves
-the trimmed trip within -0.51 to +0.61 mVpp of 30 mVpp.  The threshold buffer's
-and the DAC's offsets are not in the model.  The trim bench's transistor
-record over 24 samples (doc/mismatch.rst, `make mismatch` run from commit 519745c
-with the extracted core) is compared in the model records.
+the trimmed trip within -0.59 to +0.59 mVpp of 30 mVpp (model).  That
+spread is the trim's quantisation and the noise estimate, because the
+search absorbs every offset it is given.  The threshold buffer's and the
+DAC's offsets are not in the model.  The trim bench's transistor record
+over 24 samples (doc/mismatch.rst, the same circuit, extracted core) has
+no wrong read at 28, 29, 31 or 32 mVpp in any sample, trim codes 25 to 39
+and an untrimmed error of -6.8 to +2.6 mVpp (sigma 2.75 mVpp), and is
+compared in the model records.
 
 .. image:: plots/trip_spread.png
 
 A triangular buck ripple reads lower than a sine of the same peak-to-peak
 value, because the detector follows the mean square of its drive: about
-two thirds at the bottom of each range, rising to about 0.74 to 0.78 at the
-top as the amplifier compresses (model, doc/model_records.rst).
+two thirds at the bottom of each range, rising to about 0.73 to 0.77 at the
+top as the amplifier compresses (model, doc/model_records.rst).  No
+transistor run checks this yet.
 
 .. image:: plots/waveform.png
 
