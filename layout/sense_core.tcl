@@ -162,7 +162,7 @@ set row_stage1_cascode {
     {casc  bsrc  bsrc  bsrc}
 }
 
-# stage 2 with its coupling re-bias and the VB1 and VB2 drops
+# stage 2 with its coupling re-bias, VB1's drop and the stage-1 gate resistors
 set row_stage2_resistors {
     {rgate  gla    o1a}
     {rvb    x1     vb1}
@@ -198,7 +198,8 @@ set row_stage2_tail [concat \
     {{vren en ibvr vdd} {vrp ibvr ibvr vdd} {vrp ibvr vr vdd}
      {vrp ibvr vr vdd} {vrp ibvr ibvr vdd}}]
 
-# rectifier with its coupling re-bias, the VR diode units at both ends
+# rectifier coupling re-bias with VB2's drop at both ends, then the rectifier
+# with the VR diode units at both ends
 set row_rectifier_resistors {
     {rvb    x2     vb2}
     {rcoup2 ra     vr}
