@@ -26,7 +26,7 @@ typ: typ_corner build
 	@mkdir -p $(TYP_OUT)
 	@status=0; for bench in $(TYP_BENCHES); do \
 	  echo "--- $$bench at $(CORNER), started $$(date +%H:%M:%S)"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --out $(TYP_OUT)/$$bench \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 --out $(TYP_OUT)/$$bench \
 	    > $(TYP_OUT)/$$bench.log 2>&1 || status=1; \
 	  grep -v '^row ' $(TYP_OUT)/$$bench.log; \
 	done; \

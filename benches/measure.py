@@ -549,6 +549,120 @@ def trim_figures(log_text, level_tolerance=1e-3, zero_tolerance=1e-3):
 
 
 # ==============================================================================
+# Mission mode
+# ==============================================================================
+
+def mission_point_name(temperature, rail):
+    """Figure stem of a read point, e.g. cold_1v62 for -40 C and 1.62 V."""
+    side = "cold" if temperature < 27.0 else "hot"
+    return f"{side}_{rail:.2f}".replace(".", "v")
+
+
+def mission_figures(log_text, level_tolerance=1e-3, target=30.0, low=28.0, high=32.0, reads_per_window=16):
+    """Figures of the mission bench: reads and trip at each point with the stored code.
+
+    Each point's trip is the amplitude at which DET - REP, interpolated
+    between its settled HIGH and LOW levels, meets THR - REP averaged over
+    the judged reads.  The comparator's offset is left out of the trip and
+    is in the reads.  A level whose two window means differ by more than
+    LEVEL_TOLERANCE refuses the run.
+    """
+    if tagged_lines(log_text, "error"):
+        raise MeasureError("the deck reported a failed measure")
+    stored, searching, finished, clipped = single_value(log_text, "search", 4)
+    if searching > 0.5 or finished < 0.5:
+        raise MeasureError("the search had not finished at the end of its run")
+    if clipped > 0.5:
+        raise MeasureError("the search ended out of range")
+    points = {}
+    for words in tagged_lines(log_text, "point"):
+        if len(words) != 3:
+            raise MeasureError(f"garbled point line: {words}")
+        key = (parse_number(words[0]), parse_number(words[1]))
+        if key in points:
+            raise MeasureError(f"point {key} printed twice")
+        points[key] = {"threshold": parse_number(words[2]), "levels": [], "windows": [], "reads": []}
+    if len(points) != 4:
+        raise MeasureError(f"expected four read points, found {len(points)}")
+
+    def point_of(words, count, tag):
+        if len(words) != count:
+            raise MeasureError(f"garbled {tag} line: {words}")
+        key = (parse_number(words[0]), parse_number(words[1]))
+        if key not in points:
+            raise MeasureError(f"{tag} line for an unknown point: {words}")
+        return points[key]
+
+    for words in tagged_lines(log_text, "level"):
+        point = point_of(words, 7, "level")
+        start, middle, end, first, second = (parse_number(word) for word in words[2:])
+        if not start < middle < end:
+            raise MeasureError(f"level windows out of order: {words}")
+        point["levels"].append((start, end, first, second))
+    for words in tagged_lines(log_text, "window"):
+        point = point_of(words, 5, "window")
+        if words[4] not in ("pass", "fail"):
+            raise MeasureError(f"garbled window line: {words}")
+        start, end = parse_number(words[2]), parse_number(words[3])
+        if end <= start:
+            raise MeasureError(f"window ends before it starts: {words}")
+        point["windows"].append((start, end, words[4] == "fail"))
+    for words in tagged_lines(log_text, "read"):
+        point = point_of(words, 7, "read")
+        point["reads"].append(tuple(parse_number(word) for word in words[2:]))
+
+    figures = {"stored_code": stored}
+    wrong_total = 0
+    worst_error = None
+    worst_settle = 0.0
+    for key in sorted(points):
+        point = points[key]
+        name = mission_point_name(*key)
+        windows_found = sorted(point["windows"])
+        levels = sorted(point["levels"])
+        if [expect_fail for _, _, expect_fail in windows_found] != [True, False] or len(levels) != 2:
+            raise MeasureError(f"point {name}: expected a fail window then a pass window, each with its level")
+        for (start, end, _), (level_start, level_end, first, second) in zip(windows_found, levels):
+            if abs(start - level_start) > 1e-9 or abs(end - level_end) > 1e-9:
+                raise MeasureError(f"point {name}: a level does not span its judged window")
+            difference = abs(second - first)
+            print(f"settle {name} {start * 1e6:.1f} to {end * 1e6:.1f} us: {first * 1e3:.3f} then "
+                  f"{second * 1e3:.3f} mV, difference {difference * 1e3:.3f} against "
+                  f"{level_tolerance * 1e3:.3f} mV", file=sys.stderr)
+            if difference > level_tolerance:
+                raise MeasureError(f"point {name}: the level at {end * 1e6:.1f} us still moves "
+                                   f"{difference * 1e3:.3g} mV between windows")
+            worst_settle = max(worst_settle, difference)
+        out_high, out_low = levels[0][3], levels[1][3]
+        if out_high <= out_low:
+            raise MeasureError(f"point {name}: DET - REP at {high:g} mVpp is not above {low:g} mVpp")
+        wrong = 0
+        thresholds = []
+        for start, end, expect_fail in windows_found:
+            inside = [read for read in point["reads"] if start <= read[0] < end]
+            if len(inside) < reads_per_window:
+                raise MeasureError(f"point {name}: only {len(inside)} reads in the window from {start * 1e6:.1f} us")
+            for _, fail, code, trimming, thr_rep in inside:
+                if trimming > 0.5 or code != stored:
+                    raise MeasureError(f"point {name}: code {code:.0f} read with TRIM {trimming:.0f}, "
+                                       f"stored code {stored:.0f}")
+                if (fail > point["threshold"]) != expect_fail:
+                    wrong += 1
+                thresholds.append(thr_rep)
+        threshold = sum(thresholds) / len(thresholds)
+        trip = low + (high - low) * (threshold - out_low) / (out_high - out_low)
+        figures[f"wrong_{name}"] = wrong
+        figures[f"trip_{name}_mvpp"] = trip
+        wrong_total += wrong
+        error = abs(trip - target)
+        worst_error = error if worst_error is None else max(worst_error, error)
+    figures["wrong_reads"] = wrong_total
+    figures["trip_error_mvpp"] = worst_error
+    figures["level_settle_mv"] = worst_settle * 1e3
+    return figures
+
+
+# ==============================================================================
 # Start-up
 # ==============================================================================
 

@@ -13,7 +13,7 @@ cat tests/cases/crossing_corners.toml >> "$config"
 signoff validate "$config" >/dev/null
 
 benches=("$@")
-[ ${#benches[@]} -gt 0 ] || benches=(crossing reference_loop threshold_ripple power chain)
+[ ${#benches[@]} -gt 0 ] || benches=(crossing reference_loop threshold_ripple power chain mission)
 
 # corner      temp  vdd
 points=(
@@ -25,8 +25,17 @@ points=(
 )
 
 status=0
+# The mission bench sets its own temperature and rail, so it runs once on
+# each die.
+dies=(
+  "ss_cold      27   1.8"
+  "ff_hot       27   1.8"
+)
+
 for bench in "${benches[@]}"; do
-  for point in "${points[@]}"; do
+  bench_points=("${points[@]}")
+  [ "$bench" = mission ] && bench_points=("${dies[@]}")
+  for point in "${bench_points[@]}"; do
     read -r corner temp vdd <<<"$point"
     out=build/crossings/$bench.$corner
     at=()
