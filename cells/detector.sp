@@ -8,13 +8,17 @@
 .subckt detector ina inb out settle vdd vss
 
 * rectifier pair, same size as the VR diode, 10 uA each at rest
-* (1 uA/um, gm/ID 19, nfet L=0.5 table: between weak and strong inversion)
-XMRA  rect  ina   vss   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=2.9  as=2.9  pd=20 ps=20
-XMRB  rect  inb   vss   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2 ad=2.9  as=2.9  pd=20 ps=20
+* (0.5 uA/um at L=1, the density of the former L=0.5 pair: between weak and
+* strong inversion).  L=1 halves the pull of the rect node, which follows
+* the rail.
+XMRA  rect  ina   vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40 ps=40
+XMRB  rect  inb   vss   vss  sky130_fd_pr__nfet_01v8 w=20  l=1   nf=2 ad=5.8  as=5.8  pd=40 ps=40
 
 * rectifier load and 5:2 current division
-XMPD  rect  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=25  l=0.35 nf=5 ad=7.25 as=7.25 pd=50 ps=50
-XMPM  filt  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=10  l=0.35 nf=2 ad=2.9  as=2.9  pd=20 ps=20
+* L=1 at the old density, because the output drain sits on the filter
+* diode while the diode's own drain follows the rail.
+XMPD  rect  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=71.5 l=1  nf=5 ad=20.7 as=20.7 pd=143 ps=143
+XMPM  filt  rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=28.6 l=1  nf=2 ad=8.29 as=8.29 pd=57.2 ps=57.2
 
 * filter diode at 2.9 uA/um and 5 pF
 XMF   filt  filt  vss   vss  sky130_fd_pr__nfet_01v8 w=2.8 l=2   nf=2 ad=0.81 as=0.81 pd=6.76 ps=6.76
@@ -38,7 +42,7 @@ XC2   out   vss   sky130_fd_pr__cap_mim_m3_1 w=35.36 l=35.36
 * quiescent one.
 * Without it both outputs settled 0.1 V high at tt and fell back for over
 * 2 us after SETTLE.  Signal and replica carry the same boost.
-XMPB  boost rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=20  l=0.35 nf=4 ad=5.8  as=5.8  pd=40 ps=40
+XMPB  boost rect  vdd   vdd  sky130_fd_pr__pfet_01v8 w=57.2 l=1  nf=4 ad=16.6 as=16.6 pd=114 ps=114
 XSB   boost settle filt vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSR2  filt  settle out  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFB  fdb   filt  vss   vss  sky130_fd_pr__nfet_01v8 w=5.6 l=2   nf=4 ad=1.62 as=1.62 pd=13.5 ps=13.5

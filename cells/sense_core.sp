@@ -80,6 +80,6 @@ XMVPD vplate enb  vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29
 XMVRD ibvr  ibvr  vdd   vdd   sky130_fd_pr__pfet_01v8 w=10  l=1    nf=2 ad=2.9  as=2.9  pd=20   ps=20
 XMVRM vr    ibvr  vdd   vdd   sky130_fd_pr__pfet_01v8 w=10  l=1    nf=2 ad=2.9  as=2.9  pd=20   ps=20
 XMVRE ibvr  en    vdd   vdd   sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVRN vr    vr    vss   vss   sky130_fd_pr__nfet_01v8 w=10  l=0.5  nf=2 ad=2.9  as=2.9  pd=20   ps=20
+XMVRN vr    vr    vss   vss   sky130_fd_pr__nfet_01v8 w=20  l=1    nf=2 ad=5.8  as=5.8  pd=40   ps=40
 XCVR  vr    vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .ends sense_core

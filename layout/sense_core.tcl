@@ -10,14 +10,14 @@
 #
 #   key       device           w     l     schematic devices
 set unit_size {
-    rect      nfet_01v8        5     0.5   {detector MRA MRB, sense_core MVRN}
+    rect      nfet_01v8        10    1     {detector MRA MRB, sense_core MVRN}
     fdio      nfet_01v8        1.4   2     {detector MF MFB}
     dsw       nfet_01v8        2     0.15  {detector SB SR2 SFB}
     isw       nfet_01v8        1     0.15  {input_network SA SB STA STB LTA LTB}
     hsw       nfet_01v8        5     0.15  {input_network HA HB}
     inv1n     nfet_01v8        0.5   0.15  {input_network I1N}
     inv2n     nfet_01v8        1     0.15  {input_network I2N}
-    pmir      pfet_01v8        5     0.35  {detector MPD MPM MPB}
+    pmir      pfet_01v8        14.3  1     {detector MPD MPM MPB}
     vrp       pfet_01v8        5     1     {sense_core MVRD MVRM}
     vren      pfet_01v8        1     0.15  {sense_core MVRE}
     inv1p     pfet_01v8        1     0.15  {input_network I1P}

@@ -1,0 +1,91 @@
+# Rail tracking of the trimmed trip
+
+## 1 Design
+
+The code stored at the trim (27 C, 1.8 V) must hold the trip within 2 mVpp at any temperature and rail level of mission mode. The trip holds when the ratio of DET - REP at 30 mVpp to THR - REP at the stored code stays constant, because the trim takes out its value at 27 C and 1.8 V. Every device whose drain follows the rail while its reference device does not moves that ratio. The sense chain has three such groups: the bias_tree sinks of the amplifier tails and of VR, whose drains sit one PMOS diode below the rail, the rectifier pair, whose drain node is the PMOS diode of the detector, and the detector mirror output, which drives the filter diode against a diode-connected reference. The threshold has one, the input pair of the threshold buffer (section 5).
+
+All figures in this note come from short probe decks of bias_tree and sense_core (schematic) with the crossing bench's fixture, a 20.625 MHz ripple of 30 mVpp applied from EN and read over 7.2 to 8.0 us after the start (the two 0.8 us windows agree within 0.04 mV), and from an operating point of the whole chip at code 30 with TRIM low. The sign-off header and ngspice settings are the same as those of `signoff sim`. Runs were made at tt on commit 91e16d9 (before) and on the commit of this section (after).
+
+## 2 Split before the mend
+
+The following table gives the peak-to-peak differential swing of each stage and DET - REP at 30 mVpp, commit 91e16d9, schematic, tt.
+
+| Node | -40 C, 1.62 V | -40 C, 1.98 V | Rise | 125 C, 1.62 V | 125 C, 1.98 V | Rise |
+|---|---|---|---|---|---|---|
+| Gate A - gate B (mVpp) | 27.6 | 27.6 | 0.0 % | 27.8 | 27.8 | 0.1 % |
+| Stage-1 output (mVpp) | 165.3 | 170.4 | 3.1 % | 166.7 | 174.0 | 4.4 % |
+| Stage-2 output (mVpp) | 453.9 | 480.6 | 5.9 % | 487.6 | 534.5 | 9.6 % |
+| Rectifier gates (mVpp) | 446.1 | 472.4 | 5.9 % | 479.6 | 525.7 | 9.6 % |
+| DET - REP (mV) | 89.0 | 101.8 | 14.3 % | 84.5 | 103.1 | 21.9 % |
+| THR - REP, code 30 (mV) | 87.6 | 84.5 | -3.5 % | 83.0 | 80.3 | -3.2 % |
+
+The quiescent operating points of the suspects are given in the next table (same runs).
+
+| Device | Quantity | -40 C, 1.62 V | -40 C, 1.98 V | 125 C, 1.62 V | 125 C, 1.98 V |
+|---|---|---|---|---|---|
+| bias_tree XA1 (tail sink unit) | VDS (V) | 0.399 | 0.755 | 0.654 | 1.012 |
+| | ID (uA) | 1.921 | 2.004 | 2.000 | 2.053 |
+| bias_tree XVR1 (VR sink unit) | VDS (V) | 0.374 | 0.730 | 0.600 | 0.958 |
+| detector XMRA (rectifier) | VDS (V) | 0.508 | 0.862 | 0.806 | 1.161 |
+| | ID (uA) | 9.18 | 10.29 | 10.25 | 10.96 |
+| | gds (uS) | 1.86 | 1.68 | 1.29 | 1.19 |
+| detector XMPM (mirror output) | VDS (V) | 0.827 | 1.168 | 0.865 | 1.206 |
+| | gds (uS) | 1.80 | 1.96 | 1.63 | 1.65 |
+| detector XMF (filter diode) | ID (uA) | 6.84 | 8.33 | 8.29 | 9.42 |
+| stage-1 pair XMA | VDS (V) | 0.527 | 0.862 | 0.453 | 0.793 |
+| | gds (uS) | 24.6 | 21.8 | 24.2 | 19.2 |
+| stage-2 pair XMA | VDS (V) | 0.451 | 0.784 | 0.332 | 0.670 |
+| | gds (uS) | 17.5 | 15.1 | 19.5 | 13.8 |
+
+The share of each group was found by replacing it with an ideal element in a copy of the cells: the three sink groups by a current copy of sinks held at their 1.8 V drain level, the rectifier drain by a source at its 1.8 V level, and the mirror output drain by a source that follows the diode's drain. The following table gives the rise of DET - REP from 1.62 to 1.98 V as each term is removed in turn.
+
+| Ideal in the copy | Rise at -40 C | Rise at 125 C |
+|---|---|---|
+| None | 14.3 % | 21.9 % |
+| Tail and VR sinks | 9.9 % | 18.0 % |
+| and rectifier drain | 8.3 % | 16.7 % |
+| and mirror output drain | 5.9 % | 13.6 % |
+
+What remains comes from the rectifier gates, which still rise 3.5 and 7.8 %, and the detector output grows as about the 1.7th power of its drive. That rise is the output conductance of the two PMOS pairs, whose sources follow the rail through the tail while their drains are held by the lvt diodes. At 125 C and 1.62 V the stage-2 pair has 0.33 V across it and its gds falls from 19.5 to 13.8 uS over the range, against 207 uS of load.
+
+## 3 Mend
+
+The tail and VR sinks each get an lvt cascode on IBIAS (W=80, L=0.5), so their drains sit 0.15 V (ss_cold) to 0.2 V (ff_hot) above VSS at every rail level. The gate needs no bias branch. The cascode leaves the drain node 0.24 V of margin at ss_cold on 1.62 V (ib1 at 0.386 V against 0.146 V at the sink). The sinks no longer match the diode's drain level, so the amplifier and VR currents fall by about 5 % (stage-1 tail 187 to 178 uA at tt, -40 C, 1.62 V) and the supply power falls with them.
+
+The rectifier pair and the VR diode go from L=0.5 to L=1 and the detector PMOS mirror from L=0.35 to L=1, each at its old current density (W scaled with L), which halves and thirds their drain pull. The drawing changes only the two unit sizes in the sense_core script. The drawn core passes DRC and LVS (`signoff run signoff/sense_core.toml --only lvs`, then `--only drc`), and its area grows to 72,979 um2, mostly in the taller mirror row. The larger rectifier gates take about 4 % of the drive through the coupling capacitors, and the longer mirror raises the detector gain by about as much, so DET - REP at 30 mVpp is unchanged at tt.
+
+## 4 Results
+
+The following table gives DET - REP at 30 mVpp, THR - REP at code 30 and the trip that they imply with the code trimmed at 27 C and 1.8 V, at tt, schematic. The trip is 30 mVpp moved by the difference between the scaled threshold and DET - REP, divided by the local slope from 28 and 32 mVpp.
+
+| Point | DET - REP before (mV) | After (mV) | THR - REP (mV) | Trip before (mVpp) | Trip after (mVpp) |
+|---|---|---|---|---|---|
+| 27 C, 1.8 V | 93.83 | 90.77 | 84.99 | 30.00 | 30.00 |
+| -40 C, 1.62 V | 89.03 | 89.57 | 87.56 | 31.72 | 30.88 |
+| -40 C, 1.98 V | 101.75 | 95.93 | 84.51 | 28.30 | 28.81 |
+| 125 C, 1.62 V | 84.53 | 83.99 | 82.97 | 31.51 | 31.03 |
+| 125 C, 1.98 V | 103.07 | 94.33 | 80.33 | 27.44 | 28.28 |
+
+The rise of DET - REP over the rail is now 7.1 % at -40 C and 12.3 % at 125 C, and the trip spread falls from 4.3 to 2.8 mVpp. The trip holds within 2 mVpp at every point at tt, but not within 1 mVpp.
+
+The locked rows were run on the extracted core after the change. The following table gives them (`signoff sim signoff/gotripplecheck.toml BENCH --corner CORNER`, extracted sense_core).
+
+| Row | Corner | Figure | Design target |
+|---|---|---|---|
+| slope_low | tt | 4.084 mV/mVpp | 3.4 to 5.0 |
+| slope_high | tt | 0.872 mV/mVpp | 0.68 to 1.0 |
+| linearity_low, linearity_high | tt | 3.73, 3.45 % FS | at most 4 |
+| flatness_low, flatness_high | tt | -0.31, +0.18 dB | within 2 dB |
+| bandwidth_100 | tt | -2.40 dB | stretch |
+| start_up, start_up_gates | tt | 0.18 %, 0.63 mV | |
+| start_up, start_up_gates | ss_cold | 0.27 %, 0.48 mV | |
+| crossing_slope | tt, four points | 3.78 to 4.77 mV/mVpp | 3.0 to 5.5 |
+| crossing_slope | ss_cold, four points | 3.56 to 4.75 mV/mVpp | 3.0 to 5.5 |
+| crossing_slope | ff_hot, four points | 3.49 to 4.31 mV/mVpp | 3.0 to 5.5 |
+| power | tt | 1.0585 mW | at most 1.1 |
+
+## 5 Open terms
+
+The threshold buffer offset (FOOT - REP) moves from -2.5 to -5.4 mV at -40 C and from -5.8 to -8.4 mV at 125 C over the rail, and it is the whole rail dependence of THR - REP (THR - FOOT moves by 0.13 mV). The drain of the diode-side input device follows the rail (0.69 to 1.03 V) while the output side stays at the sink's gate level (0.40 V). Lengthening the pair to L=8 moved nothing, and the mirror at L=8 took 0.8 mV off but put a pole near 2 MHz on the mirror node. A fix must hold the two drains of the pair at one level, for instance with an output stage that returns the OTA output to a PMOS gate level.
+
+The output conductance of the two PMOS pairs needs a cascode whose gate follows the tail, because the pair source follows the rail and the load holds the drain. That is the largest term left at 125 C.
