@@ -4,7 +4,7 @@
 
 The code stored at the trim (27 C, 1.8 V) must hold the trip within 2 mVpp at any temperature and rail level of mission mode. The trip holds when the ratio of DET - REP at 30 mVpp to THR - REP at the stored code stays constant, because the trim takes out its value at 27 C and 1.8 V. Every device whose drain follows the rail while its reference device does not moves that ratio. The sense chain has three such groups: the bias_tree sinks of the amplifier tails and of VR, whose drains sit one PMOS diode below the rail, the rectifier pair, whose drain node is the PMOS diode of the detector, and the detector mirror output, which drives the filter diode against a diode-connected reference. The threshold has one, the input pair of the threshold buffer (section 5).
 
-All figures in this note come from short probe decks of bias_tree and sense_core (schematic) with the crossing bench's fixture, a 20.625 MHz ripple of 30 mVpp applied from EN and read over 7.2 to 8.0 us after the start (the two 0.8 us windows agree within 0.04 mV), and from an operating point of the whole chip at code 30 with TRIM low. The sign-off header and ngspice settings are the same as those of `signoff sim`. Runs were made at tt on commit 91e16d9 (before) and on the commit of this section (after).
+All figures in this note come from short probe decks of bias_tree and sense_core (schematic) with the crossing bench's fixture, a 20.625 MHz ripple of 30 mVpp applied from EN and read over 7.2 to 8.0 us after the start (the two 0.8 us windows agree within 0.04 mV), and from an operating point of the whole chip at code 30 with TRIM low. The sign-off header and ngspice settings are the same as those of `signoff sim`. Runs were made at tt on commit 91e16d9 (before) and on commit d59617d (after).
 
 ## 2 Split before the mend
 
