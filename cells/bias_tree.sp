@@ -15,7 +15,7 @@ XENN  enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1
 XOFF  ibias  enb    vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * IBIAS start kick
-* The IBIAS node carries 83 unit gates and is charged by the 10 uA
+* The IBIAS node carries 75 unit gates and is charged by the 10 uA
 * bench current alone, so the DAC reference started late and THR - REP
 * stayed below zero until 1.5 us after EN at ss_cold.  EN couples about
 * 2.9 pC into the node as it rises, which brings the sinks up at once, and
@@ -46,7 +46,7 @@ XB3   ib2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=
 XB4   ib2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XB5   ib2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gate biases VB1 30 uA and VB2 40 uA, plate bias VPLATE 50 uA, rectifier bias VR 10 uA
+* gate biases VB1 24 uA and VB2 40 uA, plate bias VPLATE 40 uA, rectifier bias VR 10 uA
 XV101  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV102  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV103  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,9 +59,6 @@ XV109  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as
 XV110  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV111  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV112  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XV113  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XV114  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XV115  vb1    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV201  vb2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV202  vb2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XV203  vb2    ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,11 +99,6 @@ XVP17  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as
 XVP18  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVP19  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVP20  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVP21  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVP22  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVP23  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVP24  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVP25  vplate ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVR1   ibvr   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVR2   ibvr   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVR3   ibvr   ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

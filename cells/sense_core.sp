@@ -29,29 +29,32 @@ XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ==============================================================================
 * Pair gate biases VB1 and VB2
 * ==============================================================================
-* Each is a PMOS diode at its pair's current density (1 uA/um for stage 1,
-* 0.67 uA/um for stage 2) less a 0.3 V drop, so the tail keeps the same
-* headroom at every corner.  Each 20 uA branch flows through a 14.7 um
-* resistor and each 10 uA branch through a 31.3 um one, both drawn as two
-* bars, which extract to the same drop.  The end resistance does not scale
-* with length, so a quarter-length bar would not do.  VB1 runs at 30 uA
-* and charges both gates (about 8 pF with its own capacitor) within
-* SETTLE.  VB2 runs at 40 uA, because it takes the kick of the stage-1
-* outputs through the coupling capacitors at EN, which held the stage-2
-* bias off for over 2 us at ss_cold at 10 uA and held the stage-2 gates
-* 8 mV off at 20 uA.  While EN is low the series switch opens and the node
-* is held at VSS.  The IBIAS kick brings the sinks up before the
-* generators start, so both nodes come up to their level from below (VB1
-* at ss_cold: 0.087 V 0.2 us after EN, 0.139 V 0.6 us after EN, against
-* 0.141 V settled).
+* Each is a PMOS diode less a resistor drop, so the tail keeps its headroom
+* at every corner.  VB2's diode runs at its pair's density (1.04 uA/um) and
+* its 40 uA drops 0.3 V across two 14.7 um resistors.  VB1's diode runs at
+* 2.2 uA/um against its pair's 1 uA/um, and its 24 uA drops 0.24 V across
+* resistors sized for 30 uA and 0.3 V.  The density step adds to VSG about
+* as much as the tail's VDSAT grows with temperature, so the tail keeps its
+* margin when hot, and at ss_cold VB1 sits 33 mV higher, which keeps its
+* sinks saturated in the trough of a 250 mVpp ripple on a 1.62 V rail.  VB1
+* follows that ripple by about half at 5 MHz.  Every resistor is drawn as
+* two bars, and a 31.3 um one stands for two 14.7 um ones because the end
+* resistance does not scale with length.  VB1 charges both gates (about
+* 8 pF with its own capacitor) within SETTLE.  VB2 runs at 40 uA, because
+* it takes the kick of the stage-1 outputs through the coupling capacitors
+* at EN, which held the stage-2 bias off for over 2 us at ss_cold at 10 uA
+* and held the stage-2 gates 8 mV off at 20 uA.  While EN is low the series
+* switch opens and the node is held at VSS.  The IBIAS kick brings the sinks
+* up before the generators start, so both nodes come up to their level
+* from below.
 XMV1S s1    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=12   l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7  ps=25.7
-XMV1  x1    x1    s1    vdd   sky130_fd_pr__pfet_01v8 w=30   l=0.35 nf=6 ad=8.7  as=8.7  pd=61.8 ps=61.8
+XMV1  x1    x1    s1    vdd   sky130_fd_pr__pfet_01v8 w=10.8 l=0.35 nf=6 ad=3.13 as=3.13 pd=23.4 ps=23.4
 XRV1A x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
 XRV1B x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=31.3
 XMV1D vb1   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XCV1  vb1   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMV2S s2    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
-XMV2  x2    x2    s2    vdd   sky130_fd_pr__pfet_01v8 w=62   l=0.35 nf=8 ad=18   as=18   pd=124  ps=124
+XMV2  x2    x2    s2    vdd   sky130_fd_pr__pfet_01v8 w=38.4 l=0.35 nf=8 ad=11.1 as=11.1 pd=79.2 ps=79.2
 XRV2A x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
 XRV2B x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
 XMV2D vb2   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
@@ -62,11 +65,11 @@ XCV2  vb2   vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * ==============================================================================
 * VB1's generator at the same density and drop, so the plates sit at gate
 * level.  In the low range it holds both plates, about 25 pF, which it
-* charges from VSS.  At 40 uA its time constant was about 0.35 us at 125 C,
-* and the plates were still 6 mV low 1.5 us after EN, so it takes 10 uA
-* from VB1's share.
+* charges from VSS.  With resistors for 40 uA its time constant was about
+* 0.35 us at 125 C, and the plates were still 6 mV low 1.5 us after EN, so
+* its 40 uA runs through the lower resistance of a 50 uA branch.
 XMVPS sp    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=5 ad=5.8  as=5.8  pd=42.9  ps=42.9
-XMVP  xp    xp    sp    vdd   sky130_fd_pr__pfet_01v8 w=50   l=0.35 nf=10 ad=14.5 as=14.5 pd=103 ps=103
+XMVP  xp    xp    sp    vdd   sky130_fd_pr__pfet_01v8 w=18   l=0.35 nf=10 ad=5.22 as=5.22 pd=39  ps=39
 XRVPA xp    vplate vss  sky130_fd_pr__res_high_po w=0.35 l=14.7
 XRVPB xp    vplate vss  sky130_fd_pr__res_high_po w=0.35 l=14.7
 XRVPC xp    vplate vss  sky130_fd_pr__res_high_po w=0.35 l=31.3
