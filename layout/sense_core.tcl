@@ -30,7 +30,7 @@ set unit_size {
     aen       pfet_01v8        1     0.15  {amplifier_stage MEN, sense_core ENP}
     vbsw      pfet_01v8        4     0.15  {sense_core MV1S MV2S MVPS}
     vb1d      pfet_01v8        1.8   0.35  {sense_core MV1 MVP}
-    vb2d      pfet_01v8        4.8   0.35  {sense_core MV2}
+    vb2d      pfet_01v8        4.32  0.35  {sense_core MV2}
     load1     nfet_01v8_lvt    2.4   1     {amplifier_stage_bled LA LB}
     load2     nfet_01v8_lvt    2.5   1     {amplifier_stage LA LB}
     bleed     nfet_01v8        2     1     {amplifier_stage_bled BLA BLB BRN}
