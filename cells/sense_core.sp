@@ -35,12 +35,12 @@ XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * stage-2 pair has the least drain margin at ss, 125 C, 1.62 V, and a full
 * 0.3 V there cut the low-range slope by 12 %.  VB1's diode runs at
 * 2.2 uA/um against its pair's 1 uA/um, and its 24 uA drops 0.24 V across
-* resistors sized for 30 uA and 0.3 V.  The density step adds to VSG about
-* as much as the tail's VDSAT grows with temperature, so the tail keeps its
-* margin when hot, and at ss_cold VB1 sits 33 mV higher, which keeps its
-* sinks saturated in the trough of a 250 mVpp ripple on a 1.62 V rail.  VB1
-* follows that ripple by about half at 5 MHz.  Every resistor is drawn as
-* two bars, and a 31.3 um one stands for two 14.7 um ones because the end
+* resistors sized for 30 uA and 0.3 V.  The density step adds more to VSG
+* when hot, where the tail's VDSAT is larger, so the tail keeps its margin
+* when hot, and at ss_cold VB1 sits 33 mV higher.  That keeps its sinks
+* saturated in the trough of a 250 mVpp ripple on a 1.62 V rail, which VB1
+* follows by about half at 5 MHz.  Every resistor is drawn as two bars.
+* A 31.3 um one has twice the resistance of a 14.7 um one, because the end
 * resistance does not scale with length.  VB1 charges both gates (about
 * 8 pF with its own capacitor) within SETTLE.  VB2 runs at 36 uA, because
 * it takes the kick of the stage-1 outputs through the coupling capacitors

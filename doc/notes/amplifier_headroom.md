@@ -98,3 +98,51 @@ VB1 still settles slowly after EN. Both Catt top plates (about 13 pF each) charg
 ## 6 Sizes after extraction
 
 The figures above were made with the stage-1 diodes at W=2.4 and the filter diode at W=1.4, on the schematic. Once sense_core was drawn and extracted, both were narrowed (W=1.9 and W=1.2) to win back the slope that the amplifier wiring costs. The figures of the final sizes, on the extracted core, are in the README results and the design note on the extracted core.
+
+## 7 Gate bias generators and their sinks
+
+VB1 and VB2 each come from a PMOS diode and a resistor drop under the rail, and each is held by 2 uA sinks of the bias tree whose drains sit at the bias itself. At ss_cold on a 1.62 V rail VB1 stood near 0.14 V (extracted), and a ripple trough pulls it further down, because VB1 follows the rail by about half at 5 MHz and a third at 20 MHz. The sinks' VDSAT there is 74 mV.
+
+The sizes of commit 78bdb63 are these:
+
+| Generator | Diode density | Pair density | Current | Drop |
+|---|---|---|---|---|
+| VB1 | 2.2 uA/um | 1 uA/um | 24 uA | 0.24 V |
+| VPLATE | 2.2 uA/um | (copy of VB1) | 40 uA | 0.24 V |
+| VB2 | 1.04 uA/um | 1.04 uA/um | 36 uA | 0.27 V |
+
+The resistors are unchanged, so each drop falls with its current. Twice the density adds about 64 mV to the VSG of a pfet L=0.35 at 125 C and 46 mV at -40 C (scratch operating point at ss), and the stage-1 tail's VDSAT grows the same way (0.14 V cold, 0.18 V hot). The tail therefore keeps its margin when hot, and at ss_cold VB1 sits 33 mV higher. A wider, lower-density sink unit was weighed first and gains little: its current reaches 90 % of the saturated value at 71 mV against 85 mV for the unit in use (ss_cold, scratch sweep of one device), because the unit already runs near weak inversion.
+
+The following table gives the margins in the trough of a 250 mVpp ripple at 1.62 V on the high range, from a scratch deck of bias_tree and sense_core with the core fixture loads (`signoff sim` on a scratch copy of the sign-off configuration, 3.5 us after EN, minimum over the last 1 us, extracted core, bias_tree schematic). "Before" is commit 91e16d9 and "after" is commit 78bdb63. The sink margin is VDS less the BSIM VDSAT of XV101 (VB1) or XV201 (VB2), and the tail figure is the rail less the stage-1 tail node.
+
+| Corner, ripple | VB1 sink min VDS | VB1 sink margin | VB2 sink margin | Stage-1 tail, mean and trough |
+|---|---|---|---|---|
+| ss_cold, 5 MHz, before | 82 mV | 9 mV | 21 mV | 0.316 V, 0.210 V |
+| ss_cold, 5 MHz, after | 104 mV | 31 mV | 27 mV | 0.287 V, 0.179 V |
+| ss_cold, 20 MHz, before | 106 mV | 33 mV | 56 mV | 0.316 V, 0.210 V |
+| ss_cold, 20 MHz, after | 139 mV | 65 mV | 67 mV | 0.285 V, 0.179 V |
+| ss, 125 C, 5 MHz, before | 294 mV | 173 mV | 207 mV | 0.379 V, 0.268 V |
+| ss, 125 C, 5 MHz, after | 312 mV | 191 mV | 214 mV | 0.364 V, 0.252 V |
+| ff, 125 C, 5 MHz, before | 405 mV | 286 mV | 311 mV | 0.301 V, 0.194 V |
+| ff, 125 C, 5 MHz, after | 416 mV | 296 mV | 313 mV | 0.294 V, 0.186 V |
+
+The stage-1 tail's BSIM VDSAT is 0.136 V at ss_cold and 0.178 V at ff, 125 C (schematic), so in the trough at ff, 125 C, 1.62 V it keeps about 8 mV, 8 mV less than before. Every locked row run after the change was met (extracted core, commit 78bdb63):
+
+| Run | Figures |
+|---|---|
+| `transfer --corner tt` | slope_low 4.21, slope_high 0.883, linearity 3.43 and 3.13 % FS |
+| `crossing --corner tt` | slope_low 3.79 to 4.76 over the four points |
+| `start_up --corner tt` | error_pct 0.22 %, gates_error_mv 1.33 |
+| `crossing --corner ss_cold` | slope_low 3.44 to 5.10 over the four points |
+| `start_up --corner ss_cold` | error_pct 0.56 %, gates_error_mv 0.80 |
+| `chain --corner ss_cold` | 0 wrong reads of 69 |
+| `crossing --corner ss_hot_low --at temp=125 --at vdd=1.62` (crossings configuration) | slope_low 3.44 |
+| `chain --corner ss_hot_low` (crossings configuration) | 0 wrong reads of 69 |
+
+### 7.1 VB2 at its pair's density cut the slope at ss, 125 C, 1.62 V
+
+With the VB2 diode at the pair's density and the full 0.3 V drop, VB2 fell by 18 mV at ss_cold and 31 mV at ss, 125 C, and the stage-2 pair lost that much drain margin where it has least. crossing_slope at ss, 125 C, 1.62 V read 2.85 (extracted, limit 3.0), and a schematic run put the whole loss on VB2 (3.88 before, 3.40 with the VB2 change alone, 3.42 with both changes). Fix: VB2 runs at 36 uA through the same resistors, so its drop is 0.27 V. The slope there is now 3.44 extracted and 3.97 on the schematic.
+
+### 7.2 Disabled power falls slowly
+
+With EN low the rail power falls roughly as 1/t for tens of microseconds (1.7 uW at tt and 2.5 uW at ss_cold 13 us after EN falls, still 3 to 4 % lower in each 0.4 us window). The power bench reads it once two windows agree within 5 % or 0.1 uW, so the disabled figure is an upper bound. The node that discharges was not traced.
