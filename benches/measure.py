@@ -254,6 +254,116 @@ def ready_time(times, values, segment, threshold):
     return ready - start
 
 
+def parse_range_windows(log_text):
+    """Windows from 'range_edge START END pass|fail' lines, each opening on a range edge."""
+    windows = []
+    for words in tagged_lines(log_text, "range_edge"):
+        if len(words) != 3 or words[2] not in ("pass", "fail"):
+            raise MeasureError(f"garbled range_edge line: {words}")
+        start, end = parse_number(words[0]), parse_number(words[1])
+        if end <= start:
+            raise MeasureError(f"range window ends before it starts: {words}")
+        windows.append((start, end, words[2] == "fail"))
+    if not windows:
+        raise MeasureError("no range_edge lines")
+    return windows
+
+
+def range_recovery(times, values, window, threshold, period=50e-9):
+    """False reads after a range edge, and the time from the edge to the last one.
+
+    Every clock from the edge to the window's end must have been read, so a
+    gap of more than 1.5 clock periods refuses the window.  The time is 0
+    when no read is false.
+    """
+    start, end, expect_fail = window
+    inside = [(t, v) for t, v in zip(times, values) if start <= t < end]
+    if not inside:
+        raise MeasureError(f"no read after the range edge at {start:.6e}")
+    gap = 1.5 * period
+    edges = [start] + [t for t, _ in inside] + [end]
+    if any(later - earlier > gap for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError(f"reads after the range edge at {start:.6e} leave a gap")
+    false_times = [t for t, v in inside if (v > threshold) != expect_fail]
+    return len(false_times), (false_times[-1] - start if false_times else 0.0)
+
+
+def range_margin(log_text, windows):
+    """Nearest approach of DET - REP to THR - REP after any range edge (mV).
+
+    Each 'range_level START END LOWEST HIGHEST THRESHOLD' line gives the
+    extremes of DET - REP from the edge to the window's end and THR - REP
+    at its end (volts).  A pass window counts THRESHOLD - HIGHEST, a fail
+    window LOWEST - THRESHOLD.
+    """
+    levels = tagged_lines(log_text, "range_level")
+    if len(levels) != len(windows):
+        raise MeasureError(f"{len(levels)} range_level lines for {len(windows)} range edges")
+    margin = math.inf
+    for words, (start, end, expect_fail) in zip(levels, windows):
+        if len(words) != 5:
+            raise MeasureError(f"garbled range_level line: {words}")
+        level_start, level_end, lowest, highest, threshold = (parse_number(word) for word in words)
+        if abs(level_start - start) > 1e-9 or abs(level_end - end) > 1e-9:
+            raise MeasureError(f"range_level line does not match its range edge: {words}")
+        if lowest > highest:
+            raise MeasureError(f"range_level lowest above highest: {words}")
+        margin = min(margin, lowest - threshold if expect_fail else threshold - highest)
+    return margin * 1e3
+
+
+def range_figures(log_text, times, values, threshold):
+    """False reads summed over every range window, the slowest recovery (ns) and the margin (mV)."""
+    windows = parse_range_windows(log_text)
+    total = 0
+    slowest = 0.0
+    for window in windows:
+        count, recovery = range_recovery(times, values, window, threshold)
+        print(f"range edge at {window[0] * 1e6:.4f} us, {'fail' if window[2] else 'pass'} "
+              f"expected: {count} false reads, last {recovery * 1e9:.0f} ns after the edge",
+              file=sys.stderr)
+        total += count
+        slowest = max(slowest, recovery)
+    return {"range_false_reads": total, "range_recovery_ns": slowest * 1e9,
+            "range_margin_mv": range_margin(log_text, windows)}
+
+
+def level_figures(log_text, segments, share=0.25, floor=1e-3):
+    """Margin to the threshold and settle check of DET - REP at each segment's end.
+
+    Each 'segment_level START END FIRST SECOND THRESHOLD' line gives two
+    successive window means of DET - REP and THR - REP in the later window
+    (volts).  The margin is THRESHOLD - SECOND in a pass segment and SECOND -
+    THRESHOLD in a fail segment.  A level still moving by more than SHARE of
+    its margin (at least FLOOR) between the windows has not settled for its
+    reads and refuses the run.  Returns the smallest margin (mV) and the
+    largest difference over its tolerance.
+    """
+    levels = tagged_lines(log_text, "segment_level")
+    if len(levels) != len(segments):
+        raise MeasureError(f"{len(levels)} segment_level lines for {len(segments)} segments")
+    margin = math.inf
+    worst = 0.0
+    for words, (start, end, expect_fail) in zip(levels, segments):
+        if len(words) != 5:
+            raise MeasureError(f"garbled segment_level line: {words}")
+        level_start, level_end, first, second, threshold = (parse_number(word) for word in words)
+        if abs(level_start - start) > 1e-9 or abs(level_end - end) > 1e-9:
+            raise MeasureError(f"segment_level line does not match its segment: {words}")
+        difference = abs(second - first)
+        own_margin = second - threshold if expect_fail else threshold - second
+        tolerance = max(share * own_margin, floor)
+        print(f"settle {start * 1e6:.2f} to {end * 1e6:.2f} us: DET - REP {first * 1e3:.2f} then "
+              f"{second * 1e3:.2f} mV against {tolerance * 1e3:.2f} mV, THR - REP "
+              f"{threshold * 1e3:.2f} mV, margin {own_margin * 1e3:.2f} mV", file=sys.stderr)
+        if difference > tolerance:
+            raise MeasureError(f"DET - REP has not settled by {end * 1e6:.2f} us: "
+                               f"{difference * 1e3:.3f} mV between its last two windows")
+        margin = min(margin, own_margin)
+        worst = max(worst, difference / tolerance)
+    return {"margin_mv": margin * 1e3, "settle_ratio": worst}
+
+
 def chain_figures(log_text, settle=1.5e-6):
     segments, threshold = parse_segments(log_text)
     times, values = samples_from_log(log_text)
@@ -261,6 +371,8 @@ def chain_figures(log_text, settle=1.5e-6):
     if judged < 5 * len(segments):
         raise MeasureError(f"only {judged} reads judged in {len(segments)} segments")
     figures = {"wrong_reads": wrong, "judged_reads": judged}
+    figures.update(range_figures(log_text, times, values, threshold))
+    figures.update(level_figures(log_text, segments))
     # A first segment that ends on a wrong read was never ready, so ready_ns
     # is left out and the run says why.  No row is judged on this figure.
     try:

@@ -232,7 +232,11 @@ def test_samples_from_log_garbled_and_unordered():
 
 def chain_log(stray_read):
     """Pass then fail segments, with one stray fail read in the first."""
-    lines = ["threshold 0.9", "segment 0 2e-6 pass", "segment 2e-6 4e-6 fail"]
+    lines = ["threshold 0.9", "segment 0 2e-6 pass", "segment 2e-6 4e-6 fail",
+             "range_edge 2e-6 4e-6 fail",
+             "range_level 2e-6 4e-6 0.1200 0.1710 0.087",
+             "segment_level 0 2e-6 0.0101 0.0100 0.087",
+             "segment_level 2e-6 4e-6 0.1702 0.1700 0.087"]
     for k in range(80):
         time = k * 50e-9
         value = 1.8 if (time >= 2e-6 or k == stray_read) else 0.0
@@ -245,6 +249,11 @@ def test_chain_figures_end_to_end():
     assert figures["wrong_reads"] == 0
     assert figures["judged_reads"] == 20
     assert figures["ready_ns"] == pytest.approx(200.0)
+    assert figures["range_false_reads"] == 0
+    assert figures["range_recovery_ns"] == 0.0
+    assert figures["range_margin_mv"] == pytest.approx(33.0)
+    assert figures["margin_mv"] == pytest.approx(77.0)
+    assert figures["settle_ratio"] == pytest.approx(0.2 / 20.75)
 
 
 def test_chain_figures_leave_out_ready_when_never_settled(capsys):
@@ -252,6 +261,130 @@ def test_chain_figures_leave_out_ready_when_never_settled(capsys):
     assert "ready_ns" not in figures
     assert figures["wrong_reads"] == 1
     assert "ready_ns not printed" in capsys.readouterr().err
+
+
+def test_chain_figures_need_range_and_level_lines():
+    whole = chain_log(stray_read=3)
+    for tag in ("range_edge", "range_level", "segment_level"):
+        cut = "\n".join(line for line in whole.splitlines() if not line.startswith(tag))
+        with pytest.raises(measure.MeasureError):
+            measure.chain_figures(cut)
+
+
+# ==============================================================================
+# Range changes
+# ==============================================================================
+
+def clocked_reads(fail_times, end=4e-6, period=50e-9):
+    times = [k * period for k in range(round(end / period))]
+    values = [1.8 if any(abs(t - f) < 1e-12 for f in fail_times) else 0.0 for t in times]
+    return times, values
+
+
+def test_range_recovery_counts_false_reads_from_the_edge():
+    # fail reads at 0.9 us (before the edge), 1.2 and 1.45 us, and 3.1 us (after the window)
+    times, values = clocked_reads([0.9e-6, 1.2e-6, 1.45e-6, 3.1e-6])
+    count, recovery = measure.range_recovery(times, values, (1e-6, 3e-6, False), 0.9)
+    assert count == 2
+    assert recovery == pytest.approx(0.45e-6)
+    count, recovery = measure.range_recovery(times, values, (1e-6, 3e-6, True), 0.9)
+    assert count == 38
+    assert recovery == pytest.approx(1.95e-6)
+
+
+def test_range_recovery_is_zero_without_false_reads():
+    times, values = clocked_reads([])
+    assert measure.range_recovery(times, values, (1e-6, 3e-6, False), 0.9) == (0, 0.0)
+
+
+def test_range_figures_take_the_slowest_edge_in_both_orders():
+    times, values = clocked_reads([0.3e-6, 3.2e-6])
+    early = ("range_edge 0 2e-6 pass\n", "range_level 0 2e-6 0.01 0.05 0.087\n")
+    late = ("range_edge 2e-6 4e-6 pass\n", "range_level 2e-6 4e-6 0.01 0.07 0.087\n")
+    for first, second in ((early, late), (late, early)):
+        log = first[0] + second[0] + first[1] + second[1]
+        figures = measure.range_figures(log, times, values, 0.9)
+        assert figures["range_false_reads"] == 2
+        assert figures["range_recovery_ns"] == pytest.approx(1200.0)
+        assert figures["range_margin_mv"] == pytest.approx(17.0)
+
+
+def test_range_margin_by_expectation():
+    windows = [(0.0, 2e-6, False), (2e-6, 4e-6, True)]
+    # pass: 87 - 60 = 27 mV; fail: 100 - 87 = 13 mV
+    log = "range_level 0 2e-6 0.01 0.06 0.087\nrange_level 2e-6 4e-6 0.10 0.30 0.087\n"
+    assert measure.range_margin(log, windows) == pytest.approx(13.0)
+    swapped = [(start, end, not fail) for start, end, fail in windows]
+    # fail: 10 - 87 = -77 mV; pass: 87 - 300 = -213 mV
+    assert measure.range_margin(log, swapped) == pytest.approx(-213.0)
+
+
+def test_range_margin_refuses_missing_or_garbled_lines():
+    windows = [(0.0, 2e-6, False)]
+    with pytest.raises(measure.MeasureError):
+        measure.range_margin("", windows)
+    with pytest.raises(measure.MeasureError):
+        measure.range_margin("range_level 0 2e-6 0.01 0.087\n", windows)
+    with pytest.raises(measure.MeasureError):
+        measure.range_margin("range_level 1e-6 2e-6 0.01 0.06 0.087\n", windows)
+    with pytest.raises(measure.MeasureError):
+        measure.range_margin("range_level 0 2e-6 0.07 0.06 0.087\n", windows)
+    with pytest.raises(measure.MeasureError):
+        measure.range_margin("range_level 0 2e-6 0.01 inf 0.087\n", windows)
+
+
+def test_range_recovery_refuses_unclocked_windows():
+    times, values = clocked_reads([])
+    gapped = [(t, v) for t, v in zip(times, values) if not 1.5e-6 < t < 1.7e-6]
+    with pytest.raises(measure.MeasureError):
+        measure.range_recovery([t for t, _ in gapped], [v for _, v in gapped], (1e-6, 3e-6, False), 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.range_recovery(times, values, (1e-6, 5e-6, False), 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.range_recovery(times, values, (5e-6, 6e-6, False), 0.9)
+
+
+def test_range_edge_lines_garbled_or_missing():
+    with pytest.raises(measure.MeasureError):
+        measure.parse_range_windows("segment 0 1e-6 pass\n")
+    with pytest.raises(measure.MeasureError):
+        measure.parse_range_windows("range_edge 0 1e-6 maybe\n")
+    with pytest.raises(measure.MeasureError):
+        measure.parse_range_windows("range_edge 2e-6 1e-6 pass\n")
+    with pytest.raises(measure.MeasureError):
+        measure.parse_range_windows("range_edge 0 oops pass\n")
+    assert measure.parse_range_windows("range_edge 1e-6 2e-6 fail\n") == [(1e-6, 2e-6, True)]
+
+
+LEVEL_SEGMENTS = [(0.0, 2e-6, False), (2e-6, 4e-6, True)]
+
+
+def test_level_figures_margin_by_expectation_in_both_orders():
+    # pass: 87 - 45 = 42 mV, tolerance 10.5 mV; fail: 120.5 - 87 = 33.5 mV, tolerance 8.375 mV
+    lines = ["segment_level 0 2e-6 0.0452 0.0450 0.087", "segment_level 2e-6 4e-6 0.1180 0.1205 0.087"]
+    figures = measure.level_figures("\n".join(lines), LEVEL_SEGMENTS)
+    assert figures["margin_mv"] == pytest.approx(33.5)
+    assert figures["settle_ratio"] == pytest.approx(2.5 / 8.375)
+    figures = measure.level_figures("\n".join(reversed(lines)), list(reversed(LEVEL_SEGMENTS)))
+    assert figures["margin_mv"] == pytest.approx(33.5)
+    assert figures["settle_ratio"] == pytest.approx(2.5 / 8.375)
+
+
+def test_level_figures_refuse_unsettled_missing_or_garbled_lines():
+    good = "segment_level 0 2e-6 0.045 0.045 0.087\nsegment_level 2e-6 4e-6 0.12 0.12 0.087\n"
+    assert measure.level_figures(good.replace("0.12 0.12", "0.112 0.12"), LEVEL_SEGMENTS)["settle_ratio"] < 1
+    with pytest.raises(measure.MeasureError):
+        measure.level_figures(good.replace("0.12 0.12", "0.111 0.12"), LEVEL_SEGMENTS)
+    with pytest.raises(measure.MeasureError):
+        measure.level_figures(good.replace("0.045 0.045", "0.0455 0.0935"), LEVEL_SEGMENTS)
+    with pytest.raises(measure.MeasureError):
+        measure.level_figures(good.splitlines()[0], LEVEL_SEGMENTS)
+    with pytest.raises(measure.MeasureError):
+        measure.level_figures(good.replace("2e-6 4e-6", "3e-6 4e-6"), LEVEL_SEGMENTS)
+    with pytest.raises(measure.MeasureError):
+        measure.level_figures(good.replace("0.12 0.12 0.087", "0.12 0.087"), LEVEL_SEGMENTS)
+    with pytest.raises(measure.MeasureError):
+        measure.level_figures(good.replace("0.045 0.045", "0.045 nan"), LEVEL_SEGMENTS)
 
 
 # ==============================================================================
