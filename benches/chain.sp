@@ -48,9 +48,9 @@ Vhalf  half   0      {vdd/2}
 * edge to the end of its segment, so that every read after the edge is
 * seen, and through the last 0.75 us of every other segment.  Elsewhere the
 * gate holds CLK low, because those decisions are never judged and cost
-* 40 % of the run.  The first read after the gate opens repeats the last
-* decision before it closed, so each gate opens 0.25 us ahead of the judged
-* reads.  Each gate edge lies 10 ns into a low clock phase.
+* 40 % of the run.  The reads come right from the first decision after the
+* gate opens, so each gate opens 0.25 us ahead of the judged reads.  Each
+* gate edge lies 10 ns into a low clock phase.
 Vgate  gate   0      pwl(0 0 2.21u 0 2.211u 1 3.46u 1 3.461u 0 4.21u 0 4.211u 1 5.46u 1 5.461u 0
 +                        8.21u 0 8.211u 1 9.46u 1 9.461u 0 10.21u 0 10.211u 1 11.46u 1 11.461u 0)
 Bgate  clk    0      I = v(gate) * v(clk)
@@ -91,7 +91,8 @@ foreach figure gate_step_250_mv gate_step_20_mv
 end
 
 * gate A less gate B after the low-to-high edge
-* The peak includes the ripple left on the gates, about 2 mV at 20 mVpp.
+* The window opens on the edge, so the peak includes gate A's low-range
+* ripple until the switch closes, up to 9 mV at 20 mVpp.
 let gab_abs = abs(gab)
 let gab_peak = -99
 meas tran gab_peak max gab_abs from=10.2u to=11.2u
