@@ -335,3 +335,55 @@ detector law or the replica's match to the signal detector.
        res_high_po, which offsets the output pole near 100 MHz.
        flatness_low at ff_hot moved from -2.08 to -1.09 dB on the
        extracted core.
+
+5 Changes for mission mode
+--------------------------
+
+The plan trims the threshold once, at production test, and does not say how
+the trip moves when the stored code is loaded at another temperature and
+rail level.  With the blocks as planned the trip of the tt die moved from
+28.2 to 32.2 mVpp over -40 to 125 C and 1.62 to 1.98 V, and 22 reads at
+28 and 32 mVpp were wrong (mission bench, commit 4f36b2a).  The detector
+gain rose 14 to 22 % over the rail, about half of it from devices whose
+drains follow the rail (design note on rail tracking).  The following table
+lists the changes, with the bias and bench changes made at the same time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Block
+     - Plan
+     - Change and reason
+   * - bias_tree
+     - Sinks of 2 uA units mirrored from IBIAS.
+     - The two amplifier tail groups and the VR group each sit under an
+       lvt cascode (W=80, L=0.5) gated from IBIAS, so their drains no
+       longer follow the rail.  At L=2 alone the tails and VR rose 5 %
+       from 1.62 to 1.98 V.  The cascode needs no bias branch.
+   * - detector
+     - Rectifier pair and mirror sized for the law only.
+     - The rectifier pair, the VR diode and the PMOS mirror go to L=1 at
+       their old current densities, because the rectifier's drain and the
+       mirror's output drain follow the rail while their references do
+       not.  The rise of DET - REP over the rail fell from 14.3 to 7.1 %
+       at -40 C and from 21.9 to 12.3 % at 125 C (schematic, tt).
+   * - sense_core, gate bias generators
+     - Each generator a PMOS diode at its pair's density less a 0.3 V drop.
+     - VB2's diode at the stage-2 pair's density (1.04 uA/um) on 36 uA, so
+       its drop is 0.27 V.  The full 0.3 V cut the crossing slope at ss,
+       125 C, 1.62 V to 2.85.  VB1 and VPLATE diodes at 2.2 uA/um on 24
+       and 40 uA, which raises VB1 by 33 mV at ss_cold, so VB1's sinks stay
+       saturated in the trough of a 250 mVpp ripple on a 1.62 V rail
+       (design note on amplifier headroom, section 7).
+   * - benches
+     - Trim at production test only, range changes from low to high.
+     - A mission bench trims once at 27 C and 1.8 V and reads the stored
+       code, loaded with TRIM low, at -40 and 125 C and 1.62 and 1.98 V
+       (row mission_trim).  The chain reads at the default code 29 and
+       switches from high to low on a ripple peak at 250 and 20 mVpp and
+       from low to high at 20 mVpp (row range_recovery).  The power bench
+       reads the disabled state from the operating point with EN low and
+       counts FAIL reads there (row fail_disabled).  The trim and mission
+       runs start from the operating point with EN high, since start-up
+       has its own bench.
