@@ -54,7 +54,7 @@ Two commands do the work on a fresh machine of this kind (Debian with ngspice 45
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the trim search for co-simulation and the sense_core layout, and runs the transfer and trim benches at one corner (tt unless `CORNER=ss_cold` or `CORNER=ff_hot` is given): the slope, linearity, trim and detection rows. It prints a line as each bench starts and closes with the verdict of every row it ran. It takes about 12 minutes on one core. Magic's output goes to build/layout/magic.log and each bench's to build/typ/. |
+| `make typ` | builds the trim search for co-simulation and the sense_core layout, and runs the transfer and trim benches at one corner (tt unless `CORNER=ss_cold` or `CORNER=ff_hot` is given): the slope, linearity, trim and detection rows. It prints a line as each bench starts and closes with the verdict of every row it ran. It runs no mismatch samples (`--samples 0`), and took 10.7 CPU minutes and 11.9 minutes of wall time at tt at commit 4f36b2a. Magic's output goes to build/layout/magic.log and each bench's to build/typ/. |
 | `make check` | the test command: builds everything from source, runs the pytest cases, runs `signoff run` whole on signoff/gotripplecheck.toml and signoff/sense_core.toml, and prints signoff/pending |
 
 `.ci/run` installs what these need (make, patch and pip from apt, then pytest, numpy, scipy and matplotlib from pip), checks that the tools above are present, and runs `make check`. It passes with an empty HOME.

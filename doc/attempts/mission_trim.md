@@ -1,0 +1,19 @@
+# Attempts on the mission-mode trip
+
+The row mission_trim asks that the code trimmed at 27 C and 1.8 V reads right at 28 and 32 mVpp at -40 and 125 C and 1.62 and 1.98 V, on every die, and the aim is a trip within 1 mVpp of 30 mVpp (stretch row mission_trip_error). Every figure below comes from the mission bench (`signoff sim ... mission`, extracted sense_core, other blocks schematic), on the tt die in the sign-off configuration and on the ss and ff dies through the crossing configuration of `make crossings`.
+
+## Before any attempt
+
+Commit 4f36b2a, tt die, stored code 30: trips 31.60, 28.15, 32.16 and 27.67 mVpp at (-40 C, 1.62 V), (-40 C, 1.98 V), (125 C, 1.62 V) and (125 C, 1.98 V), with 6 and 16 wrong reads at 125 C. DET - REP at 30 mVpp rose 14 % (-40 C) and 22 % (125 C) from 1.62 to 1.98 V, and THR - REP fell 3.5 %.
+
+## Attempt 1: drains that follow the rail
+
+The tail and VR sinks were cascoded, and the rectifier pair, the VR diode and the detector mirror went to L=1 at their old densities (design note on rail tracking, section 3). The gate bias generators were resized at the same time for headroom (design note on amplifier headroom, section 7). Results at commit fae08c4:
+
+| Die | Code | -40 C, 1.62 V | -40 C, 1.98 V | 125 C, 1.62 V | 125 C, 1.98 V | Wrong reads | Largest error |
+|---|---|---|---|---|---|---|---|
+| tt | 29 | 30.87 | 28.81 | 31.78 | 28.82 | 0 | 1.78 mVpp |
+| ss | 32 | 31.05 | 28.71 | 33.60 | 29.28 | 16 | 3.60 mVpp |
+| ff | 26 | 30.79 | 28.91 | 31.32 | 28.88 | 0 | 1.32 mVpp |
+
+The tt and ff dies hold within 2 mVpp. The ss die trips at 33.6 mVpp at 125 C and 1.62 V, where DET - REP at 32 mVpp is 84.2 mV against 100.8 mV at 1.98 V: the amplifier pairs lose drain margin and gain there. What is left on every die is the output conductance of the amplifier pairs, which grows at 125 C, and the offset of the threshold buffer, which moves 2.6 to 2.9 mV over the rail (design note on rail tracking, sections 2 and 4).
