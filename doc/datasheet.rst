@@ -114,7 +114,12 @@ The top cell (cells/gotripplecheck.sp) has the following pins.
      - high during the search, raises the threshold by half a code
    * - FAIL
      - output
-     - high when the ripple is above the threshold; valid from 10 ns after a rising CLK edge to the next rising edge
+     - high when the ripple is above the threshold; valid from 10 ns after a rising CLK edge to the next rising edge; held low while EN is low
+
+FAIL is held low while EN is low, and a low FAIL reads as pass.  The host
+must therefore qualify FAIL with EN.  The power bench reads FAIL before
+each of 20 rising CLK edges with EN low and 30 mVpp on the rail, at every
+corner (row fail_disabled).
 
 The trim search has the following ports.
 

@@ -17,3 +17,15 @@ The tail and VR sinks were cascoded, and the rectifier pair, the VR diode and th
 | ff | 26 | 30.79 | 28.91 | 31.32 | 28.88 | 0 | 1.32 mVpp |
 
 The tt and ff dies hold within 2 mVpp. The ss die trips at 33.6 mVpp at 125 C and 1.62 V, where DET - REP at 32 mVpp is 84.2 mV against 100.8 mV at 1.98 V: the amplifier pairs lose drain margin and gain there. What is left on every die is the output conductance of the amplifier pairs, which grows at 125 C, and the offset of the threshold buffer, which moves 2.6 to 2.9 mV over the rail (design note on rail tracking, sections 2 and 4).
+
+## Attempt 2: a threshold buffer whose offset does not follow the rail
+
+The buffer's input pair was changed to a pfet_01v8_lvt pair on an nfet_01v8 mirror, so that both of its drains sit at an nfet gate level, within 25 mV of each other. FOOT - REP then moved 0.3 to 0.4 mV over the rail instead of 2.6 to 2.9 mV (whole-chip operating point at code 29, tt, schematic buffer, run on a copy of commit 3d38f41). With matched input devices the tt die got worse (largest error 2.03 mVpp), because the old offset's temperature drift had been offsetting part of the detector's. With the REP-side device made 80 um against 64 um, which sets FOOT about 10 mV below REP and lets that offset grow by 3.5 mV from -40 to 125 C, the mission bench gave the results below (run on that copy).
+
+| Die | Code | -40 C, 1.62 V | -40 C, 1.98 V | 125 C, 1.62 V | 125 C, 1.98 V | Wrong reads | Largest error |
+|---|---|---|---|---|---|---|---|
+| tt | 31 | 30.85 | 29.32 | 31.73 | 29.18 | 0 | 1.73 mVpp |
+| ss | 34 | 30.89 | 29.04 | 33.59 | 29.38 | 16 | 3.59 mVpp |
+| ff | 27 | 30.17 | 28.92 | 31.05 | 29.09 | 0 | 1.08 mVpp |
+
+The change was not adopted. It gains 0.14 mVpp on the tt die and nothing on the ss die, where the miss is the detector's gain, and it costs 11 to 21 % more rail ripple on THR - REP (threshold_ripple bench, 0.026 against 0.022 V/V at tt), because FOOT's ripple now adds to the code drivers' instead of partly cancelling it. The deliberate input mismatch would also tie the trip's temperature drift to a sized offset that process moves. The term left on every die is the rise of DET - REP with the rail through the amplifier pairs.
