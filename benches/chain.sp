@@ -15,13 +15,19 @@ chain: whole circuit from enable, both ranges and range changes, reads at code 2
 *   5       8.2       10.2        low    20       pass
 *   6      10.2       12.181818   high   20       pass
 *   7      12.181818  14.2        low    20       pass
+*   8      14.2       15.7        low    250      (overload, not read)
+*   9      15.7       17.9        low    28       pass (recovery)
 * Segment 3 changes range and ripple together, because both sides of that
 * edge read fail and a separate step would cost one more segment.  Segment 5
 * reads the recovery from the overload at 20 mVpp, nearer the threshold than
 * zero ripple.  The two high-to-low edges lie on positive ripple peaks,
 * (k + 0.25) / f for k = 128 and 251, where the Catt plate is left holding
-* the largest share of the ripple when the range switch opens.
-Vamp   amp    0      pwl(0 0 2.2u 0 2.201u 0.05 4.2u 0.05 4.201u 0.25 8.2u 0.25 8.201u 0.02)
+* the largest share of the ripple when the range switch opens.  Segment 9
+* reads the recovery from a second overload at 28 mVpp, the highest level
+* that must read pass, on every clock from the overload's end.  Its reads
+* give overload_recovery_ns and are not part of wrong_reads.
+Vamp   amp    0      pwl(0 0 2.2u 0 2.201u 0.05 4.2u 0.05 4.201u 0.25 8.2u 0.25 8.201u 0.02
++                        14.2u 0.02 14.201u 0.25 15.7u 0.25 15.701u 0.028)
 Vfreq  freq   0      20.625e6
 
 * ==============================================================================
@@ -45,14 +51,16 @@ Vhalf  half   0      {vdd/2}
 * Clock gate
 * ==============================================================================
 * CLK runs through the first segment, for ready_ns, from each high-to-low
-* edge to the end of its segment, so that every read after the edge is
-* seen, and through the last 0.75 us of every other segment.  Elsewhere the
+* edge and from the second overload's end to the end of its segment, so
+* that every read after the edge is seen, and through the last 0.75 us of
+* every other segment.  Elsewhere the
 * gate holds CLK low, because those decisions are never judged and cost
 * 40 % of the run.  The reads come right from the first decision after the
 * gate opens, so each gate opens 0.25 us ahead of the judged reads.  Each
 * gate edge lies 10 ns into a low clock phase.
 Vgate  gate   0      pwl(0 0 2.21u 0 2.211u 1 3.46u 1 3.461u 0 4.21u 0 4.211u 1 5.46u 1 5.461u 0
-+                        8.21u 0 8.211u 1 9.46u 1 9.461u 0 10.21u 0 10.211u 1 11.46u 1 11.461u 0)
++                        8.21u 0 8.211u 1 9.46u 1 9.461u 0 10.21u 0 10.211u 1 11.46u 1 11.461u 0
++                        14.21u 0 14.211u 1 15.71u 1 15.711u 0)
 Bgate  clk    0      I = v(gate) * v(clk)
 
 * Trapezoidal integration gives false alternating decisions in long
@@ -63,7 +71,7 @@ Bgate  clk    0      I = v(gate) * v(clk)
 .control
 set num_threads=1
 save fail half gate xdut.xcore.ga xdut.xcore.gb xdut.det xdut.rep xdut.thr
-tran 50n 14.2u 0 2n
+tran 50n 17.9u 0 2n
 
 * gate step at each high-to-low edge
 * Each mean spans one ripple period, so the ripple on gate A drops out and
@@ -162,6 +170,7 @@ echo "segment 10.2e-6 12.181818e-6 pass"
 echo "segment 12.181818e-6 14.2e-6 pass"
 echo "range_edge 6.218182e-6 8.2e-6 fail"
 echo "range_edge 12.181818e-6 14.2e-6 pass"
+echo "recovery_edge 15.7e-6 17.9e-6 pass"
 linearize fail gate
 let k = 0
 while k < length(fail)

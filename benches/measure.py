@@ -328,6 +328,33 @@ def range_figures(log_text, times, values, threshold):
             "range_margin_mv": range_margin(log_text, windows)}
 
 
+def overload_figures(log_text, times, values, threshold):
+    """False reads and recovery time (ns) after the low-range overload ends.
+
+    One 'recovery_edge START END pass' line opens the window on the end of
+    the overload.  A window whose last read is still wrong has not
+    recovered, so overload_recovery_ns is left out and the run says why.
+    """
+    found = tagged_lines(log_text, "recovery_edge")
+    if len(found) != 1 or len(found[0]) != 3 or found[0][2] not in ("pass", "fail"):
+        raise MeasureError("expected one recovery_edge line: START END pass|fail")
+    start, end = parse_number(found[0][0]), parse_number(found[0][1])
+    if end <= start:
+        raise MeasureError("recovery window ends before it starts")
+    window = (start, end, found[0][2] == "fail")
+    count, recovery = range_recovery(times, values, window, threshold)
+    figures = {"overload_false_reads": count}
+    last = [value for time, value in zip(times, values) if start <= time < end][-1]
+    if (last > threshold) != window[2]:
+        print(f"measure.py chain: overload_recovery_ns not printed, the last read before "
+              f"{end * 1e6:.2f} us is still wrong", file=sys.stderr)
+    else:
+        figures["overload_recovery_ns"] = recovery * 1e9
+    print(f"overload ends at {start * 1e6:.2f} us: {count} false reads, last "
+          f"{recovery * 1e9:.0f} ns after it", file=sys.stderr)
+    return figures
+
+
 def level_figures(log_text, segments, share=0.25, floor=1e-3):
     """Margin to the threshold and settle check of DET - REP at each segment's end.
 
@@ -372,6 +399,7 @@ def chain_figures(log_text, settle=1.5e-6):
         raise MeasureError(f"only {judged} reads judged in {len(segments)} segments")
     figures = {"wrong_reads": wrong, "judged_reads": judged}
     figures.update(range_figures(log_text, times, values, threshold))
+    figures.update(overload_figures(log_text, times, values, threshold))
     figures.update(level_figures(log_text, segments))
     # A first segment that ends on a wrong read was never ready, so ready_ns
     # is left out and the run says why.  No row is judged on this figure.

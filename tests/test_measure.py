@@ -234,6 +234,7 @@ def chain_log(stray_read):
     """Pass then fail segments, with one stray fail read in the first."""
     lines = ["threshold 0.9", "segment 0 2e-6 pass", "segment 2e-6 4e-6 fail",
              "range_edge 2e-6 4e-6 fail",
+             "recovery_edge 2e-6 4e-6 fail",
              "range_level 2e-6 4e-6 0.1200 0.1710 0.087",
              "segment_level 0 2e-6 0.0101 0.0100 0.087",
              "segment_level 2e-6 4e-6 0.1702 0.1700 0.087"]
@@ -265,10 +266,37 @@ def test_chain_figures_leave_out_ready_when_never_settled(capsys):
 
 def test_chain_figures_need_range_and_level_lines():
     whole = chain_log(stray_read=3)
-    for tag in ("range_edge", "range_level", "segment_level"):
+    for tag in ("range_edge", "recovery_edge", "range_level", "segment_level"):
         cut = "\n".join(line for line in whole.splitlines() if not line.startswith(tag))
         with pytest.raises(measure.MeasureError):
             measure.chain_figures(cut)
+
+
+# ==============================================================================
+# Overload recovery
+# ==============================================================================
+
+def test_overload_recovery_known_answer():
+    # false fail reads at 1.2 and 1.45 us after an overload that ends at 1 us
+    times, values = clocked_reads([0.9e-6, 1.2e-6, 1.45e-6])
+    figures = measure.overload_figures("recovery_edge 1e-6 3e-6 pass\n", times, values, 0.9)
+    assert figures == {"overload_false_reads": 2, "overload_recovery_ns": pytest.approx(450.0)}
+
+
+def test_overload_recovery_left_out_when_never_recovered(capsys):
+    times, values = clocked_reads([1.2e-6, 2.95e-6])
+    figures = measure.overload_figures("recovery_edge 1e-6 3e-6 pass\n", times, values, 0.9)
+    assert "overload_recovery_ns" not in figures
+    assert figures["overload_false_reads"] == 2
+    assert "still wrong" in capsys.readouterr().err
+
+
+def test_overload_recovery_refuses_missing_or_garbled_lines():
+    times, values = clocked_reads([])
+    for text in ("", "recovery_edge 1e-6 3e-6\n", "recovery_edge 3e-6 1e-6 pass\n",
+                 "recovery_edge 1e-6 3e-6 pass\nrecovery_edge 1e-6 3e-6 pass\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.overload_figures(text, times, values, 0.9)
 
 
 # ==============================================================================
