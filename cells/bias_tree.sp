@@ -14,7 +14,8 @@ XENN  enb    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1
 XOFF  ibias  enb    vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * IBIAS start kick
-* The IBIAS node carries 73 unit gates and is charged by the 10 uA
+* The IBIAS node carries 73 unit gates and three cascode gates of about
+* five units each, and is charged by the 10 uA
 * bench current alone, so the DAC reference started late and THR - REP
 * stayed below zero until 1.5 us after EN at ss_cold.  EN couples about
 * 2.9 pC into the node as it rises, which brings the sinks up at once, and
@@ -51,8 +52,8 @@ XB5   ib2_sink ibias  vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 a
 * The gate on IBIAS costs no current.  The lvt device at 0.125 uA/um holds
 * each sink 0.15 V (ss_cold) to 0.2 V (ff_hot) above VSS and leaves the
 * drain node 0.24 V of margin at ss_cold on 1.62 V.  The sinks now sit
-* below the diode's drain level, so each group carries about 5 % less
-* than 10 uA.
+* below the diode's drain level, so each group carries 6 to 8 % less
+* than 10 uA (ss, 1.84 uA a unit at -40 C and 1.88 uA at 125 C).
 XCA   ib1    ibias  ib1_sink  vss   sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 XCB   ib2    ibias  ib2_sink  vss   sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160 ps=160
 XCVR  ibvr   ibias  ibvr_sink vss  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=160 ps=160
