@@ -590,3 +590,166 @@ onwards.  The following table gives them.
        line a buffer or a replica precharge, and the largest IBIAS source
        capacitance must be stated and benched.
      - Open, on the pending list (ibias_source_capacitance).
+
+5 Findings of the review of milestone 4
+---------------------------------------
+
+The landed main of milestone 4 was reviewed again, and the findings carry
+the ids R4-1 onwards.  R4-1 to R4-8 concern mission mode, range changes,
+start-up, bias and the records.  R4-9 belongs to the model's tests and
+R4-10 to R4-14 to the layout of sense_core, and they stay open on the
+pending list.  The following table gives each finding of the first group,
+its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The code trimmed at 27 C and 1.8 V did not hold the trip over the
+       rail: 31.60 and 28.15 mVpp at -40 C and 1.62 and 1.98 V, 32.16
+       and 27.67 mVpp at 125 C, with 22 wrong reads at tt (mission
+       bench, commit 4f36b2a).
+     - serious
+     - A mission bench that trims once and reads the stored code at the
+       four points.  The tail and VR sinks cascoded, and the rectifier
+       and detector mirror at L=1 (changes to the plan, section 5).  A
+       rail-independent threshold buffer was tried and not adopted
+       (attempts on the mission-mode trip, attempt 2).
+     - mission_trim at tt in CI, met with no wrong read.  The ss die
+       misses at 125 C and 1.62 V and the 1 mVpp aim is missed (pending:
+       mission_slow_die, mission_trip_aim).
+   * - R4-2
+     - No bench switched from the high to the low range with ripple
+       present.
+     - serious
+     - The chain reads at code 29 and switches from high to low on a
+       ripple peak at 250 and 20 mVpp, and from low to high at 20 mVpp.
+       Gate A steps by -86.7 and -6.9 mV at tt, against -94.4 and
+       -7.55 mV worked from the netlist.
+     - range_recovery at every corner: no false read after either edge
+       (range_false_reads 0).
+   * - R4-3
+     - start_up_gates did not watch the Catt plates, and the plates were
+       slow to settle.
+     - serious
+     - The plates have their own generator, held off until its sink
+       conducts, and start_up_gates watches the plates and the stage-2
+       gates (section 4, W1).
+     - start_up_gates at every corner.
+   * - R4-4
+     - The VB2 diode was not at its pair's density, and VB1's sinks left
+       saturation in a 250 mVpp trough on a 1.62 V rail.
+     - serious
+     - VB2's diode at the stage-2 pair's density on 36 uA (a 0.27 V drop,
+       because 0.3 V cut the crossing slope at ss, 125 C, 1.62 V to
+       2.85).  VB1 and VPLATE diodes at 2.2 uA/um, which raises VB1 by
+       33 mV at ss_cold, so its sinks keep 31 mV over VDSAT in the trough
+       at 5 MHz (design note on amplifier headroom, section 7).
+     - crossing_slope at ss, 125 C, 1.62 V, and the chain at ss, 125 C,
+       1.62 V in the crossing record.
+   * - R4-5
+     - The model records, the mismatch record and the datasheet's
+       untrimmed error came from an older core.
+     - minor
+     - make mismatch and make model-records run again on the final
+       circuit, and the datasheet states the untrimmed spread and each
+       sample's trimmed trip.
+     - The mismatch and model records named in the datasheet.
+   * - R4-6
+     - Power was stated at tt with EN high only, the supply budget in the
+       documents was wrong, and FAIL's state while EN is low was not
+       stated.
+     - minor
+     - The power bench reads the disabled power from the operating point
+       with EN low and counts FAIL reads there, then the enabled power.
+       The datasheet gives both at every corner, and states that FAIL is
+       held low while EN is low.
+     - power at tt and fail_disabled at every corner.  V6's supply
+       budget is corrected below.
+   * - R4-7
+     - make typ ran the six mismatch samples of trim_mismatch.
+     - minor
+     - make typ passes ``--samples 0``.
+     - make typ: 10.7 CPU minutes at tt (commit 4f36b2a), stated in the
+       README.
+   * - R4-8
+     - The pending list missed open items, and the review table carried
+       stale figures.
+     - minor
+     - The pending list rewritten from the records, with V5 closed by
+       R4-4, and the stale figures of R10, M2-4, M2-5, V5 and V6
+       brought up to the final run.
+     - Reading signoff/pending against the records.
+
+6 Findings of the review of the mission-mode changes
+----------------------------------------------------
+
+The changes of section 5 of "Changes to the plan" were reviewed by one
+reviewer who read only the specification, the plan and the change.  The
+findings carry the ids Y1 onwards.  The following table gives each
+finding, its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The ss die misses in mission mode: trimmed at 27 C and 1.8 V, it
+       trips above 32 mVpp at 125 C and 1.62 V, and CI runs the mission
+       row on the tt die only.
+     - serious
+     - Not mended.  The detector gain still rises with the rail through
+       the amplifier pairs, most at 125 C on the ss die.  The ss and ff
+       dies are run by make crossings, because three mission runs would
+       take CI past its budget.
+     - The crossing record, and the pending list (mission_slow_die).
+   * - Y2
+     - After a low-range overload the chain read at 20 mVpp, well below
+       the threshold, so a slow recovery was hidden.  At 28 mVpp the
+       reads were false for up to 1.95 us.
+     - serious
+     - The chain reads a second overload's recovery at 28 mVpp on every
+       clock (overload_recovery).  The recovery itself is not yet
+       shortened.
+     - overload_recovery at every corner, 1600 ns at tt, on the pending
+       list.
+   * - Y3
+     - The cascoded sinks carry 6 to 8 % less than the IBIAS diode's
+       units, and the shortfall moves 2 % over temperature against the
+       uncascoded branches.
+     - minor
+     - Not mended.  A cascode on the diode would move the other
+       branches instead.  The comment states the shortfall.
+     - The mission bench, which reads the trip over temperature.
+   * - Y4
+     - The disabled power is read from the operating point, not after EN
+       falls, and fail_disabled holds by construction of the output
+       NAND.  A second enable after an enabled period is not read.
+     - minor
+     - Not mended.  The slow fall after EN falls is stated in the design
+       note on amplifier headroom (section 7.2).
+     - power and fail_disabled.
+   * - Y5
+     - The trim and mission benches start from the settled bias, so no
+       bench runs EN, start and the search in sequence.
+     - minor
+     - The trim procedure states the wait from EN to start (section 6 of
+       the datasheet, step 1, from row start_up).
+     - start_up at every corner.
+   * - Y6
+     - The IBIAS kick comment counted 73 unit gates, without the three
+       cascodes.
+     - minor
+     - Comment corrected.
+     - Reading bias_tree.
