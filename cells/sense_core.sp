@@ -31,9 +31,10 @@ XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ==============================================================================
 * Each is a PMOS diode less a resistor drop, so the tail keeps its headroom
 * at every corner.  VB2's diode runs at its pair's density (1.04 uA/um) and
-* its 36 uA drops 0.27 V across resistors sized for 40 uA and 0.3 V.  The
-* stage-2 pair has the least drain margin at ss, 125 C, 1.62 V, and a full
-* 0.3 V there cut the low-range slope by 12 %.  VB1's diode runs at
+* its 36 uA drops about 0.19 V across two 10 um bars.  The stage-2 pair has
+* the least drain margin at ss, 125 C, 1.62 V, where its output conductance
+* set the trimmed trip, so VB2 gives the pair what the stage-2 tail can
+* spare.  The tail keeps about 65 mV over its VDSAT there.  VB1's diode runs at
 * 2.2 uA/um against its pair's 1 uA/um, and its 24 uA drops 0.24 V across
 * resistors sized for 30 uA and 0.3 V.  The density step adds more to VSG
 * when hot, where the tail's VDSAT is larger, so the tail keeps its margin
@@ -57,8 +58,8 @@ XMV1D vb1   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29
 XCV1  vb1   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMV2S s2    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
 XMV2  x2    x2    s2    vdd   sky130_fd_pr__pfet_01v8 w=34.56 l=0.35 nf=8 ad=10 as=10 pd=71.5 ps=71.5
-XRV2A x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
-XRV2B x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
+XRV2A x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=10
+XRV2B x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=10
 XMV2D vb2   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XCV2  vb2   vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

@@ -48,7 +48,8 @@ set bar_size {
     rgate     10                 2     {amplifier_stage_bled RGA RGB, 20 um}
     rcoup2    15.02              10    {amplifier R2A R2B, 150.2 um}
     rfilt     10.525             8     {detector R2, 84.2 um}
-    rvb       7.35               2     {sense_core RV1A RV2A RV2B RVPA RVPB, 14.7 um}
+    rvb       7.35               2     {sense_core RV1A RVPA RVPB, 14.7 um}
+    rvb2      5                  2     {sense_core RV2A RV2B, 10 um}
     rvbt      15.65              2     {sense_core RV1B RVPC, 31.3 um}
 }
 
@@ -201,10 +202,10 @@ set row_stage2_tail [concat \
 # rectifier coupling re-bias with VB2's drop at both ends, then the rectifier
 # with the VR diode units at both ends
 set row_rectifier_resistors {
-    {rvb    x2     vb2}
+    {rvb2   x2     vb2}
     {rcoup2 ra     vr}
     {rcoup2 vr     rb}
-    {rvb    vb2    x2}
+    {rvb2   vb2    x2}
 }
 
 set row_rectifier {
