@@ -141,7 +141,7 @@ The stage-1 tail's BSIM VDSAT is 0.136 V at ss_cold and 0.178 V at ff, 125 C (sc
 
 ### 7.1 VB2 at its pair's density cut the slope at ss, 125 C, 1.62 V
 
-With the VB2 diode at the pair's density and the full 0.3 V drop, VB2 fell by 18 mV at ss_cold and 31 mV at ss, 125 C, and the stage-2 pair lost that much drain margin where it has least. crossing_slope at ss, 125 C, 1.62 V read 2.85 (extracted, limit 3.0), and a schematic run put the whole loss on VB2 (3.88 before, 3.40 with the VB2 change alone, 3.42 with both changes). Fix: VB2 runs at 36 uA through the same resistors, so its drop is 0.27 V. The slope there is now 3.44 extracted and 3.97 on the schematic.
+With the VB2 diode at the pair's density and the full 0.3 V drop, VB2 fell by 18 mV at ss_cold and 31 mV at ss, 125 C, and the stage-2 pair lost that much drain margin where it has least. crossing_slope at ss, 125 C, 1.62 V read 2.85 (extracted, limit 3.0), and a schematic run put the whole loss on VB2 (3.88 before, 3.40 with the VB2 change alone, 3.42 with both changes). Fix: VB2 runs at 36 uA through the same resistors, so its drop is 0.27 V. The slope there is now 3.44 extracted and 3.97 on the schematic. The drop was later lowered to about 0.19 V for the trimmed trip on the slow die (Rail tracking of the trimmed trip, section 6).
 
 ### 7.2 Disabled power falls slowly
 

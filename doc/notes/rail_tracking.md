@@ -89,3 +89,84 @@ The locked rows were run on the extracted core after the change. The following t
 The threshold buffer offset (FOOT - REP) moves from -2.5 to -5.4 mV at -40 C and from -5.8 to -8.4 mV at 125 C over the rail, and it is the whole rail dependence of THR - REP (THR - FOOT moves by 0.13 mV). The drain of the diode-side input device follows the rail (0.69 to 1.03 V) while the output side stays at the sink's gate level (0.40 V). Lengthening the pair to L=8 moved nothing, and the mirror at L=8 took 0.8 mV off but put a pole near 2 MHz on the mirror node. A fix must hold the two drains of the pair at one level, for instance with an output stage that returns the OTA output to a PMOS gate level.
 
 The output conductance of the two PMOS pairs needs a cascode whose gate follows the tail, because the pair source follows the rail and the load holds the drain. That is the largest term left at 125 C.
+
+## 6 Stage-2 headroom on the slow die
+
+On the ss die the stored code read 16 wrong reads at 125 C and 1.62 V, where the trip stood at 33.60 mVpp (mission bench on the crossings configuration, `--corner ss_cold`, commit 8e2213b, extracted core). The detector output there fell 15 % below its level at 1.8 V, while from 1.8 to 1.98 V it rose by only 2 %, so the loss is a headroom edge at the low rail and not a slope over the whole range.
+
+### 6.1 Split
+
+The following table gives the swing of each stage at 30 mVpp on the ss die at 125 C, from short probe decks made from the run folders of `signoff sim signoff/gotripplecheck.toml crossing --corner ss_cold --at temp=125 --at vdd=1.62,1.98 --schematic` (EN held at VDIG, ripple read over 5.2 to 6.0 us), commit 8e2213b, schematic.
+
+| Node | 1.62 V | 1.98 V | Rise |
+|---|---|---|---|
+| Gate A - gate B (mVpp) | 27.9 | 28.0 | 0.2 % |
+| Stage-1 output (mVpp) | 167.0 | 172.8 | 3.5 % |
+| Stage-2 gates (mVpp) | 157.3 | 163.3 | 3.8 % |
+| Stage-2 output (mVpp) | 476.8 | 522.9 | 9.7 % |
+| Rectifier gates (mVpp) | 454.7 | 498.7 | 9.7 % |
+| DET - REP (mV) | 87.0 | 102.4 | 17.7 % |
+
+The stage-2 gain rises 5.7 % over the rail and the stage-1 gain 3.2 %. The quiescent operating points of the same runs are given in the next table (BSIM VDSAT, gm and gds).
+
+| Device | Quantity | 1.62 V | 1.98 V |
+|---|---|---|---|
+| Stage-1 pair XMA | VDS, VDSAT (V) | 0.413, 0.131 | 0.760, 0.128 |
+| | gm, gds (uS) | 1124, 23.7 | 1110, 17.4 |
+| Stage-1 tail XMT | VDS, VDSAT (V) | 0.339, 0.181 | 0.357, 0.179 |
+| Stage-1 load XLA | VGS (V), gm (uS) | 0.866, 152 | 0.860, 150 |
+| Stage-2 pair XMA | VDS, VDSAT (V) | 0.286, 0.134 | 0.634, 0.130 |
+| | gm, gds (uS) | 728, 20.3 | 723, 12.4 |
+| | VDS at the 30 mVpp peak (V) | 0.171 | 0.506 |
+| Stage-2 tail XMT | VDS, VDSAT (V) | 0.316, 0.180 | 0.336, 0.178 |
+| Stage-2 load XLA | VGS, VDSAT (V) | 1.014, 0.454 | 1.007, 0.449 |
+| | gm (uS) | 199 | 197 |
+
+The stage-2 load carries 64 uA at 26 uA/um, so it needs 1.01 V of VGS, and the tail takes the VB2 drop plus about 50 mV. What is left for the stage-2 pair at 1.62 V is 0.29 V, and on the upper peak of a 30 mVpp swing only 0.17 V, where its gds is still falling steeply with VDS although BSIM reports it saturated. The stage-1 pair keeps 0.28 V of margin, and its rise is plain output conductance.
+
+### 6.2 Mend
+
+The VB2 resistors go from 14.7 to 10 um bars, which lowers the drop at 36 uA from 0.27 to about 0.19 V and hands about 80 mV from the stage-2 tail to the stage-2 pair. The tail then keeps about 65 mV over its VDSAT at ss, 125 C, 1.62 V (extracted). Lower-density stage-2 loads were weighed first and gain little, because the load overdrive is fixed by the stage gain and the pair's gm/ID. With the stage-2 loads at W=3.0 and the gain returned by the stage-1 loads at W=2.0, the load VGS fell by 58 mV only, and DET - REP at 125 C, 1.62 V against its 27 C, 1.8 V level rose from 0.861 to 0.891, against 0.901 for a 12 um VB2 bar alone (probe decks as in section 6.1, schematic). The drawing changes only the two VB2 bars of the rectifier resistor row (key rvb2 in the sense_core script). The core passes LVS and DRC (`signoff run signoff/sense_core.toml --only lvs`, then `--only drc`, commit 44c1c16).
+
+The following table gives DET - REP at 30 mVpp on the ss die (`signoff sim signoff/gotripplecheck.toml crossing --corner ss_cold --at temp=-40,27,125 --at vdd=1.62,1.8`, extracted core). The first column is commit 8e2213b, the second a 12 um bar on the same tree, the third commit 44c1c16.
+
+| Point | 14.7 um (mV) | 12 um (mV) | 10 um (mV) |
+|---|---|---|---|
+| -40 C, 1.62 V | 89.92 | 89.98 | 89.87 |
+| -40 C, 1.8 V | 94.37 | 94.15 | 93.87 |
+| 27 C, 1.62 V | 85.20 | 85.72 | 85.77 |
+| 27 C, 1.8 V | 90.99 | 90.87 | 90.63 |
+| 125 C, 1.62 V | 75.29 | 79.85 | 80.93 |
+| 125 C, 1.8 V | 88.41 | 88.71 | 88.63 |
+
+### 6.3 Results
+
+The following table gives the trips of the stored code on the ss die (`signoff sim build/crossings/crossings.toml mission --corner ss_cold`, extracted core).
+
+| Point | Trip, 8e2213b (mVpp) | Trip, 44c1c16 (mVpp) | DET - REP at 32 mVpp, 44c1c16 (mV) |
+|---|---|---|---|
+| -40 C, 1.62 V | 31.05 | 31.06 | 99.0 |
+| -40 C, 1.98 V | 28.71 | 28.86 | 106.2 |
+| 125 C, 1.62 V | 33.60 | 31.93 | 90.8 |
+| 125 C, 1.98 V | 29.28 | 29.38 | 100.3 |
+| Wrong reads | 16 | 0 | |
+
+The trip now holds within 2 mVpp at every point on the ss die, but at 125 C and 1.62 V only by 0.07 mVpp. What is left there is the output conductance of both pairs. At ss, 125 C on the extracted core the stage-1 swing still falls 2.7 % and the stage-2 gain 1.9 % from 1.8 to 1.62 V, and the detector roughly doubles that in DET - REP. A cascode on each pair removes it, but it must fit in the headroom of section 6.1, and the stage-2 tail has no more to give.
+
+On the tt die the trips are 30.96, 28.98, 31.51 and 28.97 mVpp at the four points, against 30.87, 28.81, 31.78 and 28.82 before, with no wrong read (`signoff sim signoff/gotripplecheck.toml mission --corner tt`, commit 44c1c16, extracted core).
+
+The locked rows after the change are given in the following table (`signoff sim signoff/gotripplecheck.toml BENCH --corner CORNER`, commit 44c1c16, extracted sense_core). The before column is the same run at commit 8e2213b.
+
+| Row | Corner | Before | After |
+|---|---|---|---|
+| slope_low, slope_high | tt | 4.081, 0.871 mV/mVpp | 4.053, 0.859 mV/mVpp |
+| linearity_low, linearity_high | tt | 3.73, 3.43 % FS | 3.73, 3.32 % FS |
+| slope_low, slope_high | ff_hot | 3.930, 0.861 mV/mVpp | 3.886, 0.847 mV/mVpp |
+| flatness_low, flatness_high | tt | -0.39, +0.56 dB | -0.38, +0.58 dB |
+| flatness_low, flatness_high | ff_hot | -1.11, +0.35 dB | -1.10, +0.39 dB |
+| bandwidth_100 (stretch) | tt, ff_hot | -2.98, -5.59 dB | -2.99, -5.63 dB |
+| start_up, start_up_gates | tt | | 0.31 %, 1.26 mV |
+| start_up, start_up_gates | ff_hot | | 0.42 %, 1.18 mV |
+| crossing_slope, four points | ss_cold | 3.66 at 125 C, 1.62 V | 4.14 to 4.72 mV/mVpp |
+| crossing_slope, four points | ff_hot | | 3.41 to 3.85 mV/mVpp |
+| power | tt | 1.022 mW (commit fae08c4) | 1.017 mW |
