@@ -29,3 +29,14 @@ The buffer's input pair was changed to a pfet_01v8_lvt pair on an nfet_01v8 mirr
 | ff | 27 | 30.17 | 28.92 | 31.05 | 29.09 | 0 | 1.08 mVpp |
 
 The change was not adopted. It gains 0.14 mVpp on the tt die and nothing on the ss die, where the miss is the detector's gain, and it costs 11 to 21 % more rail ripple on THR - REP (threshold_ripple bench, 0.026 against 0.022 V/V at tt), because FOOT's ripple now adds to the code drivers' instead of partly cancelling it. The deliberate input mismatch would also tie the trip's temperature drift to a sized offset that process moves. The term left on every die is the rise of DET - REP with the rail through the amplifier pairs.
+
+## Attempt 3: the stage-2 pair's drain margin on the slow die
+
+On the ss die at 125 C almost all the loss of DET - REP lies between 1.8 and 1.62 V (75.3, 88.4 and 90.6 mV at 1.62, 1.8 and 1.98 V, extracted core), where the stage-2 pair comes within 0.17 V of its drain at the ripple's peak (design note on rail tracking, section 6). Stage-2 loads at a lower density gained little, because for a fixed stage gain the load's overdrive is set by the pair's gm/ID. VB2's drop was lowered from 0.27 to about 0.19 V (two 10 um bars), which gives the pair that margin and leaves the stage-2 tail about 65 mV above its VDSAT there. Results at commit 44c1c16 (mission bench, extracted core):
+
+| Die | -40 C, 1.62 V | -40 C, 1.98 V | 125 C, 1.62 V | 125 C, 1.98 V | Wrong reads | Largest error |
+|---|---|---|---|---|---|---|
+| tt | 30.96 | 28.98 | 31.51 | 28.97 | 0 | 1.51 mVpp |
+| ss | 31.06 | 28.86 | 31.93 | 29.38 | 0 | 1.93 mVpp |
+
+Every die now holds the trip within 2 mVpp, the ss die by 0.07 mVpp at 125 C and 1.62 V, and none within the aimed 1 mVpp. What is left is the output conductance of both amplifier pairs. A cascode on the pairs must find its voltage in the pair or the loads, since the stage-2 tail has no more to give.
