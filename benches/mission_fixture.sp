@@ -9,25 +9,25 @@
 * temperature and rail, as production test does.  Every run starts from the
 * operating point with EN high, which is the settled bias, so no run spends
 * time on start-up (the start_up bench covers it).  30 mVpp at 20.625 MHz
-* from the start, START at 1.5 us, and the search ends near 6.3 us.
+* from the start, START at 0.6 us, and the search ends near 5.35 us.
 *
 * Each read run then loads the stored code with TRIM low at one point of
-* temperature and rail.  The ripple is 32 mVpp up to 2.8 us and 28 mVpp up
-* to 4.8 us, and the last 0.8 us of each level is judged.  32 mVpp rises
+* temperature and rail.  The ripple is 32 mVpp up to 2.4 us and 28 mVpp up
+* to 4.4 us, and the last 0.8 us of each level is judged.  32 mVpp rises
 * from zero into a fail level and 28 mVpp falls into a pass level, so a read
 * taken before DET has settled can only add wrong reads.
 .param search=1 first_level=0.03 second_level=0.03 stored=29
-Vamp   amp    0      pwl(0 {first_level} 2.8u {first_level} 2.801u {second_level})
+Vamp   amp    0      pwl(0 {first_level} 2.4u {first_level} 2.401u {second_level})
 Vfreq  freq   0      20.625e6
 
 * ==============================================================================
 * Clock gate
 * ==============================================================================
-* High holds CLK low.  The search run clocks from 1.0 us to its end.  A read
-* run clocks while the code loads and from 0.49 us before each judged
-* window, as the trim bench does.  Each edge lies 10 ns into a low phase.
-Vgs    gs     0      pwl(0 0 0.21u 0 0.211u 1 1.01u 1 1.011u 0)
-Vgr    gr     0      pwl(0 0 0.61u 0 0.611u 1 1.51u 1 1.511u 0 2.81u 0 2.811u 1 3.51u 1 3.511u 0)
+* High holds CLK low.  The search run clocks throughout.  A read run clocks
+* while the code loads and from 0.49 us before each judged window, as the
+* trim bench does.  Each edge lies 10 ns into a low phase.
+Vgs    gs     0      0
+Vgr    gr     0      pwl(0 0 0.61u 0 0.611u 1 1.11u 1 1.111u 0 2.41u 0 2.411u 1 3.11u 1 3.111u 0)
 Bgate  clk    0      I = ({search} * v(gs) + (1 - {search}) * v(gr)) * v(clk)
 
 * ==============================================================================
@@ -39,7 +39,7 @@ Vrgs   rgs    0      0
 Rrg    rgs    range  1k
 Vrst   rsts   0      pwl(0 0 0.1u 0 0.1002u {vdig})
 Rrst   rsts   rstn   1k
-Vsta   stas   0      pwl(0 0 1.5u 0 1.5002u {search * vdig} 1.55u {search * vdig} 1.5502u 0)
+Vsta   stas   0      pwl(0 0 0.6u 0 0.6002u {search * vdig} 0.65u {search * vdig} 0.6502u 0)
 Rsta   stas   start  1k
 Vload  loads  0      pwl(0 0 0.2u 0 0.2002u {(1 - search) * vdig} 0.3u {(1 - search) * vdig} 0.3002u 0)
 Rload  loads  load   1k

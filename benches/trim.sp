@@ -10,13 +10,13 @@ trim: binary-search trim at 30 mVpp, reads after trim, detection time
 * The run starts from the operating point with EN high, which is the
 * settled bias, at the default code 29 with TRIM low (start-up is the
 * start_up bench's).  Reset is released at 0.15 us.  Zero ripple until
-* 1.8 us, and the reads from 1.0 us are judged pass, and DET - REP must
+* 1.0 us, and the reads from 0.2 us are judged pass, and DET - REP must
 * agree within 1 mV over their two halves before the step to 50 mVpp at
-* 1.8 us counts.  1 mV is a third of an LSB and moves the first fail read
-* of the step by a few ns.  The ripple drops to 30 mVpp at 2.8 us, where
-* the search starts, and moves to 20.625 MHz at 3.2 us, where both sines
-* cross zero, so the rail does not jump.  The search ends at 7.525 us.
-* Trimmed reads follow at 28, 31, 29 and 32 mVpp from 7.7 us, all at
+* 1.0 us counts.  1 mV is a third of an LSB and moves the first fail read
+* of the step by a few ns.  The ripple drops to 30 mVpp at 2.0 us, where
+* the search starts, and moves to 20.625 MHz at 2.4 us, where both sines
+* cross zero, so the rail does not jump.  The search ends at 6.725 us.
+* Trimmed reads follow at 28, 31, 29 and 32 mVpp from 6.9 us, all at
 * 20.625 MHz, and each step's last 16 reads are judged.  Every step
 * reaches its level from the side of a wrong read (falling into a pass
 * level, rising into a fail level), so a read taken before DET has settled
@@ -26,22 +26,21 @@ trim: binary-search trim at 30 mVpp, reads after trim, detection time
 * slope, so DET - REP must agree within 1 mV over the two 0.4 us halves of
 * their judged reads.  That leaves the levels about 0.4 mV from settled,
 * under 3 % of the slope.
-Vamp   amp    0      pwl(0 0 1.8u 0 1.801u 0.05 2.8u 0.05 2.801u 0.03 7.7u 0.03 7.701u 0.028
-+                        9.7u 0.028 9.701u 0.031 11.7u 0.031 11.701u 0.029 13.3u 0.029
-+                        13.301u 0.032)
-Vfreq  freq   0      pwl(0 20e6 3.2u 20e6 3.200001u 20.625e6)
+Vamp   amp    0      pwl(0 0 1u 0 1.001u 0.05 2u 0.05 2.001u 0.03 6.9u 0.03 6.901u 0.028
++                        8.9u 0.028 8.901u 0.031 10.9u 0.031 10.901u 0.029 12.5u 0.029
++                        12.501u 0.032)
+Vfreq  freq   0      pwl(0 20e6 2.4u 20e6 2.400001u 20.625e6)
 
 * ==============================================================================
 * Clock gate
 * ==============================================================================
-* CLK runs while reset is low, so that the search resets to its default
-* code, from 0.49 us before the zero reads through the step and the search,
+* CLK runs from the start through the zero reads, the step and the search,
 * and from 0.49 us before every trimmed window.  Elsewhere the gate holds CLK
 * low, because those decisions are never judged and cost a third of the
 * run.  Each gate edge lies 10 ns into a low clock phase.
-Vgate  gate   0      pwl(0 0 0.21u 0 0.211u 1 0.51u 1 0.511u 0 7.71u 0 7.711u 1 8.41u 1 8.411u 0 9.71u 0
-+                        9.711u 1 10.41u 1 10.411u 0 11.71u 0 11.711u 1 12.01u 1 12.011u 0
-+                        13.31u 0 13.311u 1 14.01u 1 14.011u 0)
+Vgate  gate   0      pwl(0 0 6.91u 0 6.911u 1 7.61u 1 7.611u 0 8.91u 0
++                        8.911u 1 9.61u 1 9.611u 0 10.91u 0 10.911u 1 11.21u 1 11.211u 0
++                        12.51u 0 12.511u 1 13.21u 1 13.211u 0)
 Bgate  clk    0      I = v(gate) * v(clk)
 
 * ==============================================================================
@@ -53,7 +52,7 @@ Vrgs   rgs    0      0
 Rrg    rgs    range  1k
 Vrst   rsts   0      pwl(0 0 0.15u 0 0.1502u {vdig})
 Rrst   rsts   rstn   1k
-Vsta   stas   0      pwl(0 0 2.8u 0 2.8002u {vdig} 2.85u {vdig} 2.8502u 0)
+Vsta   stas   0      pwl(0 0 2u 0 2.0002u {vdig} 2.05u {vdig} 2.0502u 0)
 Rsta   stas   start  1k
 Vhalf  half   0      {vdd/2}
 Vdhalf dhalf  0      {vdig/2}
@@ -97,7 +96,7 @@ save fail half dhalf code5 code4 code3 code2 code1 code0 trim out_of_range xdut.
 cd $ROOT/build
 * The 1 ns step bound is for the 20 MHz ripple.  Without one DET - REP read
 * 2.8 mV low at 28 mVpp; 1 ns reads within 0.1 mV of 0.25 ns.
-tran 50n 15.3u 0 1n
+tran 50n 14.5u 0 1n
 
 let thr_rep = v(xdut.thr) - v(xdut.rep)
 let det_rep = v(xdut.det) - v(xdut.rep)
@@ -115,16 +114,16 @@ let read_threshold = v(half)[0]
 * each decision and read about 1 mV low.
 let out28 = -99
 let out32 = -99
-meas tran out28 avg det_rep from=8.9u to=9.7u
-meas tran out32 avg det_rep from=14.5u to=15.3u
+meas tran out28 avg det_rep from=8.1u to=8.9u
+meas tran out32 avg det_rep from=13.7u to=14.5u
 if out28 = -99 | out32 = -99
   echo "error a measure failed"
 end
 let thr28 = 0
 let foot28 = 0
 let level_count = 0
-let level_time = 8.9e-6
-while level_time < 9.69e-6
+let level_time = 8.1e-6
+while level_time < 8.89e-6
   let thr_point = -99
   let foot_point = -99
   meas tran thr_point find thr_rep at=$&level_time
@@ -143,17 +142,17 @@ else
   echo "error the threshold was sampled $&level_count times"
 end
 echo "threshold $&read_threshold"
-echo "segment 1e-6 1.8e-6 pass"
-echo "segment 8.9e-6 9.7e-6 pass"
-echo "tight 10.9e-6 11.7e-6 fail"
-echo "tight 12.5e-6 13.3e-6 pass"
-echo "segment 14.5e-6 15.3e-6 fail"
-echo "step 1.8e-6 2.8e-6"
-echo "search_end 7.7e-6"
+echo "segment 0.2e-6 1e-6 pass"
+echo "segment 8.1e-6 8.9e-6 pass"
+echo "tight 10.1e-6 10.9e-6 fail"
+echo "tight 11.7e-6 12.5e-6 pass"
+echo "segment 13.7e-6 14.5e-6 fail"
+echo "step 1e-6 2e-6"
+echo "search_end 6.9e-6"
 
 * DET - REP over both halves of every judged window: the slope and zero
 * pairs must agree, the tight pairs are printed only
-compose window_starts values 1e-6 8.9e-6 10.9e-6 12.5e-6 14.5e-6
+compose window_starts values 0.2e-6 8.1e-6 10.1e-6 11.7e-6 13.7e-6
 let window_index = 0
 while window_index < 5
   let window_start = window_starts[window_index]
@@ -179,15 +178,15 @@ while window_index < 5
 end
 
 * Drift of the threshold's base over the search trials, from the MSB trial
-* (4.75 us) to the end of the search (7.5 us).  REP is the replica's output
+* (3.95 us) to the end of the search (6.7 us).  REP is the replica's output
 * and carries no signal, so its excursion from its value at the end of the
 * search is the drift of DET - REP at zero ripple that the search sees.
 let rep_end = -99
 let rep_high = -99
 let rep_low = -99
-meas tran rep_end find v(xdut.rep) at=7.5u
-meas tran rep_high max v(xdut.rep) from=4.75u to=7.5u
-meas tran rep_low min v(xdut.rep) from=4.75u to=7.5u
+meas tran rep_end find v(xdut.rep) at=6.7u
+meas tran rep_high max v(xdut.rep) from=3.95u to=6.7u
+meas tran rep_low min v(xdut.rep) from=3.95u to=6.7u
 if rep_end = -99 | rep_high = -99 | rep_low = -99
   echo "error a measure failed"
 end
@@ -203,10 +202,10 @@ echo "rep_span $&rep_end $&rep_high $&rep_low"
 * 32 mVpp windows.  Their starts lie 5.6 us apart, an odd multiple of half
 * the 1.6 us beat between ripple and clock, so the two windows sample every
 * phase of the ripple once.
-echo "ripple_window 8.9e-6 9.7e-6"
-echo "ripple_window 14.5e-6 15.3e-6"
-let edge_time = 4.825e-6
-while edge_time < 15.3e-6
+echo "ripple_window 8.1e-6 8.9e-6"
+echo "ripple_window 13.7e-6 14.5e-6"
+let edge_time = 4.025e-6
+while edge_time < 14.5e-6
   let edge_value = -99
   meas tran edge_value find det_thr at=$&edge_time
   if edge_value = -99

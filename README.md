@@ -68,7 +68,7 @@ The following table lists the other targets.
 | Target | What it does |
 |---|---|
 | `make layout` | draws sense_core into build/layout/sense_core.gds (never committed), with Magic's output in build/layout/magic.log |
-| `make crossings` | each block's shortest bench at the crossing corners (doc/crossings.rst) |
+| `make crossings` | each block's shortest bench at the crossing corners, and the mission bench on the ss and ff dies (doc/crossings.rst) |
 | `make mismatch` | the trim bench over 24 fixed-seed mismatch samples at tt, written to doc/mismatch.rst and doc/mismatch.csv |
 | `make model-records` | the model bench at each corner and over 12 mismatch samples, then the model's long records (doc/model_records.rst and doc/model/) |
 | `make plots` | the datasheet plots in doc/plots from the last sign-off run and the model records |
