@@ -22,7 +22,7 @@ from model import spice  # noqa: E402
 
 SEARCH_POINT = (27, 1.8)
 READ_POINTS = [(-40, 1.62), (-40, 1.98), (125, 1.62), (125, 1.98)]
-RUN_US = {"search": 5.5, "read": 4.4}
+RUN_US = {"search": 5.5, "read": 4.8}
 
 
 # ==============================================================================
@@ -71,7 +71,7 @@ let thr_rep = v(xdut.thr) - v(xdut.rep)
 echo "point {temp} {rail} $&read_threshold"
 
 * DET - REP over both halves of each judged window
-compose window_starts values 1.6e-6 3.6e-6
+compose window_starts values 2.0e-6 4.0e-6
 let window_index = 0
 while window_index < 2
   let window_start = window_starts[window_index]
@@ -87,8 +87,8 @@ while window_index < 2
   echo "level {temp} {rail} $&window_start $&window_middle $&window_end $&first_half $&second_half"
   let window_index = window_index + 1
 end
-echo "window {temp} {rail} 1.6e-6 2.4e-6 fail"
-echo "window {temp} {rail} 3.6e-6 4.4e-6 pass"
+echo "window {temp} {rail} 2.0e-6 2.8e-6 fail"
+echo "window {temp} {rail} 4.0e-6 4.8e-6 pass"
 
 * code, FAIL and THR - REP at every falling clock edge while CLK runs
 let code = 32 * (v(code5) gt bit) + 16 * (v(code4) gt bit) + 8 * (v(code3) gt bit) + 4 * (v(code2) gt bit) + 2 * (v(code1) gt bit) + (v(code0) gt bit)

@@ -12,12 +12,12 @@
 * from the start, START at 0.6 us, and the search ends near 5.35 us.
 *
 * Each read run then loads the stored code with TRIM low at one point of
-* temperature and rail.  The ripple is 32 mVpp up to 2.4 us and 28 mVpp up
-* to 4.4 us, and the last 0.8 us of each level is judged.  32 mVpp rises
+* temperature and rail.  The ripple is 32 mVpp up to 2.8 us and 28 mVpp up
+* to 4.8 us, and the last 0.8 us of each level is judged.  32 mVpp rises
 * from zero into a fail level and 28 mVpp falls into a pass level, so a read
 * taken before DET has settled can only add wrong reads.
 .param search=1 first_level=0.03 second_level=0.03 stored=29
-Vamp   amp    0      pwl(0 {first_level} 2.4u {first_level} 2.401u {second_level})
+Vamp   amp    0      pwl(0 {first_level} 2.8u {first_level} 2.801u {second_level})
 Vfreq  freq   0      20.625e6
 
 * ==============================================================================
@@ -27,7 +27,7 @@ Vfreq  freq   0      20.625e6
 * while the code loads and from 0.49 us before each judged window, as the
 * trim bench does.  Each edge lies 10 ns into a low phase.
 Vgs    gs     0      0
-Vgr    gr     0      pwl(0 0 0.61u 0 0.611u 1 1.11u 1 1.111u 0 2.41u 0 2.411u 1 3.11u 1 3.111u 0)
+Vgr    gr     0      pwl(0 0 0.61u 0 0.611u 1 1.51u 1 1.511u 0 2.81u 0 2.811u 1 3.51u 1 3.511u 0)
 Bgate  clk    0      I = ({search} * v(gs) + (1 - {search}) * v(gr)) * v(clk)
 
 * ==============================================================================
