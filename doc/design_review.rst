@@ -109,11 +109,11 @@ that covers it.
      - The OTA drives an NMOS whose current flows through a PMOS diode on
        the rail, and the copy's gate comes from that diode.
      - Covered now: transfer prints rep_shift_mv (REP at 250 mVpp high
-       less REP at zero ripple).  It reads -6.1 mV at tt with the extracted
-       sense_core, over the 2 mV of the plan.  The DAC no longer reaches
-       REP (the threshold buffer), so the shift arises in the replica
-       detector itself on a rippling rail.  It was not analysed further.
-       The chain's reads at 250 mVpp stay right at every corner run.
+       less REP at zero ripple).  It reads +0.03, +0.07 and -0.32 mV at
+       tt, ss_cold and ff_hot with the extracted sense_core (CI run of
+       commit 2b337de), inside the 2 mV of the plan.  The DAC no longer
+       reaches REP (the threshold buffer).  The chain's reads at 250 mVpp
+       stay right at every corner run.
    * - R11
      - Catt of 8 pF gave a range ratio of 0.216.  res_high_po sheet
        resistance was misquoted.
@@ -191,8 +191,9 @@ the run that covers it.
      - serious
      - Stage 1 load diodes share their current with bleed sinks.  Stage 2
        gets its headroom from a low-drop tail and pair (C1).
-     - crossing_slope (12 runs a whole run, 3.36 to 5.23 mV/mVpp on the
-       extracted core), and the crossing runs of doc "Crossings".
+     - crossing_slope (12 runs a whole run, 3.41 to 4.72 mV/mVpp on the
+       extracted core in the CI run of commit 2b337de), and the crossing
+       runs of doc "Crossings".
    * - M2-5
      - flatness_low -2.43 dB at ss_cold and linearity 4.25 and 4.78 % at
        tt left little room for extraction.
@@ -200,18 +201,17 @@ the run that covers it.
      - Design targets on the schematic (flatness within 2 dB, linearity
        at most 4 %, slopes 3.4 to 5.0 and 0.68 to 1.0, detection at most
        700 ns).
-     - The whole run on the extracted core: every locked limit met, but
-       flatness_low -2.64 dB at ff_hot, linearity_high 4.32 % at tt and
-       slope_high 1.005 at ff_hot lie outside the design targets (listed
-       in signoff/pending).
+     - The whole run on the extracted core (CI run of commit 2b337de):
+       every locked limit met.  Flatness lies within 1.1 dB and every
+       slope within its target, but linearity at ff_hot reads 5.07 and
+       4.56 % (low and high range), outside the 4 % target though the
+       limit applies at tt only (pending: extraction_margins).
    * - M2-6
      - The whole run took 131 CPU minutes before extraction, model and
        flow.
      - minor
      - Benches no longer than the circuit needs once it settles.
-     - doc "Run time" and the CI log: 43 minutes on 8 cores and about 206
-       CPU minutes of simulation with the extracted core, still over the
-       aim (listed in signoff/pending).
+     - doc "Run time" and the CI log of the final clean-clone run.
    * - C1
      - A 60 % bleed on stage 2 cuts its load diode off before the top of
        each range.  Stage 2 swings 0.25 V a side at 50 mVpp, which needs a
@@ -426,14 +426,17 @@ the run that covers it.
      - serious
      - Two 14.7 um resistors in parallel, each drawn as two bars like the
        old 31.3 um one, so the extracted drop is the old one.  The sink
-       compliance at ss_cold is not mended (VB1 near 0.14 V there).
-     - crossing_slope at ss, 125 C, 1.62 V (2.79 before the mend, 3.27
-       after, extracted).
+       compliance was mended later (R4-4): VB1's diode at 2.2 uA/um raises
+       VB1 by 33 mV at ss_cold.
+     - crossing_slope at ss, 125 C, 1.62 V (2.79 before the mend, 4.26 in
+       the CI run of commit 2b337de, extracted).
    * - V6
      - The plan's supply budget still lists 15 uA for the re-bias
        generators.
      - minor
-     - The change gives 90 uA and about 455 uA (0.82 mW) in total.
+     - The supply at tt is 565 uA (1.017 mW at 1.8 V, power bench in the
+       CI run of commit 2b337de), 15 % under the 1.2 mW limit, and
+       replaces the earlier 455 uA (0.82 mW).
      - power at tt.
    * - V7
      - flatness printed a run length 4 us too long for a point that never
