@@ -688,8 +688,87 @@ from 0.0 to 101.6 mV at tt, and its model_agreement from 2.8 to 5.7 % FS
 (a run of the model bench on a patched copy of the third milestone's core,
 not part of CI and not made again).
 
-7 Layout
---------
+7 Mission mode
+--------------
+
+In the field the stored code is loaded through trim_search's load input,
+with TRIM low, at whatever temperature and rail level the chip has.  The
+mission bench trims once at 27 C and 1.8 V, loads the stored code and
+reads 28 and 32 mVpp at 20.625 MHz on the low range at -40 and 125 C and
+1.62 and 1.98 V.  Each level is held 2 us and its last 0.8 us is judged,
+and the trip is interpolated between the settled 28 and 32 mVpp levels of
+DET - REP, so it leaves the comparator's offset out while the reads hold
+it.  The tt die runs in CI (row mission_trim), and the ss and ff dies,
+each trimmed at its own 27 C and 1.8 V, are run by ``make crossings``.
+The following table gives the trip after one trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Code
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 125 C, 1.62 V
+     - 125 C, 1.98 V
+     - Wrong reads
+   * - tt
+     - TBD
+   * - ss
+     - 32
+     - 31.06
+     - 28.86
+     - 31.93
+     - 29.38
+     - 0
+   * - ff
+     - 26
+     - 30.95
+     - 29.10
+     - 31.39
+     - 29.10
+     - 0
+
+Every die holds the trip within the 2 mVpp of the specification, and
+none within 1 mVpp (stretch row mission_trip_error).  The trip falls as
+the rail rises, because the gain of the two amplifier pairs still grows
+with their drain voltage.  The detector's own rail terms were taken out by
+cascoding the tail and VR sinks and by lengthening the rectifier and its
+mirror (design note on rail tracking).
+
+8 Range changes and overload
+----------------------------
+
+RANGE may change with ripple present.  When the high-range switch opens,
+Catt keeps its share of the ripple at that instant and gate A steps by
+about -0.76 of the instantaneous ripple, which decays with about 0.37 us.
+The chain bench switches from high to low on a ripple peak at 250 mVpp
+(every read fails) and at 20 mVpp with the default code (every read
+passes), and from low to high at 20 mVpp.  No read after either change was
+false at any corner (row range_recovery, TBD).
+
+After an overload of the low range, DET falls back with the filter's slow
+pole.  Following a 1.5 us overload at 250 mVpp, reads at 28 mVpp, the
+highest level that must pass, are false for TBD.  Reads at 20 mVpp
+are right at once.  The recovery is on the pending list (row
+overload_recovery).
+
+9 Power
+-------
+
+The following table gives the rail power at 30 mVpp and 20 MHz with CLK
+running, with EN high (1.6 us after EN rises) and with EN low (the
+settled disabled state, read from the operating point), from the power
+bench on the extracted core.  The limit of 1.2 mW applies at tt.
+
+TBD
+
+While EN is low every bias branch is off and FAIL is held low.  After EN
+falls, the rail power decays towards the disabled figure roughly as 1/t
+over tens of microseconds (design note on amplifier headroom, section 7.2).
+
+10 Layout
+---------
 
 The analog core (sense_core: input network, amplifier, both detectors and
 their bias generators) is drawn by layout/sense_core.tcl with Magic's device
@@ -704,17 +783,17 @@ centroid of its own diode's units, and no capacitor plate lies over the
 detector rows.  The Catt plate generator has its own row below the input
 network.  The MIM capacitors stand in two columns beside the rows,
 with metal4 over each top plate only on its contact pad.  The core measures
-69,932 um2 (213.1 by 328.2 um), passes Magic and KLayout DRC with zero
+72,766 um2 (213.1 by 341.5 um), passes Magic and KLayout DRC with zero
 errors and netgen LVS, and its extracted netlist (capacitance only,
-2,682 fF of wiring) is
+2,828 fF of wiring in 749 capacitors, CI run of commit TBD) is
 simulated in every bench that reaches it.  The other blocks (bias_tree,
 dac_reference, dac_string, latch_comparator) are not drawn, so the area of
 the whole IP is not yet known.
 
 .. image:: plots/sense_core_layout.png
 
-8 Open items
-------------
+11 Open items
+-------------
 
 Every locked row of the specification is met at every corner it names.  The
 following items stay open on signoff/pending, each outside the locked
