@@ -796,33 +796,36 @@ the whole IP is not yet known.
 -------------
 
 Every locked row of the specification is met at every corner it names.  The
-following items stay open on signoff/pending, each outside the locked
-corners or beyond the specification.
+following items stay open on signoff/pending, each a project row, outside
+the locked corners or beyond the specification.
 
-- At the crossings ss, 125 C, 1.62 V and ff, 125 C, 1.98 V with high R and
-  C, the coupled gates and Catt plates are 4.3 and 6.8 mV from their final
-  level 1.5 us after EN, and DET - REP is 1.15 and 1.08 % from its settled
-  level 3 us after EN, against 2 mV and 1 % at the locked corners.  Reads
-  there are right from 1.5 us after EN in the chain bench.
+- After a 1.5 us overload of the low range at 250 mVpp, reads at 28 mVpp
+  stay false for TBD (row overload_recovery,
+  section 8).
+- The stored code holds the trip within 2 mVpp on every die, but not
+  within the aimed 1 mVpp (section 7).
+- Linearity at ff_hot reads 5.07 and 4.56 % against the 4 % design target,
+  while the 5 % limit applies at tt.
+- At ss, 125 C, 1.62 V the coupled gates and Catt plates are 6.2 mV from
+  their final level 1.5 us after EN, and DET - REP is 1.04 % from its
+  settled level 3 us after EN, against 2 mV and 1 % at the locked corners.
+  The chain's reads there are right from 1.5 us after EN.
 - Started in the high range, the gates and plates settle through 57.5 kohm
-  and are 2.6 mV off 1.5 us after EN at ss_cold (start_up bench with RANGE
-  high, extracted core).  The start-up figures above hold for a start in
-  the low range.
+  and were 2.6 mV off 1.5 us after EN at ss_cold (start_up bench with RANGE
+  high, extracted core of commit c32eda8, not run again).  The start-up
+  figures above hold for a start in the low range.
 - Start-up is shown with 2 pF on IBIAS and 0.2 ns EN edges, as the
   benches drive them.  With 5 pF on IBIAS or a 100 ns EN rise at ss_cold the
-  first reads or SETTLE come late, because the IBIAS pin drives every sink
-  gate and its start kick comes from EN.
-- The residual ripple of DET at 5 MHz and 50 mVpp is 2.4 to 3.6 mV peak,
-  against the plan's 2 mV, since the filter current doubled for the
-  overload recovery.  At 20 MHz it is 0.20 to 0.26 mV.
-- The crossing slope at ss, 125 C lies outside the design target of 3.4 to
-  5.0 mV/mVpp (3.33 at 1.62 V, 5.10 at 1.98 V), though inside the limits.
-- The spread of DET - REP at zero ripple over mismatch is 8.9 mV (sigma,
-  12 samples of the model bench at tt on the final extracted core) against
-  the plan's 5 mV.  The trim absorbs it.
+  first reads or SETTLE came late (core of commit c32eda8), because the
+  IBIAS pin drives every sink gate and its start kick comes from EN.
+- The residual ripple of DET at 5 MHz and 50 mVpp was 2.4 to 3.6 mV peak
+  (core of commit c32eda8), against the plan's 2 mV, since the filter
+  current doubled for the overload recovery.
 - The model's triangle reading and trimmed-trip spread have no transistor
   run beside them, and its tests do not yet catch every factor-of-2 or
   sign slip.
+- sense_core is not yet ready to place: its pins are labels, its supplies
+  are metal1 columns, and no LEF is written.
 - Magic's extraction adds the metal4-to-metal3 overlap beside the kit's
   MIM model where metal4 covers a plate, so metal4 is drawn only on each
   plate's contact pad.

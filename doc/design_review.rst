@@ -344,10 +344,11 @@ the run that covers it.
        detector rows.
      - The layout of sense_core (doc "sense_core layout", section 3), LVS
        and the centroid fault in sense_core's sign-off.  The replica
-       offset over 12 mismatch samples of the model bench at tt on the
-       final core spreads -13.0 to +15.7 mV (sigma 8.9 mV, 14.3 mV before),
-       still over the plan's 5 mV (replica_offset_sigma on the pending
-       list).
+       offset over the mismatch samples of the model bench at tt spreads
+       -6.0 to +6.8 mV (sigma 4.1 mV, 11 of 12 samples, make
+       model-records on the circuit of commit 0b97f91) since the rectifier
+       and mirror went to L=1, inside the plan's 5 mV.  It was 8.9 mV on
+       the core of commit c32eda8.
    * - M4-5
      - VB1 still rose 7 us after EN at ff_hot, and DET - REP was 2.7 %
        low 3 us after EN.  No row watched start-up.

@@ -46,6 +46,24 @@ def spread(values):
     return mean, sigma, min(values), max(values)
 
 
+def trimmed_trip(text, low=28.0, high=32.0):
+    """Trimmed trip (mVpp) from a trim run log's 'levels OUT28 OUT32 THR28 FOOT28' line.
+
+    DET - REP at the settled 28 and 32 mVpp levels is interpolated to
+    THR - REP at the trimmed code, so the comparator's offset is left out.
+    """
+    found = [line.split()[1:] for line in text.splitlines() if line.split()[:1] == ["levels"]]
+    if len(found) != 1 or len(found[0]) != 4:
+        raise RecordError("expected one levels line of four values")
+    try:
+        out_low, out_high, threshold, _ = (float(word) for word in found[0])
+    except ValueError:
+        raise RecordError(f"garbled levels line: {found[0]}") from None
+    if not out_high > out_low:
+        raise RecordError("DET - REP at 32 mVpp is not above 28 mVpp")
+    return low + (high - low) * (threshold - out_low) / (out_high - out_low)
+
+
 def collect(folder):
     """{sample name: figures or None when the run gave none} for every sample."""
     runs = sorted(p for p in (folder / "spec" / "trim").glob("*") if p.is_dir())
@@ -55,7 +73,11 @@ def collect(folder):
             continue
         post = run / "post.log"
         figures = read_figures(post.read_text()) if post.is_file() else {}
-        samples[run.name] = figures if all(name in figures for name in FIGURES) else None
+        if all(name in figures for name in FIGURES):
+            figures["trimmed_trip_mvpp"] = trimmed_trip((run / "run.log").read_text())
+            samples[run.name] = figures
+        else:
+            samples[run.name] = None
     if not samples:
         raise RecordError(f"no sample runs under {folder}/spec/trim")
     return samples
@@ -87,8 +109,10 @@ def record(samples, kinds):
         "",
         f"The trim bench was run at tt on {len(samples)} fixed-seed mismatch samples",
         f"(`make mismatch`), with {', '.join(kinds)}.",
-        "A sample whose run gave no figures is listed as failed.  The following",
-        "table gives the spread of each figure.",
+        "A sample whose run gave no figures is listed as failed.  The trimmed trip",
+        "is interpolated between the settled 28 and 32 mVpp levels of DET - REP",
+        "at THR - REP of the trimmed code, so it leaves the comparator's offset",
+        "out.  The following table gives the spread of each figure.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -100,7 +124,7 @@ def record(samples, kinds):
         "     - Greatest",
     ]
     if len(good) >= 2:
-        for name in FIGURES:
+        for name in FIGURES + ("trimmed_trip_mvpp",):
             mean, sigma, least, greatest = spread([figures[name] for figures in good.values()])
             lines += [f"   * - {name}", f"     - {mean:.3f}", f"     - {sigma:.3f}",
                       f"     - {least:.3f}", f"     - {greatest:.3f}"]
@@ -110,10 +134,11 @@ def record(samples, kinds):
               f"Samples that gave no figures: {len(failed)} ({', '.join(failed) or 'none'}).",
               "", "The following table gives each sample.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Sample"]
-    lines += [f"     - {name}" for name in FIGURES]
+    columns = FIGURES + ("trimmed_trip_mvpp",)
+    lines += [f"     - {name}" for name in columns]
     for name, figures in samples.items():
         lines.append(f"   * - {name}")
-        lines += [f"     - {'failed' if figures is None else f'{figures[key]:g}'}" for key in FIGURES]
+        lines += [f"     - {'failed' if figures is None else f'{figures[key]:.4g}'}" for key in columns]
     return "\n".join(lines) + "\n"
 
 

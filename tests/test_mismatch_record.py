@@ -15,6 +15,7 @@ def write_sample(root, name, code, error, wrong, tight=0):
     run.mkdir(parents=True)
     run.joinpath("post.log").write_text(
         f"trim_code = {code}\nuntrimmed_error_mvpp = {error}\nwrong_reads = {wrong}\nwrong_reads_tight = {tight}\n")
+    run.joinpath("run.log").write_text("levels 0.072 0.088 0.082 -0.005\n")
 
 
 def test_spread_known_answer():
@@ -74,3 +75,16 @@ def test_sample_csv_lists_every_sample(tmp_path):
     assert lines[2] == "tt_sample_1,33,-3.5,0,0"
     assert lines[3] == "tt_sample_2,40,-9.25,1,0"
     assert lines[4] == "tt_sample_3,failed,failed,failed,failed"
+
+
+def test_trimmed_trip_known_answer():
+    # THR - REP 10 mV above the 28 mVpp level on a 4 mV/mVpp slope
+    assert mismatch_record.trimmed_trip("levels 0.072 0.088 0.082 -0.005\n") == pytest.approx(30.5)
+    assert mismatch_record.trimmed_trip("levels 0.072 0.088 0.070 -0.005\n") == pytest.approx(27.5)
+
+
+def test_trimmed_trip_refuses_missing_swapped_or_garbled_levels():
+    for text in ("", "levels 0.072 0.088 0.082\n", "levels 0.088 0.072 0.082 0\n",
+                 "levels 0.072 oops 0.082 0\n", "levels 0.072 0.088 0.08 0\nlevels 0.072 0.088 0.08 0\n"):
+        with pytest.raises(mismatch_record.RecordError):
+            mismatch_record.trimmed_trip(text)
