@@ -324,3 +324,101 @@ start_up_gates miss their limits at ss_hot_low and ff_hot_highrc, where
 the delayed start of the gate bias generators is slowest, and both stand on
 signoff/pending.  The power at ff_hot_highrc (1.295 mW) lies above the
 1.2 mW that the specification sets at the typical corner only.
+
+6 Crossings after the mission-mode changes
+------------------------------------------
+
+The cascoded tail and VR sinks, the rectifier and detector mirror at L=1,
+the resized gate bias generators and the new chain schedule (code 29,
+range changes both ways, a second overload read at 28 mVpp) changed what
+the crossings see.  The chain, flatness and start_up benches were run
+again at four of the five crossings, and the mission bench on the ss and
+ff dies, on the extracted core of commit 0b97f91.  The ff_hot_highrc
+crossing, the start_up bench at ss_cold_lowrc, and the crossing,
+reference_loop, threshold_ripple and power benches at the crossings were
+not run again, because their runs were stopped to leave the machine to
+the final CI run.  The crossing bench's slope at the four points of each
+locked corner is in that CI run instead (3.41 to 4.72 mV/mVpp).  The
+following table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_lowrc
+   * - chain wrong reads of 70 (limit 0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - false reads after a range change (range_recovery)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - last false read at 28 mVpp after the overload (ns, target 1500)
+     - none recovered by 2150
+     - 2100
+     - 1100
+     - 1200
+   * - smallest margin to THR at a segment end (mV)
+     - 27.0
+     - 27.7
+     - 45.8
+     - 43.1
+   * - flatness_low (dB, limit 3)
+     - -0.05
+     - -1.02
+     - -1.13
+     - -0.31
+   * - flatness_high (dB, limit 3)
+     - 0.57
+     - 0.78
+     - 0.45
+     - 0.37
+   * - start_up, DET - REP 3 us after EN (%, limit 1)
+     - 0.55
+     - 1.04
+     - 0.17
+     - not run
+   * - start_up_gates, 1.5 us after EN (mV, limit 2)
+     - 0.75
+     - 6.21
+     - 0.75
+     - not run
+
+At ss_cold the reads at 28 mVpp were still false when the recovery window
+ended, 2.2 us after the overload, and the last one came 2.15 us after it.
+start_up and start_up_gates miss at ss_hot_low, where the delayed start of
+the gate bias generators is slowest (pending: crossing_start_up).
+
+The mission bench trims each die at its own 27 C and 1.8 V.  The
+following table gives the trip of the stored code in mVpp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Code
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 125 C, 1.62 V
+     - 125 C, 1.98 V
+     - Wrong reads
+   * - ss (ss_cold corner's models)
+     - 32
+     - 31.06
+     - 28.86
+     - 31.93
+     - 29.38
+     - 0
+   * - ff (ff_hot corner's models)
+     - 26
+     - 30.95
+     - 29.10
+     - 31.39
+     - 29.10
+     - 0

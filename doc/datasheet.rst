@@ -221,9 +221,10 @@ and ff_hot (ff, 1.98 V, 125 C, low R and C).
 
 The following table gives every row of the specification and the
 project's own rows at every corner, from the whole ``signoff run`` of both
-configurations that ``.ci/run`` made on a clean clone at commit c32eda8
-(18.7 minutes on 8 cores, 112 CPU minutes).  Both configurations ended
-SIGNOFF PASS.  The Simulated column
+configurations that ``.ci/run`` made on a clean clone at commit f3591df
+(24.8 minutes on 8 cores, 147.2 CPU minutes).  The chain configuration
+ended SIGNOFF OPEN with overload_recovery on the pending list, and
+sense_core ended SIGNOFF PASS.  The Simulated column
 says what each figure was simulated on: sense_core extracted from its
 layout and the other blocks as schematics, the schematics alone, the model,
 or the logic.  The flatness, start_up, crossing and transfer benches run
@@ -264,34 +265,34 @@ one code apart).
    * - slope_low
      - 3 to 5.5
      - mV/mVpp
-     - 4.212
-     - 4.112
-     - 4.36
+     - 4.053
+     - 4.196
+     - 3.886
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - slope_high
      - 0.6 to 1.1
      - mV/mVpp
-     - 0.8853
-     - 0.8596
-     - 0.9352
+     - 0.859
+     - 0.8823
+     - 0.8471
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - crossing_slope
      - 3 to 5.5
      - mV/mVpp
-     - 3.776 to 4.766 (4 runs)
-     - 3.325 to 5.099 (4 runs)
-     - 3.486 to 4.311 (4 runs)
+     - 3.782 to 4.344 (4 runs)
+     - 4.139 to 4.725 (4 runs)
+     - 3.412 to 3.846 (4 runs)
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - linearity_low
      - at most 5
      - % FS
-     - 3.43
+     - 3.732
      - 
      - 
      - extracted sense_core, other blocks schematic
@@ -300,7 +301,7 @@ one code apart).
    * - linearity_high
      - at most 5
      - % FS
-     - 3.156
+     - 3.315
      - 
      - 
      - extracted sense_core, other blocks schematic
@@ -309,27 +310,27 @@ one code apart).
    * - flatness_low
      - -3 to 3
      - dB
-     - -0.3071
-     - 0.05566
-     - -0.948
+     - -0.3774
+     - -0.0479
+     - -1.101
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - flatness_high
      - -3 to 3
      - dB
-     - 0.1776
-     - 0.3574
-     - 0.3631
+     - 0.5849
+     - 0.5653
+     - 0.3888
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - bandwidth_100 (stretch)
      - -3 to 3
      - dB
-     - -2.404
-     - -1.122
-     - -4.449
+     - -2.991
+     - -1.341
+     - -5.632
      - extracted sense_core, other blocks schematic
      - schematic
      - missed on the schematic (stretch)
@@ -338,7 +339,7 @@ one code apart).
      - ns
      - 300
      - 350
-     - 250
+     - 300
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
@@ -363,9 +364,9 @@ one code apart).
    * - untrimmed_error (stretch)
      - none
      - mVpp
-     - -0.7322
-     - -1.422
-     - -1.377
+     - -0.01247
+     - -1.41
+     - 1.494
      - extracted sense_core, other blocks schematic
      - schematic
      - measured on the schematic (stretch)
@@ -399,7 +400,7 @@ one code apart).
    * - power
      - at most 1.2
      - mW
-     - 1.118
+     - 1.017
      - 
      - 
      - extracted sense_core, other blocks schematic
@@ -417,9 +418,9 @@ one code apart).
    * - model_agreement
      - at most 5
      - % FS
-     - 2.023
-     - 2.868
-     - 1.639
+     - 2.049
+     - 2.843
+     - 1.336
      - model
      - schematic
      - met on the schematic
@@ -480,27 +481,81 @@ one code apart).
    * - start_up
      - at most 1
      - %
-     - 0.2122
-     - 0.2692
-     - 0.04571
+     - 0.3094
+     - 0.5492
+     - 0.4228
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - start_up_gates
      - at most 2
      - mV
-     - 0.705
-     - 0.483
-     - 0.641
+     - 1.256
+     - 0.754
+     - 1.178
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
+   * - mission_trim
+     - at most 0
+     - reads
+     - 0
+     - 
+     - 
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - mission_trip_error (stretch)
+     - at most 1
+     - mVpp
+     - 1.51
+     - 
+     - 
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - missed on the schematic (stretch)
+   * - fail_disabled
+     - at most 0
+     - reads
+     - 0
+     - 0
+     - 0
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - range_recovery
+     - at most 1500
+     - ns
+     - 0
+     - 0
+     - 0
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - overload_recovery
+     - at most 1500
+     - ns
+     - 
+     - 
+     - 
+     - extracted sense_core, other blocks schematic
+     - 
+     - not measured
+   * - range_false_reads (stretch)
+     - at most 0
+     - reads
+     - 0
+     - 0
+     - 0
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic (stretch)
    * - core_output
      - 53 to 116
      - mV
-     - 90.15
-     - 95.42
-     - 84.59
+     - 92.27
+     - 100.5
+     - 82.77
      - extracted sense_core, other blocks schematic
      - layout
      - met
@@ -533,7 +588,7 @@ difference at the five amplitudes of each range in percent of the
 transistors' top output.  Every figure that the model prints is a model
 figure, although sign-off lists model_agreement as schematic (section 4).
 
-The following table gives the comparison at each corner, from the same CI run (commit c32eda8, figures labelled model).
+The following table gives the comparison at each corner, from the CI run of commit c32eda8 (figures labelled model), which was not made again for this circuit.  The CI run of commit f3591df gives model_agreement 2.05, 2.84 and 1.34 % FS at tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -582,10 +637,11 @@ which gives +0.2 to +0.7 mV.  The trim bench's search reads bracket the
 trip in the running chip within one code, at +0.1, -2.9 and -0.2 mV, with
 ripple on the rail and TRIM high.  They agree with the ramps within that
 bracket at tt and ff_hot, and lie 3.1 mV lower at ss_cold, which is not yet
-separated.  The model records and the plots below were made again on the
-final circuit (the cells of commit c32eda8, extracted core) by
-``make model-records`` and ``make mismatch`` after the CI run, and the
-plots by ``make plots`` from that run's spec records.
+separated.  These figures and the plots below come from the core of
+commit c32eda8.  The model records were made again from the model bench
+runs on the circuit of commit 0b97f91 (the final circuit, 11 of its 12
+mismatch samples, one failing its law sweep), but the plots were not
+drawn again.
 
 The noise is an estimate from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.  It is 0.37 mV rms at tt,
@@ -608,10 +664,13 @@ the trimmed trip within -0.59 to +0.59 mVpp of 30 mVpp (model).  That
 spread is the trim's quantisation and the noise estimate, because the
 search absorbs every offset it is given.  The threshold buffer's and the
 DAC's offsets are not in the model.  The trim bench's transistor record
-over 24 samples (doc/mismatch.rst, the same circuit, extracted core) has
-no wrong read at 28, 29, 31 or 32 mVpp in any sample, trim codes 25 to 39
-and an untrimmed error of -6.8 to +2.6 mVpp (sigma 2.75 mVpp), and is
-compared in the model records.
+(doc/mismatch.rst, the same circuit, extracted core, ``make mismatch`` at
+commit 0b97f91, stopped after 10 of its 24 samples) has no wrong read at
+28, 29, 31 or 32 mVpp in any sample, trim codes 25 to 35, an untrimmed
+error of -3.84 to +3.05 mVpp (sigma 1.97 mVpp) and a trimmed trip of
+30.07 to 31.31 mVpp, read from each sample's settled 28 and 32 mVpp levels
+with the comparator's offset left out.  It is compared in the model
+records.
 
 .. image:: plots/trip_spread.png
 
@@ -700,7 +759,9 @@ and the trip is interpolated between the settled 28 and 32 mVpp levels of
 DET - REP, so it leaves the comparator's offset out while the reads hold
 it.  The tt die runs in CI (row mission_trim), and the ss and ff dies,
 each trimmed at its own 27 C and 1.8 V, are run by ``make crossings``.
-The following table gives the trip after one trim.
+The following table gives the trip in mVpp after one trim (tt die: CI run
+of commit f3591df, ss and ff dies: crossing record at commit 0b97f91,
+the same circuit).
 
 .. list-table::
    :header-rows: 1
@@ -713,7 +774,12 @@ The following table gives the trip after one trim.
      - 125 C, 1.98 V
      - Wrong reads
    * - tt
-     - TBD
+     - 29
+     - 30.96
+     - 28.98
+     - 31.51
+     - 28.97
+     - 0
    * - ss
      - 32
      - 31.06
@@ -745,11 +811,13 @@ about -0.76 of the instantaneous ripple, which decays with about 0.37 us.
 The chain bench switches from high to low on a ripple peak at 250 mVpp
 (every read fails) and at 20 mVpp with the default code (every read
 passes), and from low to high at 20 mVpp.  No read after either change was
-false at any corner (row range_recovery, TBD).
+false at any corner (row range_recovery, CI run of commit f3591df).
 
 After an overload of the low range, DET falls back with the filter's slow
 pole.  Following a 1.5 us overload at 250 mVpp, reads at 28 mVpp, the
-highest level that must pass, are false for TBD.  Reads at 20 mVpp
+highest level that must pass, are false for 1650 ns at tt and 1200 ns at
+ff_hot, and at ss_cold they are still false 2.2 us later, when the bench's
+window ends (CI run of commit f3591df).  Reads at 20 mVpp
 are right at once.  The recovery is on the pending list (row
 overload_recovery).
 
@@ -761,7 +829,24 @@ running, with EN high (1.6 us after EN rises) and with EN low (the
 settled disabled state, read from the operating point), from the power
 bench on the extracted core.  The limit of 1.2 mW applies at tt.
 
-TBD
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - EN high (mW)
+     - EN low (uW)
+   * - tt
+     - 1.017
+     - 0.029
+   * - ss_cold
+     - 0.888
+     - 0.026
+   * - ff_hot
+     - 1.152
+     - 8.36
+
+The figures come from the CI run of commit f3591df.  At tt the monitor
+draws 565 uA.  The crossings were not run again on this circuit.
 
 While EN is low every bias branch is off and FAIL is held low.  After EN
 falls, the rail power decays towards the disabled figure roughly as 1/t
@@ -785,7 +870,7 @@ network.  The MIM capacitors stand in two columns beside the rows,
 with metal4 over each top plate only on its contact pad.  The core measures
 72,766 um2 (213.1 by 341.5 um), passes Magic and KLayout DRC with zero
 errors and netgen LVS, and its extracted netlist (capacitance only,
-2,828 fF of wiring in 749 capacitors, CI run of commit TBD) is
+2,828 fF of wiring in 749 capacitors, CI run of commit f3591df) is
 simulated in every bench that reaches it.  The other blocks (bias_tree,
 dac_reference, dac_string, latch_comparator) are not drawn, so the area of
 the whole IP is not yet known.
@@ -800,8 +885,8 @@ following items stay open on signoff/pending, each a project row, outside
 the locked corners or beyond the specification.
 
 - After a 1.5 us overload of the low range at 250 mVpp, reads at 28 mVpp
-  stay false for TBD (row overload_recovery,
-  section 8).
+  stay false for 1650 ns at tt and beyond 2.2 us at ss_cold (row
+  overload_recovery, section 8).
 - The stored code holds the trip within 2 mVpp on every die, but not
   within the aimed 1 mVpp (section 7).
 - Linearity at ff_hot reads 5.07 and 4.56 % against the 4 % design target,

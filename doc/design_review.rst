@@ -661,10 +661,12 @@ its fix and the run that covers it.
      - The model records, the mismatch record and the datasheet's
        untrimmed error came from an older core.
      - minor
-     - make mismatch and make model-records run again on the final
-       circuit, and the datasheet states the untrimmed spread and each
-       sample's trimmed trip.
-     - The mismatch and model records named in the datasheet.
+     - make model-records and make mismatch run again on the final
+       circuit, and the mismatch record gives each sample's trimmed trip.
+       The mismatch run was stopped after 10 of its 24 samples to leave
+       the machine to the final CI run, so the record holds those 10.
+     - The mismatch and model records named in the datasheet.  The 24
+       samples stay open (pending: mismatch_record_samples).
    * - R4-6
      - Power was stated at tt with EN high only, the supply budget in the
        documents was wrong, and FAIL's state while EN is low was not

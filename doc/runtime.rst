@@ -6,13 +6,27 @@ Run time
 ========
 
 Each bench run is one single-threaded ngspice process.  The whole
-``bash .ci/run`` on a clean clone at commit c32eda8, with nothing beside it
-and an empty HOME, took 112.3 CPU minutes of user and system time
-(6,680 s and 57 s, as ``/usr/bin/time`` printed them for the whole run)
-and 18.7 minutes on 8 cores.  That is within the 120 CPU minutes that a
-2-core machine needs to land it within CI's limit, with 7.7 minutes to
-spare.  The run at commit e73d828, before the cuts below, took 140 CPU
-minutes.
+``bash .ci/run`` on a clean clone at commit f3591df, with nothing beside it
+and an empty HOME, took 147.2 CPU minutes of user and system time (8,762 s
+and 69 s, as ``/usr/bin/time`` printed them for the whole run) and 24.8
+minutes on 8 cores.  That is over the 120 CPU minutes that a 2-core
+machine needs to land it within CI's limit.  The same benches at commit
+2b337de (before the last cuts below, with the range fault still on the
+chain) took 122.2 CPU minutes, and every bench of the later run took 25 to
+35 % longer than in that one on the same circuit (trim 64.2 against 50.2
+minutes with a shorter schedule), so the machine's speed moved between the
+runs.  A run at commit 0b97f91 beside three mismatch runs took 130.9.
+
+The following table gives the spans of the run at commit f3591df, in
+minutes, each taken as the span of the file times in its run folder:
+trim 9 runs, 64.2 in all and 7.6 the longest; chain 3, 27.6 and 9.6;
+model 3, 12.9 and 4.4; transfer 3, 9.2 and 3.5; flatness 3, 8.5 and 2.9;
+mission 1, 8.4; power 3, 5.2 and 1.9; crossing 12, 3.0 and 0.3; start_up
+3, 2.5 and 0.9; trim_flow 2.3; reference_loop 0.4.  The planted faults
+took 38 s of wall time, now that the range fault runs the crossing bench.
+
+The table below and the cuts after it are those of the earlier run at
+commit c32eda8 (112.3 CPU minutes).
 
 1 Benches
 ---------
