@@ -659,8 +659,9 @@ transistor figures of the flatness bench (marks).
 .. image:: plots/flatness.png
 
 The trim search run on the tt model over 10,000 mismatch draws (seed
-20261224) with the sigmas of 12 mismatch samples of the block runs leaves
-the trimmed trip within -0.59 to +0.59 mVpp of 30 mVpp (model).  That
+20261224) with the sigmas of 11 mismatch samples of the block runs leaves
+the trimmed trip within -0.60 to +0.57 mVpp of 30 mVpp (model records of
+the final circuit).  That
 spread is the trim's quantisation and the noise estimate, because the
 search absorbs every offset it is given.  The threshold buffer's and the
 DAC's offsets are not in the model.  The trim bench's transistor record
