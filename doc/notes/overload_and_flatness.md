@@ -104,3 +104,7 @@ The start_up row reads 0.16, 0.24 and 0.05 % at tt, ss_cold and ff_hot (0.68, 0.
 ## 5 Faults and model
 
 The planted faults on the detector mirror and on the range switches were regenerated against the new files and are the same slips as before. A signoff run of the faults (tt) read 39 and 10 wrong reads in the chain, where the clean design reads none. The model's comparator fixture now loads its inputs as the new detector does (DET 2.5 pF, REP through 92 kohm into 2.5 pF).
+
+## 6 Recovery read at 28 mVpp
+
+After the range-change segments went in, the chain read the recovery from the low-range overload at 20 mVpp, about 34 mV below the threshold, so every read was right at once. Read at 28 mVpp, the highest level that must pass, the same recovery gave false fail reads for up to 1.95 us at tt (a copy of the chain deck, commit 8e2213b). Cause: DET falls back from the overload with the filter's slow pole, and near the threshold that tail is what the reads see. Fix so far: the chain reads a second 1.5 us overload's recovery at 28 mVpp on every clock (row overload_recovery): 1650 ns at tt, 1200 ns at ff_hot, not recovered within 2.2 us at ss_cold (CI run of commit f3591df, extracted core). The recovery itself is not shortened; an extended boost or SETTLE after an overload is the mend to try.

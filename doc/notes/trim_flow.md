@@ -29,3 +29,7 @@ Note that the release of `rst_n` is checked against the falling edge at `fail_sa
 ## 3 Padding of tie cells
 
 The first run stopped in detailed placement with DPL-0039 (`did not match any masters`). The padding hook passed the result of `get_lib_cells` to `set_placement_padding -masters`, which takes master names as a pattern. The hook now names `sky130_fd_sc_hd__conb_1` directly.
+
+## 4 One Icarus co-simulation per ngspice process
+
+A first mission deck ran the search and the four read runs in one ngspice process, changing temperature with `reset` and `option temp` between transients. The search ran, but every later transient warned "mismatched XSPICE/co-simulator input counts: 11/0" and read code 0, because the d_cosim shim starts Icarus once per process and the reloaded device found no ports. Fix: benches/mission.py runs each transient as its own ngspice process through the sign-off header and netlist. `option temp` must follow `reset`, which re-reads the header's `.temp`; a diode and sky130 devices set that way gave the same operating point as the same temperature set in the header.
