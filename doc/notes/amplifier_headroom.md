@@ -146,3 +146,5 @@ With the VB2 diode at the pair's density and the full 0.3 V drop, VB2 fell by 18
 ### 7.2 Disabled power falls slowly
 
 With EN low the rail power falls roughly as 1/t for tens of microseconds after EN falls (1.7 uW at tt and 2.5 uW at ss_cold 13 us after EN falls, still 3 to 4 % lower in each 0.4 us window, power bench of commit 9c0d465). A bench that waits for it would be several times longer than the enabled reading, and a 5 % match would leave an upper bound only. Fix: the power bench starts from the operating point with EN low, which is the state that the slow fall ends in, reads the disabled power over two 0.4 us windows and the FAIL reads before EN rises, and reads the enabled power from 1.6 us after EN rises. At tt that gives 0.029 uW disabled and 1.022 mW enabled (commit fae08c4, extracted core). The node that discharges was not traced.
+
+A shorter disabled phase was tried (EN rising at 0.5 us, windows of 0.2 us from 0.1 us): the first window read -0.12 uW while the second read 0.026 uW, because the ripple's first cycles from the operating point are still in the first window, so the bench keeps its windows at 0.2 to 1.0 us (tt, commit debfc12 working tree).
