@@ -692,114 +692,216 @@ def trim_figures(log_text, level_tolerance=1e-3, zero_tolerance=1e-3):
 # Mission mode
 # ==============================================================================
 
+TRIM_POINT = (27.0, 1.8)
+
+
 def mission_point_name(temperature, rail):
     """Figure stem of a read point, e.g. cold_1v62 for -40 C and 1.62 V."""
+    if (temperature, rail) == TRIM_POINT:
+        return "trim"
     side = "cold" if temperature < 27.0 else "hot"
     return f"{side}_{rail:.2f}".replace(".", "v")
 
 
-def mission_figures(log_text, level_tolerance=1e-3, target=30.0, low=28.0, high=32.0, reads_per_window=16):
-    """Figures of the mission bench: reads and trip at each point with the stored code.
-
-    Each point's trip is the amplitude at which DET - REP, interpolated
-    between its settled HIGH and LOW levels, meets THR - REP averaged over
-    the judged reads.  The comparator's offset is left out of the trip and
-    is in the reads.  A level whose two window means differ by more than
-    LEVEL_TOLERANCE refuses the run.
-    """
-    if tagged_lines(log_text, "error"):
-        raise MeasureError("the deck reported a failed measure")
+def mission_search(log_text):
+    """Code that the search stored, refusing a search that did not end in range."""
     stored, searching, finished, clipped = single_value(log_text, "search", 4)
     if searching > 0.5 or finished < 0.5:
         raise MeasureError("the search had not finished at the end of its run")
     if clipped > 0.5:
         raise MeasureError("the search ended out of range")
-    points = {}
-    for words in tagged_lines(log_text, "point"):
-        if len(words) != 3:
-            raise MeasureError(f"garbled point line: {words}")
-        key = (parse_number(words[0]), parse_number(words[1]))
-        if key in points:
-            raise MeasureError(f"point {key} printed twice")
-        points[key] = {"threshold": parse_number(words[2]), "levels": [], "windows": [], "reads": []}
-    if len(points) != 4:
-        raise MeasureError(f"expected four read points, found {len(points)}")
+    if stored != int(stored) or not 0 <= stored <= 63:
+        raise MeasureError(f"the search ended at code {stored}")
+    return int(stored)
 
-    def point_of(words, count, tag):
+
+def mission_reads(log_text, level_tolerance=1e-3, low=28.0, high=32.0, reads_per_window=16):
+    """Trip and wrong reads of every read run, keyed by (temperature, rail, code).
+
+    A run's trip is the amplitude at which DET - REP, interpolated between
+    its settled HIGH and LOW levels, meets THR - REP averaged over the judged
+    reads.  The comparator's offset is left out of the trip and is in the
+    reads.  A level whose two window means differ by more than
+    LEVEL_TOLERANCE refuses the run.  Returns the runs and the largest
+    difference between a level's two window means.
+    """
+    if tagged_lines(log_text, "error"):
+        raise MeasureError("the deck reported a failed measure")
+    runs = {}
+    for words in tagged_lines(log_text, "point"):
+        if len(words) != 4:
+            raise MeasureError(f"garbled point line: {words}")
+        key = tuple(parse_number(word) for word in words[:3])
+        if key in runs:
+            raise MeasureError(f"point {key} printed twice")
+        runs[key] = {"threshold": parse_number(words[3]), "levels": [], "windows": [], "reads": []}
+    if not runs:
+        raise MeasureError("no point lines")
+
+    def run_of(words, count, tag):
         if len(words) != count:
             raise MeasureError(f"garbled {tag} line: {words}")
-        key = (parse_number(words[0]), parse_number(words[1]))
-        if key not in points:
-            raise MeasureError(f"{tag} line for an unknown point: {words}")
-        return points[key]
+        key = tuple(parse_number(word) for word in words[:3])
+        if key not in runs:
+            raise MeasureError(f"{tag} line for an unknown run: {words}")
+        return runs[key]
 
     for words in tagged_lines(log_text, "level"):
-        point = point_of(words, 7, "level")
-        start, middle, end, first, second = (parse_number(word) for word in words[2:])
+        run = run_of(words, 8, "level")
+        start, middle, end, first, second = (parse_number(word) for word in words[3:])
         if not start < middle < end:
             raise MeasureError(f"level windows out of order: {words}")
-        point["levels"].append((start, end, first, second))
+        run["levels"].append((start, end, first, second))
     for words in tagged_lines(log_text, "window"):
-        point = point_of(words, 5, "window")
-        if words[4] not in ("pass", "fail"):
+        run = run_of(words, 6, "window")
+        if words[5] not in ("pass", "fail"):
             raise MeasureError(f"garbled window line: {words}")
-        start, end = parse_number(words[2]), parse_number(words[3])
+        start, end = parse_number(words[3]), parse_number(words[4])
         if end <= start:
             raise MeasureError(f"window ends before it starts: {words}")
-        point["windows"].append((start, end, words[4] == "fail"))
+        run["windows"].append((start, end, words[5] == "fail"))
     for words in tagged_lines(log_text, "read"):
-        point = point_of(words, 7, "read")
-        point["reads"].append(tuple(parse_number(word) for word in words[2:]))
+        run = run_of(words, 8, "read")
+        run["reads"].append(tuple(parse_number(word) for word in words[3:]))
 
-    figures = {"stored_code": stored}
-    wrong_total = 0
-    worst_error = None
+    results = {}
     worst_settle = 0.0
-    for key in sorted(points):
-        point = points[key]
-        name = mission_point_name(*key)
-        windows_found = sorted(point["windows"])
-        levels = sorted(point["levels"])
+    for key in sorted(runs):
+        run = runs[key]
+        temperature, rail, stored = key
+        name = f"{mission_point_name(temperature, rail)} code {stored:.0f}"
+        windows_found = sorted(run["windows"])
+        levels = sorted(run["levels"])
         if [expect_fail for _, _, expect_fail in windows_found] != [True, False] or len(levels) != 2:
-            raise MeasureError(f"point {name}: expected a fail window then a pass window, each with its level")
+            raise MeasureError(f"{name}: expected a fail window then a pass window, each with its level")
         for (start, end, _), (level_start, level_end, first, second) in zip(windows_found, levels):
             if abs(start - level_start) > 1e-9 or abs(end - level_end) > 1e-9:
-                raise MeasureError(f"point {name}: a level does not span its judged window")
+                raise MeasureError(f"{name}: a level does not span its judged window")
             difference = abs(second - first)
-            print(f"settle {name} {start * 1e6:.1f} to {end * 1e6:.1f} us: {first * 1e3:.3f} then "
-                  f"{second * 1e3:.3f} mV, difference {difference * 1e3:.3f} against "
-                  f"{level_tolerance * 1e3:.3f} mV", file=sys.stderr)
+            print(f"settle {name.replace(' ', '_')} {start * 1e6:.1f} to {end * 1e6:.1f} us: "
+                  f"{first * 1e3:.3f} then {second * 1e3:.3f} mV, difference "
+                  f"{difference * 1e3:.3f} against {level_tolerance * 1e3:.3f} mV", file=sys.stderr)
             if difference > level_tolerance:
-                raise MeasureError(f"point {name}: the level at {end * 1e6:.1f} us still moves "
+                raise MeasureError(f"{name}: the level at {end * 1e6:.1f} us still moves "
                                    f"{difference * 1e3:.3g} mV between windows")
             worst_settle = max(worst_settle, difference)
         out_high, out_low = levels[0][3], levels[1][3]
         if out_high <= out_low:
-            raise MeasureError(f"point {name}: DET - REP at {high:g} mVpp is not above {low:g} mVpp")
+            raise MeasureError(f"{name}: DET - REP at {high:g} mVpp is not above {low:g} mVpp")
         wrong = 0
         thresholds = []
         for start, end, expect_fail in windows_found:
-            inside = [read for read in point["reads"] if start <= read[0] < end]
+            inside = [read for read in run["reads"] if start <= read[0] < end]
             if len(inside) < reads_per_window:
-                raise MeasureError(f"point {name}: only {len(inside)} reads in the window from {start * 1e6:.1f} us")
+                raise MeasureError(f"{name}: only {len(inside)} reads in the window from {start * 1e6:.1f} us")
             for _, fail, code, trimming, thr_rep in inside:
                 if trimming > 0.5 or code != stored:
-                    raise MeasureError(f"point {name}: code {code:.0f} read with TRIM {trimming:.0f}, "
+                    raise MeasureError(f"{name}: code {code:.0f} read with TRIM {trimming:.0f}, "
                                        f"stored code {stored:.0f}")
-                if (fail > point["threshold"]) != expect_fail:
+                if (fail > run["threshold"]) != expect_fail:
                     wrong += 1
                 thresholds.append(thr_rep)
         threshold = sum(thresholds) / len(thresholds)
         trip = low + (high - low) * (threshold - out_low) / (out_high - out_low)
-        figures[f"wrong_{name}"] = wrong
-        figures[f"trip_{name}_mvpp"] = trip
-        wrong_total += wrong
-        error = abs(trip - target)
-        worst_error = error if worst_error is None else max(worst_error, error)
+        results[key] = {"trip": trip, "wrong": wrong}
+    return results, worst_settle
+
+
+def trim_point_trip(results, code):
+    key = (*TRIM_POINT, float(code))
+    if key not in results:
+        raise MeasureError(f"no read of code {code} at 27 C and 1.8 V")
+    return results[key]["trip"]
+
+
+def mission_figures(log_text, target=30.0, points=((-40.0, 1.62), (-40.0, 1.98), (125.0, 1.62), (125.0, 1.98))):
+    """Figures of the mission bench: the stored code at the trim point and at each read point.
+
+    The trim point reads the stored code and the next one up, which gives
+    the trip there and one code's step.  Each read point's drift is its trip
+    less the trim point's, with the same code, so the drift stands apart
+    from the search's rounding.
+    """
+    stored = mission_search(log_text)
+    results, worst_settle = mission_reads(log_text)
+    expected = {(*TRIM_POINT, float(stored)), (*TRIM_POINT, float(stored + 1))}
+    expected |= {(float(t), float(v), float(stored)) for t, v in points}
+    if set(results) != expected:
+        raise MeasureError(f"expected reads {sorted(expected)}, found {sorted(results)}")
+    trip_trim = trim_point_trip(results, stored)
+    step = trim_point_trip(results, stored + 1) - trip_trim
+    if step <= 0:
+        raise MeasureError(f"the next code up trips {step:.3g} mVpp from the stored code at the trim point")
+    figures = {"stored_code": stored, "trip_trim_mvpp": trip_trim, "code_step_mvpp": step,
+               "wrong_trim_point": results[(*TRIM_POINT, float(stored))]["wrong"]}
+    wrong_total = 0
+    worst_error = 0.0
+    worst_drift = 0.0
+    for temperature, rail in sorted(points):
+        result = results[(float(temperature), float(rail), float(stored))]
+        name = mission_point_name(temperature, rail)
+        drift = result["trip"] - trip_trim
+        figures[f"wrong_{name}"] = result["wrong"]
+        figures[f"trip_{name}_mvpp"] = result["trip"]
+        figures[f"drift_{name}_mvpp"] = drift
+        print(f"trip {name}: {trip_trim:.3f} mVpp at 27 C, 1.8 V, {result['trip']:.3f} mVpp here, "
+              f"drift {drift:+.3f} mVpp (code {stored})", file=sys.stderr)
+        wrong_total += result["wrong"]
+        worst_error = max(worst_error, abs(result["trip"] - target))
+        worst_drift = max(worst_drift, abs(drift))
     figures["wrong_reads"] = wrong_total
     figures["trip_error_mvpp"] = worst_error
+    figures["drift_mvpp"] = worst_drift
+    figures["drift_half_code_mvpp"] = worst_drift + step / 2
     figures["level_settle_mv"] = worst_settle * 1e3
     return figures
+
+
+def round_up_code(trips, target=30.0):
+    """The code that rounds up: the lowest that trips at or above TARGET while the one below trips under it.
+
+    TRIPS maps code to its trip at the trim point, for the stored code and
+    its neighbour toward the target.
+    """
+    for code in sorted(trips):
+        if trips[code] >= target and code - 1 in trips and trips[code - 1] < target:
+            return code
+    raise MeasureError(f"the trim point's reads do not bracket {target:g} mVpp: {trips}")
+
+
+def mission_round_up_figures(log_text, point=(125.0, 1.62), target=30.0):
+    """Figures of the round-up reads: the code above the crossing and the next one, loaded at POINT.
+
+    The trim point reads the stored code and its neighbour toward the
+    target, which brackets the crossing; the code above it is the one that
+    a die gets when the search rounds up.  The comparator's offset in the
+    chip and the tester's set-up move the search's result by a code, so the
+    next code up is read at POINT as well, and wrong reads count for both.
+    """
+    stored = mission_search(log_text)
+    results, worst_settle = mission_reads(log_text)
+    trips = {int(code): result["trip"] for (temperature, rail, code), result in results.items()
+             if (temperature, rail) == TRIM_POINT}
+    if stored not in trips:
+        raise MeasureError(f"no read of the stored code {stored} at the trim point")
+    code = round_up_code(trips, target)
+    keys = [(float(point[0]), float(point[1]), float(code + offset)) for offset in (0, 1)]
+    expected = set(keys) | {(*TRIM_POINT, float(c)) for c in trips}
+    if set(results) != expected:
+        raise MeasureError(f"expected reads {sorted(expected)}, found {sorted(results)}")
+    name = mission_point_name(*point)
+    here, above = (results[key] for key in keys)
+    drift = here["trip"] - trips[code]
+    print(f"round up {name}: code {code} trips {trips[code]:.3f} mVpp at 27 C, 1.8 V and "
+          f"{here['trip']:.3f} mVpp here, drift {drift:+.3f} mVpp; code {code + 1} trips "
+          f"{above['trip']:.3f} mVpp here", file=sys.stderr)
+    return {"stored_code": stored, "round_up_code": code,
+            "trip_trim_mvpp": trips[code], "trip_trim_below_mvpp": trips[code - 1],
+            "code_step_mvpp": trips[code] - trips[code - 1],
+            f"trip_{name}_mvpp": here["trip"], f"drift_{name}_mvpp": drift,
+            f"trip_{name}_next_mvpp": above["trip"],
+            "wrong_round_up": here["wrong"], "wrong_next": above["wrong"],
+            "wrong_reads": here["wrong"] + above["wrong"], "level_settle_mv": worst_settle * 1e3}
 
 
 # ==============================================================================

@@ -4,10 +4,22 @@
 # ------------------------------------------------------------------------------
 """Mission-mode bench of the ripple monitor, run by signoff as a command bench.
 
-One run trims at 27 C and 1.8 V, and four runs load the stored code at -40
-and 125 C and 1.62 and 1.98 V.  Icarus starts only once in an ngspice
-process, so every run is a process of its own.  The figures come from
-measure.mission_figures.
+    python3 benches/mission.py               search, trim point, four read points
+    python3 benches/mission.py --round-up    search, trim point, the code that
+                                             rounds up and the next one read at
+                                             125 C and 1.62 V
+
+One run trims at 27 C and 1.8 V.  Two runs read the stored code and the next
+one up at that point, which gives the trip where the code was found and one
+code's step, and four runs load the stored code at -40 and 125 C and 1.62
+and 1.98 V.  The round-up run reads the code on each side of 30 mVpp at the
+trim point and loads the upper one and the next one up at 125 C and 1.62 V:
+the search's rounding gives a die either code beside the crossing, and the
+comparator's offset in the chip and the tester's set-up move it by one more
+(on the slow die, a search at 20 MHz locked to CLK ends one code higher than
+this bench's), so each of those must read right too.  Icarus starts only once in an ngspice process, so every
+run is a process of its own.  The figures come from measure.mission_figures
+and measure.mission_round_up_figures.
 """
 
 import pathlib
@@ -22,6 +34,7 @@ from model import spice  # noqa: E402
 
 SEARCH_POINT = (27, 1.8)
 READ_POINTS = [(-40, 1.62), (-40, 1.98), (125, 1.62), (125, 1.98)]
+ROUND_UP_POINT = (125, 1.62)
 RUN_US = {"search": 5.5, "read": 4.8}
 
 
@@ -68,7 +81,7 @@ let bit = v(dhalf)[0]
 let read_threshold = v(half)[0]
 let det_rep = v(xdut.det) - v(xdut.rep)
 let thr_rep = v(xdut.thr) - v(xdut.rep)
-echo "point {temp} {rail} $&read_threshold"
+echo "point {temp} {rail} {code} $&read_threshold"
 
 * DET - REP over both halves of each judged window
 compose window_starts values 2.0e-6 4.0e-6
@@ -84,11 +97,11 @@ while window_index < 2
   if first_half = -99 | second_half = -99
     echo "error a measure failed"
   end
-  echo "level {temp} {rail} $&window_start $&window_middle $&window_end $&first_half $&second_half"
+  echo "level {temp} {rail} {code} $&window_start $&window_middle $&window_end $&first_half $&second_half"
   let window_index = window_index + 1
 end
-echo "window {temp} {rail} 2.0e-6 2.8e-6 fail"
-echo "window {temp} {rail} 4.0e-6 4.8e-6 pass"
+echo "window {temp} {rail} {code} 2.0e-6 2.8e-6 fail"
+echo "window {temp} {rail} {code} 4.0e-6 4.8e-6 pass"
 
 * code, FAIL and THR - REP at every falling clock edge while CLK runs
 let code = 32 * (v(code5) gt bit) + 16 * (v(code4) gt bit) + 8 * (v(code3) gt bit) + 4 * (v(code2) gt bit) + 2 * (v(code1) gt bit) + (v(code0) gt bit)
@@ -102,7 +115,7 @@ while k < length(fail)
     let ck = code[k]
     let sk = trimming[k]
     let rk = thr_rep[k]
-    echo "read {temp} {rail} $&tk $&fk $&ck $&sk $&rk"
+    echo "read {temp} {rail} {code} $&tk $&fk $&ck $&sk $&rk"
   end
   let k = k + 1
 end
@@ -119,7 +132,7 @@ def search_deck(root):
 def read_deck(root, code, temperature, rail):
     changes = [("search", 0), ("first_level", 0.032), ("second_level", 0.028), ("stored", code)]
     return (circuit(root) + control_head(root, temperature, rail, changes)
-            + READ_CONTROL.format(stop=RUN_US["read"], temp=temperature, rail=rail))
+            + READ_CONTROL.format(stop=RUN_US["read"], temp=temperature, rail=rail, code=code))
 
 
 # ==============================================================================
@@ -131,18 +144,36 @@ def run_deck(corner, name, body):
     return (folder / f"{name}.log").read_text(errors="replace")
 
 
-def main():
+def read(corner, code, temperature, rail):
+    name = f"mission_read_{measure.mission_point_name(temperature, rail)}_{code}"
+    return run_deck(corner, name, read_deck(corner.root, code, temperature, rail))
+
+
+def main(argv):
+    if argv[1:] not in ([], ["--round-up"]):
+        print("usage: mission.py [--round-up]", file=sys.stderr)
+        return 2
     try:
         corner = spice.Corner.from_environment()
         search_log = run_deck(corner, "mission_search", search_deck(corner.root))
-        code = measure.single_value(search_log, "search", 4)[0]
-        if code != int(code) or not 0 <= code <= 63:
-            raise measure.MeasureError(f"search ended at code {code}")
-        logs = [search_log]
-        for temperature, rail in READ_POINTS:
-            name = f"mission_read_{measure.mission_point_name(temperature, rail)}"
-            logs.append(run_deck(corner, name, read_deck(corner.root, int(code), temperature, rail)))
-        figures = measure.mission_figures("\n".join(logs))
+        code = measure.mission_search(search_log)
+        logs = [search_log, read(corner, code, *SEARCH_POINT)]
+        if argv[1:] == ["--round-up"]:
+            # the neighbour toward 30 mVpp brackets the crossing
+            results, _ = measure.mission_reads(logs[1])
+            below = results[(*SEARCH_POINT, float(code))]["trip"] >= 30.0
+            logs.append(read(corner, code - 1 if below else code + 1, *SEARCH_POINT))
+            trips = {int(key[2]): result["trip"]
+                     for key, result in measure.mission_reads("\n".join(logs[1:]))[0].items()}
+            round_up = measure.round_up_code(trips)
+            for stored in (round_up, round_up + 1):
+                logs.append(read(corner, stored, *ROUND_UP_POINT))
+            figures = measure.mission_round_up_figures("\n".join(logs), ROUND_UP_POINT)
+        else:
+            logs.append(read(corner, code + 1, *SEARCH_POINT))
+            for temperature, rail in READ_POINTS:
+                logs.append(read(corner, code, temperature, rail))
+            figures = measure.mission_figures("\n".join(logs), points=READ_POINTS)
     except (spice.SpiceError, measure.MeasureError, OSError) as error:
         print(f"mission: {error}", file=sys.stderr)
         return 1
@@ -152,4 +183,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
