@@ -10,9 +10,11 @@
 * to the common source.
 .subckt amplifier_stage ina inb outa outb ib en vdd vss wload=2
 
-* tail, 10 uA sink into a 1:16 mirror (133 uA at 0.3 V drop, tt)
-XMTD  ib    ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=5     l=0.5  nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
-XMT   tail  ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=80    l=0.5  nf=8  ad=23.2  as=23.2  pd=160   ps=160
+* tail, 10 uA sink into a 1:16 mirror at 0.83 uA/um, half the density of
+* the stage-1 tail, so its VDSAT is low enough for VB2's small drop, which
+* gives the pair its drain margin on the slow die at 125 C and 1.62 V
+XMTD  ib    ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16
+XMT   tail  ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=160   l=0.5  nf=16 ad=46.4  as=46.4  pd=320   ps=320
 XMEN  ib    en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * input pair, 1 uA/um, pfet L=0.35 table.  64 um rather than 100 um,
@@ -89,8 +91,9 @@ XBLB  outb  bref  vss  vss  sky130_fd_pr__nfet_01v8     w={wbleed} l=1 nf={nfble
 .subckt amplifier ina inb outa outb vb1 vb2 vr ib1 ib2 settle en vdd vss
 
 * stage 1, 200 uA tail, bleed 64 % (64 of 100 uA a side), diode 36 uA.
-* Its swing is small, so the deep bleed costs no linearity.  The pair keeps
-* 0.24 V of drain margin at ss, 1.62 V, 125 C and 0.30 V at a 1.49 V rail.
+* Its swing is small, so the deep bleed costs no linearity.  At ss, 1.62 V,
+* 125 C the pair sits 0.49 V from source to drain at rest (schematic
+* operating point), 70 mV more than with VB1's former 0.24 V drop.
 * Stage 1 carries the larger share of the gain (gm ratio 7.2 at tt), and the
 * larger tail keeps its output pole near 100 MHz against the stage-2 gates.
 X1    ina   inb   o1a   o1b   ib1   vb1   en    vdd   vss   amplifier_stage_bled wload=2.4 wbleed=14 nfbleed=7 wtail=120 nftail=12

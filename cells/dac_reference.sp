@@ -298,27 +298,30 @@ XMOFF  diode      ENI      VDD      VDD      sky130_fd_pr__pfet_01v8 w=1 l=0.5 n
 .subckt dac_reference_buffer REP SENSE FOOT BIASP ENB VDD VSS
 
 * ==============================================================================
-* Tail bias
+* Tail
 * ==============================================================================
-* 2 uA, half the IB diode
-XMBC   nbias    BIASP    VDD      VDD      sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 0.1 uA/um, so the tail holds its current down to 0.1 V at ff_hot, where
-* REP sits near 0.55 V and the tail near 0.15 V
-XMBN   nbias    nbias    VSS      VSS      sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMT    tail     nbias    VSS      VSS      sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 2 uA, half the IB diode, from the rail.  Its drain sits one input VSG
+* above REP, so a step of the rail moves only the tail current, which both
+* sides share.  At ss, -40 C, 1.62 V it keeps 0.21 V from source to drain.
+XMT    tail     BIASP    VDD      VDD      sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ==============================================================================
 * Input pair and mirror
 * ==============================================================================
-* 0.1 uA/um.  FOOT must sit on the diode side for negative feedback.  L=4
-* holds the systematic offset to -0.5 to -9.5 mV over the corners and the
-* rail range, because the two drains sit 0.3 to 1.0 V apart.
-XMIS   mirror   SENSE    tail     VSS      sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMIR   out      REP      tail     VSS      sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* lvt at 0.25 uA/um: the pfet_01v8 diode left the FOOT-side device 0.07 V
-* at ss_cold on a 1.49 V rail; this one leaves 0.36 V at REP = 0.95 V
-XMLD   mirror   mirror   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLO   out      mirror   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfet_01v8_lvt at 0.025 uA/um, bodies on the tail.  FOOT must sit on the
+* diode side for negative feedback.  Both drains sit at an nfet gate level,
+* the mirror diode's and the sink's, which the rail does not move, so the
+* systematic offset stays within 0.14 mV over the rail at each temperature
+* and die (the former nfet pair on a pfet mirror, whose drains sat 0.3 to
+* 1.0 V apart with the rail between them, moved 2.6 to 2.9 mV).  L=1 at
+* 40 um rather than L=4 at 10 um: the same area for matching and 0.15 V
+* less VSG, which the tail needs at ss_cold.
+XMIS   mirror   SENSE    tail     tail     sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMIR   out      REP      tail     tail     sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* nfet_01v8 near the sink's density, so the diode sits within 30 mV of the
+* sink's gate level at every corner
+XMLD   mirror   mirror   VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLO   out      mirror   VSS      VSS      sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==============================================================================
 * Sink and compensation
@@ -327,10 +330,10 @@ XMLO   out      mirror   VDD      VDD      sky130_fd_pr__pfet_01v8_lvt w=4 l=2 n
 * switches and well)
 XMS    FOOT     out      VSS      VSS      sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Miller from the sink gate to FOOT.  About 60 kohm puts the zero near the
-* FOOT pole: 5 kohm (1/gm) left 46 to 51 degrees.  Crossover 6.9 to 10 MHz.
+* FOOT pole.
 XRZ    out      null     VSS      sky130_fd_pr__res_high_po w=0.35 l=60
 XCC    null     FOOT     sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* holds the sink off while EN is low, so FOOT starts above REP
+* holds the sink off while EN is low
 XMOFF  out      ENB      VSS      VSS      sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends dac_reference_buffer
 

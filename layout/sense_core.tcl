@@ -49,8 +49,8 @@ set bar_size {
     rcoup2    15.02              10    {amplifier R2A R2B, 150.2 um}
     rfilt     10.525             8     {detector R2, 84.2 um}
     rvb       7.35               2     {sense_core RV1A RVPA RVPB, 14.7 um}
-    rvb2      5                  2     {sense_core RV2A RV2B, 10 um}
-    rvbt      15.65              2     {sense_core RV1B RVPC, 31.3 um}
+    rvb2      3                  2     {sense_core RV2A RV2B, 6 um}
+    rvpc      5.3                2     {sense_core RVPC, 10.6 um}
 }
 
 # MIM capacitors, square, top plate net first
@@ -100,7 +100,7 @@ proc mirrored {half {middle {}}} {
 set row_plate_generator [concat [lrepeat 5 {vbsw enb sp vdd}] [lrepeat 10 {vb1d xp xp sp}]]
 
 # coupling, attenuator and re-bias of the gates, the plate generator drop
-set row_input_resistors [concat {{rvbt xp vplate}} [mirrored {
+set row_input_resistors [concat {{rvpc xp vplate}} [mirrored {
     {rvb    xp     vplate}
     {rbias  atta   vplate}
     {rbias  ga     vb1}
@@ -169,7 +169,7 @@ set row_stage2_resistors {
     {rvb    x1     vb1}
     {rcoup1 g2a    vb2}
     {rcoup1 vb2    g2b}
-    {rvbt   vb1    x1}
+    {rvb    vb1    x1}
     {rgate  o1b    glb}
 }
 
@@ -191,9 +191,9 @@ set row_stage2_pair [pair_row 2 g2a g2b]
 
 set row_stage2_tail [concat \
     {{tail vdd vdd vdd}} \
-    [lrepeat 4 {tail ib2 tail2 vdd}] \
-    {{tref ib2 ib2 vdd}} \
-    [lrepeat 4 {tail ib2 tail2 vdd}] \
+    [lrepeat 8 {tail ib2 tail2 vdd}] \
+    {{tref ib2 ib2 vdd} {tref ib2 ib2 vdd}} \
+    [lrepeat 8 {tail ib2 tail2 vdd}] \
     {{tail vdd vdd vdd}} \
     {{aen en ib2 vdd}} [lrepeat 4 {vbsw enb s2 vdd}] [lrepeat 8 {vb2d x2 x2 s2}] \
     {{vren en ibvr vdd} {vrp ibvr ibvr vdd} {vrp ibvr vr vdd}
