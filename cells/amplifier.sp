@@ -11,8 +11,8 @@
 .subckt amplifier_stage ina inb outa outb ib en vdd vss wload=2
 
 * tail, 10 uA sink into a 1:16 mirror at 0.83 uA/um, half the density of
-* the stage-1 tail, so its VDSAT is low enough for VB2's small drop, which
-* gives the pair its drain margin on the slow die at 125 C and 1.62 V
+* the stage-1 tail, so that its VDSAT leaves room for a smaller VB2 drop,
+* which gives the pair its drain margin on the slow die at 125 C and 1.62 V
 XMTD  ib    ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=10    l=0.5  nf=2  ad=2.9   as=2.9   pd=21.16 ps=21.16
 XMT   tail  ib    vdd  vdd  sky130_fd_pr__pfet_01v8     w=160   l=0.5  nf=16 ad=46.4  as=46.4  pd=320   ps=320
 XMEN  ib    en    vdd  vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58

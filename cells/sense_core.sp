@@ -33,26 +33,27 @@ XCEN  enb   vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * at every corner.  The drops set the pairs' drain margin, and with it their
 * output conductance, which moves the trimmed trip with the rail: at 125 C
 * and 1.62 V on the slow die the pairs come closest to their drains.  VB2's
-* diode runs at its pair's density (1.04 uA/um) and its 36 uA drops about
-* 0.12 V across two 6 um bars, which the stage-2 tail at half density can
-* spare; the stage-2 pair keeps 0.48 V from source to drain there at rest
-* (0.39 V with 0.19 V of drop and the tail at full density).  VB1's diode
-* runs at 2.2 uA/um against its pair's 1 uA/um, and its 24 uA drops about
-* 0.18 V across a 14.7 um bar and a 14.7 um bar in parallel.  The density
-* step adds more to VSG when hot, where the tail's VDSAT is larger, so the
-* tail keeps its margin when hot.  At ss, -40 C and 1.62 V VB1 sits 0.25 V
-* above VSS (0.19 V with the 0.24 V drop), so its sink keeps its margin in
-* the trough of a 250 mVpp ripple, which VB1 follows by about half at
-* 5 MHz.  Every resistor is drawn as two bars.  A
-* 31.3 um one has twice the resistance of a 14.7 um one, because the end
-* resistance does not scale with length.  VB1 charges both gates (about
-* 8 pF with its own capacitor) within SETTLE.  VB2 runs at 36 uA, because
-* it takes the kick of the stage-1 outputs through the coupling capacitors
-* at EN, which held the stage-2 bias off for over 2 us at ss_cold at 10 uA
-* and held the stage-2 gates 8 mV off at 20 uA.  While EN is low the series
-* switch opens and the node is held at VSS.  The IBIAS kick brings the sinks
-* up before the generators start, so both nodes come up to their level
-* from below.
+* diode runs at its pair's density (1.04 uA/um) and its 36 uA drops 0.185 V
+* there across two 8 um bars (0.226 V with 10 um bars), which the stage-2
+* tail at half density can spare, and the stage-2 pair sits 0.43 V from
+* source to drain at rest (0.39 V before).  6 um bars gave the pair 0.48 V,
+* but then DET - REP at ss_cold had not settled 2 us after a 250 mVpp
+* overload of the low range.  VB1's diode runs at 2.2 uA/um against its
+* pair's 1 uA/um, and its 24 uA drops about 0.18 V across a 14.7 um bar and
+* a 14.7 um bar in parallel.  The density step adds more to VSG when hot,
+* where the tail's VDSAT is larger, so the tail keeps its margin when hot.
+* At ss, -40 C and 1.62 V VB1 sits 0.25 V above VSS (0.19 V with the 0.24 V
+* drop), so its sink keeps its margin in the trough of a 250 mVpp ripple,
+* which VB1 follows by about half at 5 MHz.  Every resistor is drawn as two
+* bars.  A 31.3 um one has twice the resistance of a 14.7 um one, because
+* the end resistance does not scale with length.  VB1 charges both gates
+* (about 8 pF with its own capacitor) within SETTLE.  VB2 runs at 36 uA,
+* because it takes the kick of the stage-1 outputs through the coupling
+* capacitors at EN, which held the stage-2 bias off for over 2 us at ss_cold
+* at 10 uA and held the stage-2 gates 8 mV off at 20 uA.  While EN is low
+* the series switch opens and the node is held at VSS.  The IBIAS kick
+* brings the sinks up before the generators start, so both nodes come up to
+* their level from below.
 XMV1S s1    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=12   l=0.15 nf=3 ad=3.48 as=3.48 pd=25.7  ps=25.7
 XMV1  x1    x1    s1    vdd   sky130_fd_pr__pfet_01v8 w=10.8 l=0.35 nf=6 ad=3.13 as=3.13 pd=23.4 ps=23.4
 XRV1A x1    vb1   vss   sky130_fd_pr__res_high_po w=0.35 l=14.7
@@ -61,8 +62,8 @@ XMV1D vb1   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29
 XCV1  vb1   vss   sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMV2S s2    enb   vdd   vdd   sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
 XMV2  x2    x2    s2    vdd   sky130_fd_pr__pfet_01v8 w=34.56 l=0.35 nf=8 ad=10 as=10 pd=71.5 ps=71.5
-XRV2A x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=6
-XRV2B x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=6
+XRV2A x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=8
+XRV2B x2    vb2   vss   sky130_fd_pr__res_high_po w=0.35 l=8
 XMV2D vb2   enb   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XCV2  vb2   vss   sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

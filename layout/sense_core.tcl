@@ -49,7 +49,7 @@ set bar_size {
     rcoup2    15.02              10    {amplifier R2A R2B, 150.2 um}
     rfilt     10.525             8     {detector R2, 84.2 um}
     rvb       7.35               2     {sense_core RV1A RVPA RVPB, 14.7 um}
-    rvb2      3                  2     {sense_core RV2A RV2B, 6 um}
+    rvb2      4                  2     {sense_core RV2A RV2B, 8 um}
     rvpc      5.3                2     {sense_core RVPC, 10.6 um}
 }
 
