@@ -316,10 +316,10 @@ XMT    tail     BIASP    VDD      VDD      sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf
 * 1.0 V apart with the rail between them, moved 2.6 to 2.9 mV).  40/1
 * rather than 10/4 for 0.15 V less VSG, which the tail needs at ss_cold.
 * The kit's pfet_01v8_lvt matches about half as well as nfet_01v8_lvt for
-* the same gate area, so the random offset grows (sigma about 4.1 mV
-* against 3.2 mV).  80/2 with a 4/2 mirror halved it, but moved the slow
-* die's trip at 125 C, 1.62 V up by 0.19 mVpp, past the limit of the next
-* code up.
+* the same gate area, so the random offset grows, to 4.6 mV sigma against
+* 2.5 mV (12 samples at tt), which the trim takes up.  80/2 on a 4/2
+* mirror gave 2.1 mV, but moved the slow die's next code up at 125 C and
+* 1.62 V from 31.83 to 32.03 mVpp, past the read at 32 mVpp.
 XMIS   mirror   SENSE    tail     tail     sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMIR   out      REP      tail     tail     sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * nfet_01v8 near the sink's density, so the diode sits within 30 mV of the

@@ -387,3 +387,48 @@ lists the changes, with the bias and bench changes made at the same time.
        counts FAIL reads there (row fail_disabled).  The trim and mission
        runs start from the operating point with EN high, since start-up
        has its own bench.
+
+6 Changes for the stored code's drift
+-------------------------------------
+
+After section 5 the slow die still held the trip at 125 C and 1.62 V only
+with the code its search happened to give.  The next code up, which the
+comparator's offset or the tester's set-up can give the same die, tripped
+at 32.58 mVpp there (mission_slow bench, commit 24fa26c).  The plan
+budgets neither the trim's rounding nor the drift of the trip from the
+trim point.  The mission bench now prints that drift and the row
+mission_drift holds it, plus half a code, within 2 mVpp.  The following
+table lists the changes.  The second column gives the design as built
+before them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Block
+     - Before
+     - Change and reason
+   * - amplifier
+     - Stage-2 tail mirrored 1:16 at the stage-1 tail's density.
+     - The stage-2 tail runs at half that density (160 um, diode
+       10 um), so its VDSAT leaves room for a smaller VB2 drop.
+   * - sense_core, gate bias generators
+     - VB2 drop about 0.19 V, VB1 and VPLATE drops about 0.24 V
+       (design note on rail tracking, section 6).
+     - VB2 drop 0.185 V at ss, 125 C, 1.62 V (two 8 um bars, 0.226 V
+       before), VB1 and VPLATE drops a quarter lower.  The pairs gain
+       about 40 and 70 mV of drain margin there, where their loss of gain
+       raised the trip.
+   * - dac_reference, threshold buffer
+     - FOOT buffer with an nfet_01v8_lvt pair on a pfet_01v8_lvt mirror
+       (design note on the DAC, section 4).
+     - pfet_01v8_lvt input pair (40/1) on an nfet_01v8 mirror in place of
+       an nfet_01v8_lvt pair on a pfet_01v8_lvt mirror.  Both input drains
+       sit at an nfet gate level, so the offset no longer moves with the
+       rail (2.6 to 2.9 mV before, at most 0.14 mV now).
+   * - benches
+     - Trim at production test, reads at the stored code.
+     - The mission bench reads the stored code and the next one up at the
+       trim point, and prints each point's drift (row mission_drift).
+       The mission_slow bench reads the slow die's code that rounds up,
+       and the next, at 125 C and 1.62 V (row mission_slow_round_up).

@@ -422,3 +422,147 @@ following table gives the trip of the stored code in mVpp.
      - 31.39
      - 29.10
      - 0
+
+7 Crossings after the mission-drift changes
+-------------------------------------------
+
+The stage-2 tail at half density, the lower VB1, VB2 and VPLATE drops and
+the threshold buffer's new input stage change what the crossings see.
+The crossing, chain and start_up benches ran at commit e115f2b.  The
+reference_loop, threshold_ripple and power benches ran at commit 94cd795,
+which differs from it only in the VB2 bars (6 against 8 um), with the
+buffer the same.  Every run is ``signoff sim build/crossings/crossings.toml
+BENCH --corner CORNER``, as ``scripts/crossings.sh`` runs it, with the
+runs spread over separate copies of the tree so that they could run side
+by side.  The following table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - crossing_slope (mV/mVpp, 3 to 5.5)
+     - 4.05
+     - 4.33
+     - 3.48
+     - 3.65
+     - 4.29
+   * - chain wrong reads of 70 (limit 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - false reads after a range change (range_recovery)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - last false read at 28 mVpp after the overload (ns, target 1500)
+     - 2100
+     - 1950
+     - 950
+     - 1100
+     - 1950
+   * - smallest margin to THR at a segment end (mV)
+     - 29.1
+     - 30.5
+     - 52.9
+     - 46.1
+     - 28.6
+   * - start_up, DET - REP 3 us after EN (%, limit 1)
+     - 0.64
+     - 1.99
+     - not run
+     - not run
+     - 1.72
+   * - start_up_gates, 1.5 us after EN (mV, limit 2)
+     - 0.49
+     - 3.81
+     - not run
+     - not run
+     - 4.62
+   * - buffer phase margin (deg, limit 60)
+     - 96.7
+     - 87.3
+     - 81.5
+     - 88.7
+     - 88.6
+   * - buffer crossover (MHz)
+     - 6.4 to 6.6
+     - 4.7 to 4.8
+     - 5.6 to 5.7
+     - 6.8 to 6.9
+     - 5.2 to 5.4
+   * - reference loop phase margin (deg, limit 60)
+     - 71.3
+     - 74.5
+     - 75.7
+     - 72.9
+     - 73.7
+   * - rail to THR - REP, worst 5 to 50 MHz (V/V)
+     - 0.031
+     - 0.030
+     - 0.035
+     - 0.037
+     - 0.025
+   * - FOOT - REP, 1.62 and 1.98 V rail (mV)
+     - -0.20, -0.34
+     - -0.81, -0.93
+     - -0.33, -0.49
+     - 0.13, -0.01
+     - -0.91, -1.03
+   * - supply power, enabled (mW, limit 1.2)
+     - 0.869
+     - 0.911
+     - 0.904
+     - 0.862
+     - 1.139
+
+The start_up row at ss_cold is the locked corner's own run (``signoff sim
+signoff/gotripplecheck.toml start_up --corner ss_cold``, commit 94cd795).
+start_up and start_up_gates miss at ss_hot_low and ff_hot_highrc, where
+the delayed start of the gate bias generators is slowest (pending:
+crossing_start_up).  The gates now come closer (3.81 against 6.21 mV at
+ss_hot_low) and DET - REP further (1.99 against 1.04 %) than in section 6.
+The recovery from the low-range overload misses its target at ss_cold,
+ss_hot_low and ff_hot_highrc (pending: overload_recovery), and at ss_cold
+the reads now recover within the window, 2.1 us after the overload.
+
+The mission bench trims each die at its own 27 C and 1.8 V (``signoff sim
+signoff/gotripplecheck.toml mission --corner ss_cold`` and ``--corner
+ff_hot``, commit e115f2b).  The following table gives the trip of the
+stored code in mVpp, with its drift from the trim point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Code
+     - Trim point
+     - -40 C, 1.62 V
+     - -40 C, 1.98 V
+     - 125 C, 1.62 V
+     - 125 C, 1.98 V
+     - Wrong reads
+   * - ss (ss_cold corner's models)
+     - 30
+     - 30.14
+     - 30.49 (+0.34)
+     - 29.09 (-1.06)
+     - 31.20 (+1.05)
+     - 29.67 (-0.48)
+     - 0
+   * - ff (ff_hot corner's models)
+     - 23
+     - 30.16
+     - 30.07 (-0.09)
+     - 29.03 (-1.13)
+     - 30.97 (+0.81)
+     - 29.47 (-0.69)
+     - 0

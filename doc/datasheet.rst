@@ -753,55 +753,74 @@ not part of CI and not made again).
 
 In the field the stored code is loaded through trim_search's load input,
 with TRIM low, at whatever temperature and rail level the chip has.  The
-mission bench trims once at 27 C and 1.8 V, loads the stored code and
-reads 28 and 32 mVpp at 20.625 MHz on the low range at -40 and 125 C and
-1.62 and 1.98 V.  Each level is held 2 us and its last 0.8 us is judged,
-and the trip is interpolated between the settled 28 and 32 mVpp levels of
+mission bench trims once at 27 C and 1.8 V and reads the stored code and
+the next one up at that point, which gives the trip where the code was
+found and one code's step.  It then loads the stored code and reads 28 and
+32 mVpp at 20.625 MHz on the low range at -40 and 125 C and 1.62 and
+1.98 V.  Each level is held 2 us and its last 0.8 us is judged, and the
+trip is interpolated between the settled 28 and 32 mVpp levels of
 DET - REP, so it leaves the comparator's offset out while the reads hold
-it.  The tt die runs in CI (row mission_trim), and the ss and ff dies,
-each trimmed at its own 27 C and 1.8 V, are run by ``make crossings``.
-The following table gives the trip in mVpp after one trim (tt die: CI run
-of commit f3591df, ss and ff dies: crossing record at commit 0b97f91,
-the same circuit).
+it.  The drift of a point is its trip less the trim point's, with the
+same code.  The tt die runs in CI (rows mission_trim and mission_drift),
+and the ss and ff dies, each trimmed at its own 27 C and 1.8 V, are run
+by ``make crossings``.  The following table gives the trip and drift in
+mVpp after one trim (mission bench, commit e115f2b, extracted core).
 
 .. list-table::
    :header-rows: 1
 
    * - Die
      - Code
+     - Trim point
      - -40 C, 1.62 V
      - -40 C, 1.98 V
      - 125 C, 1.62 V
      - 125 C, 1.98 V
-     - Wrong reads
+     - Step
+     - Drift plus half a code
    * - tt
-     - 29
-     - 30.96
-     - 28.98
-     - 31.51
-     - 28.97
-     - 0
+     - 27
+     - 30.50
+     - 30.64 (+0.15)
+     - 29.43 (-1.07)
+     - 31.36 (+0.87)
+     - 29.67 (-0.83)
+     - 0.72
+     - 1.43
    * - ss
-     - 32
-     - 31.06
-     - 28.86
-     - 31.93
-     - 29.38
-     - 0
+     - 30
+     - 30.14
+     - 30.49 (+0.34)
+     - 29.09 (-1.06)
+     - 31.20 (+1.05)
+     - 29.67 (-0.48)
+     - 0.66
+     - 1.39
    * - ff
-     - 26
-     - 30.95
-     - 29.10
-     - 31.39
-     - 29.10
-     - 0
+     - 23
+     - 30.16
+     - 30.07 (-0.09)
+     - 29.03 (-1.13)
+     - 30.97 (+0.81)
+     - 29.47 (-0.69)
+     - 0.81
+     - 1.54
 
-Every die holds the trip within the 2 mVpp of the specification, and
-none within 1 mVpp (stretch row mission_trip_error).  The trip falls as
-the rail rises, because the gain of the two amplifier pairs still grows
-with their drain voltage.  The detector's own rail terms were taken out by
-cascoding the tail and VR sinks and by lengthening the rectifier and its
-mirror (design note on rail tracking).
+No read is wrong at any point on any die.  Which of the two codes beside
+the crossing a die stores depends on the search's rounding and on the
+comparator's offset (the tt die's search above ended at code 27, which
+trips 0.50 mVpp above 30 mVpp), so the mission_slow bench (row
+mission_slow_round_up, in CI) trims the ss die, loads the code that rounds
+up and the next one up, and reads both at 125 C and 1.62 V, where the
+trip rises most.  Code 30 trips at 31.20 mVpp there and code 31 at
+31.83 mVpp, and every read is right.  With the largest drift, 1.13 mVpp
+on the ff die from 1.8 to 1.98 V at -40 C, and its 0.81 mVpp step, a code
+a whole step from the crossing still reads right at every point.  The
+trip stays within the aimed 1 mVpp (stretch row mission_trip_error) on
+the ff die only, with 1.36 and 1.20 mVpp at the worst points of the tt
+and ss dies.  What is left is the fall of the trip from 1.8 to 1.98 V,
+about 1.1 mVpp on every die, which is the output conductance of the two
+amplifier pairs (design note on rail tracking, section 7).
 
 8 Range changes and overload
 ----------------------------
@@ -888,8 +907,9 @@ the locked corners or beyond the specification.
 - After a 1.5 us overload of the low range at 250 mVpp, reads at 28 mVpp
   stay false for 1650 ns at tt and beyond 2.2 us at ss_cold (row
   overload_recovery, section 8).
-- The stored code holds the trip within 2 mVpp on every die, but not
-  within the aimed 1 mVpp (section 7).
+- The stored code's trip stays 1.36 and 1.20 mVpp from 30 mVpp at its
+  worst point on the tt and ss dies, against the aimed 1 mVpp, which the
+  ff die meets (section 7).
 - Linearity at ff_hot reads 5.07 and 4.56 % against the 4 % design target,
   while the 5 % limit applies at tt.
 - At ss, 125 C, 1.62 V the coupled gates and Catt plates are 6.2 mV from

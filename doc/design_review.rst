@@ -759,3 +759,74 @@ finding, its severity, the fix and the run that covers it.
      - minor
      - Comment corrected.
      - Reading bias_tree.
+
+7 Findings of the review of the mission-drift changes
+-----------------------------------------------------
+
+The changes of section 6 of "Changes to the plan" were reviewed by one
+reviewer who read only the specification, the plan and the change (with
+6 um VB2 bars).  The first row is the fault that led to the change.  The
+findings carry the ids Z1 onwards.  The following table gives each
+finding, its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z0
+     - Slow die, round-up code 33: 32.58 mVpp at 125 C, 1.62 V.  Trim
+       rounding and drift were unbudgeted.
+     - serious
+     - Pair drain margin, rail-flat buffer offset.
+     - mission_drift, mission_slow_round_up.
+   * - Z1
+     - chain at ss_cold: DET - REP at 20 mVpp moves 6.50 mV between the
+       last two windows 2 us after a 250 mVpp overload of the low range,
+       against 6.38 mV allowed, so the chain's rows get no value.
+     - serious
+     - VB2 bars back from 6 to 8 um.  The chain at ss_cold then settles
+       (settle ratio 0.72) with no wrong read, and the slow die's next
+       code still reads right at 125 C, 1.62 V (31.83 mVpp).
+     - function, function_typ and range_recovery at ss_cold.
+   * - Z2
+     - With 250 mVpp at 5 MHz present from EN, high range, ss_cold, FOOT
+       - REP is +116 mV 1.50 us after EN (+27 mV before) and settles
+       within 1.5 mV at 1.8 us (1.6 us before).  A read at 1.50 us passes
+       at 250 mVpp.
+     - moderate
+     - Not mended.  Reads are stated valid from 3 us after EN (datasheet
+       section 4, row start_up).
+     - start_up at every corner.
+   * - Z3
+     - In the 1.494 V trough of 250 mVpp at 5 MHz on a 1.62 V rail at ss
+       the stage-1 tail keeps 109 mV against its 133 mV VDSAT at -40 C
+       and 168 against 181 mV at 125 C, and the stage-2 tail 75 against
+       97 and 91 against 136 mV (with 6 um VB2 bars).  The plan asks for
+       every device saturated at 1.49 V.  DET - REP at 250 mVpp, 5 MHz
+       falls 2.4 % at -40 C.
+     - moderate
+     - Not mended.  The stage-2 tail was already short there before the
+       change (118 against 132 mV).  No row fails.  Listed on the pending
+       list as trough_headroom.
+     - slope_high, linearity_high and crossing_slope at the corners.
+   * - Z4
+     - The buffer's random offset grew from 3.2 to 4.1 mV sigma (40
+       samples at tt and ss), and its comment claimed the same matching.
+     - minor
+     - Comment corrected.  The threshold_ripple bench over 12 samples at
+       tt gives 4.6 mV against 2.5 mV before, which the trim takes up.
+       An 80/2 pair with a 4/2 mirror gave 2.1 mV but raised the slow
+       die's next code to 32.03 mVpp at 125 C, 1.62 V, with 2 wrong
+       reads, so it was not kept.
+     - trim_mismatch at tt.
+   * - Z5
+     - sense_core grew from 213.1 to 219.3 um wide, 74,897 um2 against
+       the plan's 0.07 mm2, which the core already exceeded.
+     - minor
+     - Not mended.  Listed on the pending list as core_area.
+     - sense_core's area figure.

@@ -40,3 +40,39 @@ On the ss die at 125 C almost all the loss of DET - REP lies between 1.8 and 1.6
 | ss | 31.06 | 28.86 | 31.93 | 29.38 | 0 | 1.93 mVpp |
 
 Every die now holds the trip within 2 mVpp, the ss die by 0.07 mVpp at 125 C and 1.62 V, and none within the aimed 1 mVpp. What is left is the output conductance of both amplifier pairs. A cascode on the pairs must find its voltage in the pair or the loads, since the stage-2 tail has no more to give.
+
+## The measure after attempt 3
+
+The mission bench now reads the stored code and the next one up at the trim point as well, so each point's drift from the trim point is seen apart from the search's rounding, and the mission_slow bench reads the slow die's code that rounds up, and the next one, at 125 C and 1.62 V. Their first runs (commit 24fa26c, extracted core) gave the tt die drifts of +0.62, -1.37, +1.17 and -1.37 mVpp at the four points with a step of 0.71 mVpp, and the ss die's code 33 a trip of 32.58 mVpp at 125 C and 1.62 V (16 wrong reads). The aim from here is a drift plus half a code within 2 mVpp on every die, with the reads right for either code beside the crossing.
+
+## Attempt 4: drain margin for both pairs
+
+The drift at 125 C and 1.62 V is the pairs' drain margin, and the one at 1.98 V their output conductance. The stage-2 tail went to half density (XMT 160 um, its diode 10 um), so that a smaller VB2 drop leaves it in saturation, and the VB2, VB1 and VPLATE drops were lowered. Each variant was read with single read runs of the mission bench at a fixed code (a probe script outside the repository, every block schematic, ss die, runs of 2026-12-26 on a copy of commit 2cc0c3b). The following table gives the drift of code 33 from the trim point to 125 C, 1.62 V and of code 32 to -40 C, 1.98 V.
+
+| Variant | 125 C, 1.62 V (mVpp) | -40 C, 1.98 V (mVpp) |
+|---|---|---|
+| As at commit 2cc0c3b | +1.31 | -1.28 |
+| Stage-2 tail at half density, VB2 bars 6 um | +0.98 | -1.13 |
+| The same with VB2 bars 4 um | +1.03 | -1.21 |
+| VB2 bars 6 um, VB1 and VPLATE drops lowered by a quarter | +0.72 | -1.08 |
+| The same with VB2 bars 8 um | +0.77 | -1.07 |
+| The same with the VB1 drop lowered by half | +0.63 | -1.07 |
+| The same with the stage-1 tail at half density | +0.77 | -1.21 |
+
+The fourth row was taken. The sixth gains 0.09 mVpp at one point, and was not taken because the stage-1 tail's margin in the ripple trough was not checked for it. On the tt and ff dies the taken variant moved the balance to the high rail: drifts of +0.74, -1.04, +0.49 and -1.53 mVpp on the tt die (code 29) and +0.70, -1.03, +0.35 and -1.59 mVpp on the ff die (code 26), against +0.65, -1.18, +0.85 and -1.40 mVpp on the tt die before (same probe, schematic). The threshold buffer's offset, which moved 2.6 to 2.9 mV with the rail, had been cancelling part of the low rail's loss.
+
+## Attempt 5: with a threshold buffer whose offset holds over the rail
+
+The buffer of attempt 2, a pfet_01v8_lvt pair on an nfet_01v8 mirror with matched devices, was put beside attempt 4. Its first sizing (10/4 at 0.1 uA/um) left its tail 57 mV from source to drain at ss, -40 C, 1.62 V (schematic operating point), so the pair went to 40/1, which leaves 0.21 V and keeps FOOT - REP within -0.20 to -0.93 mV on the ss die and +0.22 to -0.46 mV on the ff die over both temperatures and rails. With 6 um VB2 bars the mission bench gave drifts plus half a code of 1.44, 1.39 and 1.58 mVpp on the tt, ss and ff dies (commit 94cd795, extracted core), but the chain at ss_cold then got no value, because DET - REP had not settled 2 us after a 250 mVpp overload of the low range (design review, finding Z1). 8 um bars settle it. An 80/2 pair on a 4/2 mirror, tried for the buffer's random offset (finding Z4), raised the slow die's next code to 32.03 mVpp at 125 C, 1.62 V with 2 wrong reads, and was not kept. The following table gives the mission bench's results as kept (commit e115f2b, extracted core, other blocks schematic). Drifts are in mVpp from the trim point with the same code.
+
+| Die | Code | Trim point | -40 C, 1.62 V | -40 C, 1.98 V | 125 C, 1.62 V | 125 C, 1.98 V | Step | Drift plus half a code | Wrong reads |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 30.50 | +0.15 | -1.07 | +0.87 | -0.83 | 0.72 | 1.43 | 0 |
+| ss | 30 | 30.14 | +0.34 | -1.06 | +1.05 | -0.48 | 0.66 | 1.39 | 0 |
+| ff | 23 | 30.16 | -0.09 | -1.13 | +0.81 | -0.69 | 0.81 | 1.54 | 0 |
+
+On the slow die the code that rounds up (30) trips 31.20 mVpp at 125 C and 1.62 V, and the next code up 31.83 mVpp, with no wrong read (mission_slow bench, same commit). A code a whole step from the crossing, the worst the rounding can give, stays within 2 mVpp at every point on every die: the largest drift plus step is 1.94 mVpp (ff die, -40 C, 1.98 V). The trip's largest distance from 30 mVpp is 1.36, 1.20 and 0.97 mVpp on the tt, ss and ff dies, so the aimed 1 mVpp (stretch row mission_trip_error) is met on the ff die only. What is left on every die is the fall of the trip from 1.8 to 1.98 V at -40 C, about 1.1 mVpp: the pairs' output conductance, which a cascode on each pair would take out.
+
+## A branch not kept
+
+Before attempt 4, pfet_01v8_lvt cascodes on both pairs with a folded-cascode threshold buffer gave drifts plus half a code of 1.50, 1.54 and 1.76 mVpp on the tt, ss and ff dies (mission bench, extracted core, on a working branch). Its sources and layout were lost before they were merged, and its own review had left the folded buffer's start-up overshoot at ss, -40 C open, so the figures stand here only as a record that the cascodes were tried.

@@ -69,7 +69,7 @@ The rail ripple reaches the tree through the nfet gates that the rail-level inve
 
 The string no longer sits on REP. A unity-gain buffer in dac_reference holds the string foot (FOOT) at REP and sinks the string current, so REP drives one gate and the replica filter carries the same load as the signal filter. ISNK and the sink half of Rref are removed, and the force half alone sets Idac, still VREF / 200 per unit at any resistor corner. The THR capacitor runs from THR to FOOT.
 
-The buffer is an nfet_01v8_lvt pair (10/4, 1 uA a side) with a pfet_01v8_lvt mirror (4/2), which drives an nfet_01v8 sink (20/0.5) whose drain is FOOT. FOOT sits on the mirror's diode side. The sink is Miller-compensated from its gate to FOOT by 0.45 pF through about 60 kohm of res_high_po, which puts the zero near the pole at FOOT (about 2 pF of foot switches and tree well). An nfet holds the sink gate low while EN is low, so FOOT starts above REP and reads pass until REP is up. The tail takes 2 uA from a copy of the reference's IB diode.
+The buffer is a pfet_01v8_lvt pair (40/1, 1 uA a side, bodies on the tail) with an nfet_01v8 mirror (2/1), which drives an nfet_01v8 sink (20/0.5) whose drain is FOOT. FOOT sits on the mirror's diode side. The sink is Miller-compensated from its gate to FOOT by 0.45 pF through about 60 kohm of res_high_po, which puts the zero near the pole at FOOT (about 2 pF of foot switches and tree well). An nfet holds the sink gate low while EN is low. The tail is a pfet_01v8 on BIASP, 2 uA from the rail. Until commit 94cd795 the input stage was an nfet_01v8_lvt pair (10/4) on a pfet_01v8_lvt mirror (4/2) with an nfet tail, and the tables of this section and of sections 5 and 6 are of that stage. Section 7 gives the present one.
 
 The code drivers run from VQ (about 25 kohm into 20 pF, a corner near 320 kHz), and the TRIM drivers from their own VT (about 50 kohm into 10 pF), both inside dac_string. The trim search waits 8 cycles (400 ns) from a code step to its read.
 
@@ -150,3 +150,23 @@ The following items were measured and are not yet met or not yet judged.
 | rep_drift_mv as DET - REP at zero ripple | the trim bench runs at 30 mVpp through the search, so it prints the drift of REP alone; a zero-ripple run of the search span would double its length |
 | Rail to THR - REP | 0.021 to 0.027 V/V from 5 to 50 MHz, against 0.14 to 0.17 V/V before; 200 kohm into 5 pF gave 0.013 to 0.017 V/V but drooped as in 5.4 |
 | FOOT - REP within a few mV | -1.5 to -9.5 mV over the corners; trimmed, but it varies with the rail by several mV |
+
+## 7 Input pair on an nfet mirror
+
+The former input stage's drains sat 0.3 to 1.0 V apart, with the rail between them, so its offset moved 2.6 to 2.9 mV over the rail and moved the trimmed trip by about 0.6 mVpp between 1.62 and 1.98 V (design note on rail tracking, section 7). The pfet_01v8_lvt pair on an nfet_01v8 mirror puts both drains at an nfet gate level: the mirror diode's, at 1 uA on 2/1, and the sink's, at Idac on 20/0.5, within 30 mV of each other at every corner. A rail step then moves only the tail current, which both sides share. A 10/4 pair needed 0.75 V of VSG at ss, -40 C and left the tail 57 mV at 1.62 V, so the pair is 40/1, the same gate area for matching, which leaves the tail 0.21 V there (schematic operating point).
+
+The following table gives the buffer's figures (schematic, commit 94cd795). The phase margin and crossover come from `signoff sim signoff/gotripplecheck.toml reference_loop --corner CORNER`, the others from the threshold_ripple bench at the same corner.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Buffer phase margin, worst case (deg) | 89.5 | 96.7 | 80.7 |
+| Buffer crossover (MHz) | 6.2 to 6.3 | 6.4 to 6.6 | 5.8 to 5.9 |
+| Reference loop phase margin (deg) | 73.6 | 71.3 | 75.1 |
+| FOOT - REP at a 1.62 V rail (mV) | -0.20 | -0.20 | -0.33 |
+| FOOT - REP at a 1.98 V rail (mV) | -0.32 | -0.34 | -0.46 |
+| FOOT - REP at 250 mVpp, 20.625 MHz, mean (mV) | -0.39 | -0.33 | -0.57 |
+| Shift of that mean from 0 mVpp (mV) | -0.13 | -0.13 | -0.10 |
+| Rail to THR - REP, worst from 5 to 50 MHz (V/V) | 0.030 | 0.031 | 0.032 |
+| Rail to FOOT - REP, worst from 5 to 50 MHz (V/V) | 0.013 | 0.012 | 0.017 |
+
+At the crossing corners (make crossings, same commit) the buffer's phase margin is 81.5 to 88.7 degrees and its crossover falls to 4.7 to 4.8 MHz at ss, 125 C, 1.62 V. The offset no longer cancels part of the code drivers' rail ripple, so the rail reaches THR - REP about 40 % more than before (0.030 against 0.021 V/V at tt). At 30 mVpp that is under 1 mV peak on THR - REP, which the mission and trim reads include. The random offset is larger, because the kit's pfet_01v8_lvt matches about half as well as nfet_01v8_lvt: FOOT - REP has 4.6 mV sigma against 2.5 mV before (threshold_ripple bench, 12 fixed-seed samples at tt, commits e115f2b and 2cc0c3b). The trim takes it up, and three sigma is about 4.6 codes. An 80/2 pair on a 4/2 mirror gave 2.1 mV but raised the slow die's trip at 125 C, 1.62 V (attempts on the mission-mode trip, attempt 5). The systematic offset is now -0.2 to -0.6 mV, about 4 mV above the former one, which accounts for about 1.5 codes of the fall of the trimmed codes (mission bench: tt 26, ss 30 and ff 23 against 29, 32 and 26 before, together with the amplifier changes of the same commit).

@@ -214,3 +214,7 @@ The layout of the plate generator and the layout of the overload and flatness ch
 - "no clear height for a tab between 95.835 and 110.835": the top-plate tab search over CAA found room for one tab but not for the bottom-plate tab below the next row band. Fix: the search window over a plate's top edge is 20 um instead of 15 um.
 - DRC capm.2b and capm.11 at (+-46.25, 96.4): the top-plate tab started 1.0 um above the plate, so its metal3 landing lay 0.67 um from the plate's bottom metal3 against 1.2 um. Fix: the tab starts 2.0 um above the plate.
 - Area 73,164 um2 against the 0.07 mm2 budget: the input resistor row, with the plate generator's drop and the stage-1 gate resistors, was 81.3 um wide, the widest row. Fix: the gate resistors moved to the ends of the stage-2 coupling resistor row, VB2's drop to the ends of the rectifier coupling resistor row, and ibvr shares its column with glb. A column shared by vb2 and ibvr had shorted them once VB2's drop moved up. The core then measured 69,932 um2.
+
+### 9.2 Stage-2 tail at half density
+
+The stage-2 tail row holds 8 + 8 tail units and two reference units (keys tail and tref), VB2's drop is two 4 um bars (key rvb2), VB1's second drop bar is a 14.7 um chain (key rvb) and the plate generator's third bar a 10.6 um chain (key rvpc). The stage-2 tail row is now the widest, and the core measures 74,897 um2 (219.3 by 341.5 um, `make layout` at commit e115f2b), over the 0.07 mm2 of the plan, which the core had already passed at 72,766 um2. `signoff run signoff/sense_core.toml --only drc,lvs,pex` passed all three on the same drawing.

@@ -170,3 +170,26 @@ The locked rows after the change are given in the following table (`signoff sim 
 | crossing_slope, four points | ss_cold | 3.66 at 125 C, 1.62 V | 4.14 to 4.72 mV/mVpp |
 | crossing_slope, four points | ff_hot | | 3.41 to 3.85 mV/mVpp |
 | power | tt | 1.022 mW (commit fae08c4) | 1.017 mW |
+
+## 7 Drift from the trim point
+
+Section 6 left the slow die at 125 C and 1.62 V within 0.07 mVpp of the limit with the code its search gave. A die whose search rounds the other way, or whose comparator offset moves the search by a code, stored the next code up, which tripped at 32.58 mVpp there (mission_slow bench, commit 24fa26c, extracted core). The mission bench now prints each point's drift from the trim point with the same code, so the drift is judged apart from the rounding: drift plus half a code within 2 mVpp (row mission_drift), and both codes beside the crossing read right on the slow die (row mission_slow_round_up).
+
+### 7.1 Mend
+
+Two terms were taken out, as the attempts on the mission-mode trip record (attempts 4 and 5).
+
+- The pairs' drain margin. The stage-2 tail runs at half density (0.83 uA/um), so VB2's drop can fall from 0.226 to 0.185 V at ss, 125 C, 1.62 V (8 um bars), and the VB1 and VPLATE drops fall by a quarter. There the stage-2 pair sits 0.43 V from source to drain at rest and the stage-1 pair 0.49 V, against 0.39 and 0.41 V before (schematic operating point). 6 um VB2 bars gave the stage-2 pair 0.48 V, but DET - REP at ss_cold then had not settled 2 us after a 250 mVpp overload of the low range (chain bench), so the bars are 8 um.
+- The threshold buffer's offset. Its nfet pair on a pfet mirror had its two drains 0.3 to 1.0 V apart with the rail between them, so FOOT - REP moved 2.6 to 2.9 mV over the rail, about 0.6 mVpp of trip. A pfet_01v8_lvt pair on an nfet_01v8 mirror puts both drains at an nfet gate level, and FOOT - REP moves at most 0.14 mV over the rail at each temperature (design note on the DAC, section 7).
+
+### 7.2 Results
+
+The following table gives the drift in mVpp from the trim point with the stored code (mission bench, commit e115f2b, extracted core, other blocks schematic).
+
+| Die | Code | -40 C, 1.62 V | -40 C, 1.98 V | 125 C, 1.62 V | 125 C, 1.98 V | Drift plus half a code |
+|---|---|---|---|---|---|---|
+| tt | 27 | +0.15 | -1.07 | +0.87 | -0.83 | 1.43 |
+| ss | 30 | +0.34 | -1.06 | +1.05 | -0.48 | 1.39 |
+| ff | 23 | -0.09 | -1.13 | +0.81 | -0.69 | 1.54 |
+
+The largest term left is the fall of the trip from 1.8 to 1.98 V, about 1.1 mVpp on every die, which is the pairs' output conductance at the high rail. With a code step of 0.66 to 0.81 mVpp, a die whose code lies a whole step from the crossing keeps the reads right at every point, by 0.06 mVpp on the ff die at -40 C, 1.98 V in the worst placement of the crossing (ff step 0.81 plus drift 1.13 mVpp).
