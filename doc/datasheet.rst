@@ -695,7 +695,14 @@ nearest.  The steps are as follows.
 1. Assert EN with RANGE low, and wait for start-up: DET - REP is within
    1 % of its settled level 3 us after EN at every corner (row start_up,
    section 4).
-2. Apply 30 mVpp of ripple to VDD through the tester's source.
+2. Apply 30 mVpp of ripple to VDD through the tester's source, with the
+   waveform and frequency that the rail will carry in use.  The trip holds
+   for that ripple.  A code trimmed with a sine trips higher for a
+   triangular ripple (section 5): trimmed on a 20 MHz sine, the tt die
+   trips at about 37 mVpp of a 20 MHz triangle (model records, triangular
+   against sine ripple, made at commit e69e9ef on the circuit before the
+   mission-drift changes, model figure).  At other frequencies the trip
+   moves with the flatness of section 4.
 3. Raise start.  TRIM rises and the filter settles for 40 cycles.
 4. The search applies each trial code MSB first and reads FAIL 8 cycles
    after it, on the falling clock edge, so each bit takes 9 cycles.
