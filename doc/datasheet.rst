@@ -221,8 +221,8 @@ and ff_hot (ff, 1.98 V, 125 C, low R and C).
 
 The following table gives every row of the specification and the
 project's own rows at every corner, from the whole ``signoff run`` of both
-configurations that ``.ci/run`` made on a clean clone at commit f3591df
-(24.8 minutes on 8 cores, 147.2 CPU minutes).  The chain configuration
+configurations that ``.ci/run`` made on a clean clone at commit f2ea154
+(38.8 minutes on 8 cores, 218.3 CPU minutes).  The chain configuration
 ended SIGNOFF OPEN with overload_recovery on the pending list, and
 sense_core ended SIGNOFF PASS.  The Simulated column
 says what each figure was simulated on: sense_core extracted from its
@@ -244,7 +244,7 @@ DET - REP is within 1 % of its settled level 3 us after EN at every corner
 (row start_up), so reads are valid from 3 us after EN.  The untrimmed error
 is taken from the search's reads (the codes that read pass and fail at
 30 mVpp and the local slope between 28 and 32 mVpp), so it holds the
-comparator's offset in the chip's THR network (+0.1, -2.9 and -0.2 mV
+comparator's offset in the chip's THR network (-2.0, -1.9 and -0.5 mV
 at tt, ss_cold and ff_hot from the same reads, each the middle of two reads
 one code apart).
 
@@ -265,34 +265,34 @@ one code apart).
    * - slope_low
      - 3 to 5.5
      - mV/mVpp
-     - 4.053
-     - 4.196
-     - 3.886
+     - 3.972
+     - 4.108
+     - 3.816
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - slope_high
      - 0.6 to 1.1
      - mV/mVpp
-     - 0.859
-     - 0.8823
-     - 0.8471
+     - 0.8481
+     - 0.8663
+     - 0.8498
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - crossing_slope
      - 3 to 5.5
      - mV/mVpp
-     - 3.782 to 4.344 (4 runs)
-     - 4.139 to 4.725 (4 runs)
-     - 3.412 to 3.846 (4 runs)
+     - 3.689 to 4.282 (4 runs)
+     - 4.053 to 4.672 (4 runs)
+     - 3.314 to 3.776 (4 runs)
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - linearity_low
      - at most 5
      - % FS
-     - 3.732
+     - 3.767
      - 
      - 
      - extracted sense_core, other blocks schematic
@@ -301,7 +301,7 @@ one code apart).
    * - linearity_high
      - at most 5
      - % FS
-     - 3.315
+     - 3.36
      - 
      - 
      - extracted sense_core, other blocks schematic
@@ -310,36 +310,36 @@ one code apart).
    * - flatness_low
      - -3 to 3
      - dB
-     - -0.3774
-     - -0.0479
-     - -1.101
+     - -0.3008
+     - -0.05845
+     - -1.145
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - flatness_high
      - -3 to 3
      - dB
-     - 0.5849
-     - 0.5653
-     - 0.3888
+     - 0.6581
+     - 0.626
+     - 0.8039
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - bandwidth_100 (stretch)
      - -3 to 3
      - dB
-     - -2.991
-     - -1.341
-     - -5.632
+     - -3.043
+     - -1.38
+     - -5.809
      - extracted sense_core, other blocks schematic
      - schematic
      - missed on the schematic (stretch)
    * - detect_time
      - at most 1000
      - ns
-     - 300
      - 350
-     - 300
+     - 350
+     - 350
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
@@ -364,9 +364,9 @@ one code apart).
    * - untrimmed_error (stretch)
      - none
      - mVpp
-     - -0.01247
-     - -1.41
-     - 1.494
+     - 1.479
+     - -0.6921
+     - 3.78
      - extracted sense_core, other blocks schematic
      - schematic
      - measured on the schematic (stretch)
@@ -400,7 +400,7 @@ one code apart).
    * - power
      - at most 1.2
      - mW
-     - 1.017
+     - 1.001
      - 
      - 
      - extracted sense_core, other blocks schematic
@@ -418,9 +418,9 @@ one code apart).
    * - model_agreement
      - at most 5
      - % FS
-     - 2.049
-     - 2.843
-     - 1.336
+     - 1.729
+     - 2.529
+     - 1.145
      - model
      - schematic
      - met on the schematic
@@ -472,27 +472,27 @@ one code apart).
    * - buffer_stability
      - at least 60
      - deg
-     - 74.86
-     - 78.38
-     - 67
+     - 89.54
+     - 96.65
+     - 80.72
      - schematic
      - schematic
      - met on the schematic
    * - start_up
      - at most 1
      - %
-     - 0.3094
-     - 0.5492
-     - 0.4228
+     - 0.2798
+     - 0.6261
+     - 0.2229
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
    * - start_up_gates
      - at most 2
      - mV
-     - 1.256
-     - 0.754
-     - 1.178
+     - 0.476
+     - 0.492
+     - 0.442
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
@@ -505,10 +505,28 @@ one code apart).
      - extracted sense_core, other blocks schematic
      - schematic
      - met on the schematic
+   * - mission_drift
+     - at most 2
+     - mVpp
+     - 1.426
+     - 
+     - 
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
+   * - mission_slow_round_up
+     - at most 0
+     - reads
+     - 
+     - 0
+     - 
+     - extracted sense_core, other blocks schematic
+     - schematic
+     - met on the schematic
    * - mission_trip_error (stretch)
      - at most 1
      - mVpp
-     - 1.51
+     - 1.365
      - 
      - 
      - extracted sense_core, other blocks schematic
@@ -535,12 +553,12 @@ one code apart).
    * - overload_recovery
      - at most 1500
      - ns
-     - 
-     - 
-     - 
+     - 1450
+     - 2100
+     - 1050
      - extracted sense_core, other blocks schematic
-     - 
-     - not measured
+     - schematic
+     - missed on the schematic
    * - range_false_reads (stretch)
      - at most 0
      - reads
@@ -553,9 +571,9 @@ one code apart).
    * - core_output
      - 53 to 116
      - mV
-     - 92.27
-     - 100.5
-     - 82.77
+     - 91.97
+     - 101.1
+     - 82.53
      - extracted sense_core, other blocks schematic
      - layout
      - met
@@ -838,15 +856,14 @@ about -0.76 of the instantaneous ripple, which decays with about 0.37 us.
 The chain bench switches from high to low on a ripple peak at 250 mVpp
 (every read fails) and at 20 mVpp with the default code (every read
 passes), and from low to high at 20 mVpp.  No read after either change was
-false at any corner (row range_recovery, CI run of commit f3591df).
+false at any corner (row range_recovery, CI run of commit f2ea154).
 
 After an overload of the low range, DET falls back with the filter's slow
 pole.  Following a 1.5 us overload at 250 mVpp, reads at 28 mVpp, the
-highest level that must pass, are false for 1650 ns at tt and 1200 ns at
-ff_hot, and at ss_cold they are still false 2.2 us later, when the bench's
-window ends (CI run of commit f3591df).  Reads at 20 mVpp
-are right at once.  The recovery is on the pending list (row
-overload_recovery).
+highest level that must pass, are false for 1450 ns at tt, 1050 ns at
+ff_hot and 2100 ns at ss_cold (CI run of commit f2ea154), against the
+1500 ns of row overload_recovery.  Reads at 20 mVpp are right at once.
+The recovery at ss_cold is on the pending list.
 
 9 Power
 -------
@@ -863,17 +880,18 @@ bench on the extracted core.  The limit of 1.2 mW applies at tt.
      - EN high (mW)
      - EN low (uW)
    * - tt
-     - 1.017
-     - 0.029
+     - 1.001
+     - 0.028
    * - ss_cold
-     - 0.888
-     - 0.026
+     - 0.872
+     - 0.024
    * - ff_hot
-     - 1.152
-     - 8.36
+     - 1.137
+     - 8.32
 
-The figures come from the CI run of commit f3591df.  At tt the monitor
-draws 565 uA.  The crossings were not run again on this circuit.
+The figures come from the CI run of commit f2ea154.  At tt the monitor
+draws 556 uA.  At the crossings it draws 0.862 to 1.139 mW (crossing
+record, section 7).
 
 While EN is low every bias branch is off and FAIL is held low.  After EN
 falls, the rail power decays towards the disabled figure roughly as 1/t
@@ -895,9 +913,10 @@ centroid of its own diode's units, and no capacitor plate lies over the
 detector rows.  The Catt plate generator has its own row below the input
 network.  The MIM capacitors stand in two columns beside the rows,
 with metal4 over each top plate only on its contact pad.  The core measures
-72,766 um2 (213.1 by 341.5 um), passes Magic and KLayout DRC with zero
-errors and netgen LVS, and its extracted netlist (capacitance only,
-2,828 fF of wiring in 749 capacitors, CI run of commit f3591df) is
+74,897 um2 (219.3 by 341.5 um), over the plan's 0.07 mm2 (pending:
+core_area), passes Magic and KLayout DRC with zero errors and netgen LVS,
+and its extracted netlist (capacitance only, 2,940 fF of wiring in 749
+capacitors, CI run of commit f2ea154) is
 simulated in every bench that reaches it.  The other blocks (bias_tree,
 dac_reference, dac_string, latch_comparator) are not drawn, so the area of
 the whole IP is not yet known.
@@ -912,17 +931,17 @@ following items stay open on signoff/pending, each a project row, outside
 the locked corners or beyond the specification.
 
 - After a 1.5 us overload of the low range at 250 mVpp, reads at 28 mVpp
-  stay false for 1650 ns at tt and beyond 2.2 us at ss_cold (row
+  stay false for 2100 ns at ss_cold against 1500 ns (row
   overload_recovery, section 8).
 - The stored code's trip stays 1.36 and 1.20 mVpp from 30 mVpp at its
   worst point on the tt and ss dies, against the aimed 1 mVpp, which the
   ff die meets (section 7).
-- Linearity at ff_hot reads 5.07 and 4.56 % against the 4 % design target,
+- Linearity at ff_hot reads 5.11 and 4.59 % against the 4 % design target,
   while the 5 % limit applies at tt.
-- At ss, 125 C, 1.62 V the coupled gates and Catt plates are 6.2 mV from
-  their final level 1.5 us after EN, and DET - REP is 1.04 % from its
-  settled level 3 us after EN, against 2 mV and 1 % at the locked corners.
-  The chain's reads there are right from 1.5 us after EN.
+- At ss, 125 C, 1.62 V the coupled gates and Catt plates are 3.8 mV from
+  their final level 1.5 us after EN, and DET - REP is 1.99 % from its
+  settled level 3 us after EN (4.6 mV and 1.72 % at ff, 125 C, 1.98 V
+  with high R and C), against 2 mV and 1 % at the locked corners.
 - Started in the high range, the gates and plates settle through 57.5 kohm
   and were 2.6 mV off 1.5 us after EN at ss_cold (start_up bench with RANGE
   high, extracted core of commit c32eda8, not run again).  The start-up
@@ -937,6 +956,12 @@ the locked corners or beyond the specification.
 - The model's triangle reading and trimmed-trip spread have no transistor
   run beside them, and its tests do not yet catch every factor-of-2 or
   sign slip.
+- sense_core measures 74,897 um2 against the plan's 0.07 mm2 (section 10).
+- In the 1.49 V trough of 250 mVpp at 5 MHz on a 1.62 V rail at ss, the
+  amplifier tails fall short of saturation by 13 to 45 mV (with 6 um VB2
+  bars, review of the mission-drift changes), against the plan's every
+  device saturated there.  No row fails, and DET - REP at
+  250 mVpp, 5 MHz reads 2.4 % low at -40 C.
 - sense_core is not yet ready to place: its pins are labels, its supplies
   are metal1 columns, and no LEF is written.
 - Magic's extraction adds the metal4-to-metal3 overlap beside the kit's

@@ -6,24 +6,31 @@ Run time
 ========
 
 Each bench run is one single-threaded ngspice process.  The whole
-``bash .ci/run`` on a clean clone at commit f3591df, with nothing beside it
-and an empty HOME, took 147.2 CPU minutes of user and system time (8,762 s
-and 69 s, as ``/usr/bin/time`` printed them for the whole run) and 24.8
-minutes on 8 cores.  That is over the 120 CPU minutes that a 2-core
-machine needs to land it within CI's limit.  The same benches at commit
-2b337de (before the last cuts below, with the range fault still on the
-chain) took 122.2 CPU minutes, and every bench of the later run took 25 to
-35 % longer than in that one on the same circuit (trim 64.2 against 50.2
-minutes with a shorter schedule), so the machine's speed moved between the
-runs.  A run at commit 0b97f91 beside three mismatch runs took 130.9.
+``bash .ci/run`` on a clean clone at commit f2ea154, with nothing beside it
+and an empty HOME, took 218.3 CPU minutes of user and system time
+(13,008 s and 91 s, as ``/usr/bin/time`` printed them for the whole run)
+and 38.8 minutes on 8 cores.  That is far over the 120 CPU minutes that a
+2-core machine needs to land it within CI's limit.
 
-The following table gives the spans of the run at commit f3591df, in
-minutes, each taken as the span of the file times in its run folder:
-trim 9 runs, 64.2 in all and 7.6 the longest; chain 3, 27.6 and 9.6;
-model 3, 12.9 and 4.4; transfer 3, 9.2 and 3.5; flatness 3, 8.5 and 2.9;
-mission 1, 8.4; power 3, 5.2 and 1.9; crossing 12, 3.0 and 0.3; start_up
-3, 2.5 and 0.9; trim_flow 2.3; reference_loop 0.4.  The planted faults
-took 38 s of wall time, now that the range fault runs the crossing bench.
+The following spans, in minutes, are each taken as the span of the file
+times in a run folder of that run: trim 9 runs, 88.9 in all and 10.1 the
+longest; chain 3, 38.6 and 13.5; mission 1, 17.2; mission_slow 1, 13.6;
+model 3, 16.4 and 5.7; transfer 3, 13.3 and 4.9; flatness 3, 10.2 and
+3.7; power 3, 7.1 and 2.5; crossing 12, about 4.5 and 0.5; start_up 3,
+2.6 and 1.0; trim_flow 2.3.  The mission bench reads the trim point twice
+more than before, and mission_slow is new, which adds about 22 minutes.
+Every other bench took 20 to 45 % longer than in the run at commit
+f3591df on nearly the same circuits (trim 88.9 against 64.2, chain 38.6
+against 27.6), so the machine's speed moved between the runs again.  The
+mission and mission_slow benches run their reads one after the other, so
+they set the wall time.
+
+The run at commit f3591df took 147.2 CPU minutes (8,762 s and 69 s) and
+24.8 minutes on 8 cores: trim 9 runs, 64.2 in all and 7.6 the longest;
+chain 3, 27.6 and 9.6; model 3, 12.9 and 4.4; transfer 3, 9.2 and 3.5;
+flatness 3, 8.5 and 2.9; mission 1, 8.4; power 3, 5.2 and 1.9; crossing
+12, 3.0 and 0.3; start_up 3, 2.5 and 0.9; trim_flow 2.3; reference_loop
+0.4.  The same benches at commit 2b337de took 122.2 CPU minutes.
 
 The table below and the cuts after it are those of the earlier run at
 commit c32eda8 (112.3 CPU minutes).
