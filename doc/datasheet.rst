@@ -657,7 +657,7 @@ ripple on the rail and TRIM high.  They agree with the ramps within that
 bracket at tt and ff_hot, and lie 3.1 mV lower at ss_cold, which is not yet
 separated.  These figures and the plots below come from the core of
 commit c32eda8.  The model records were made again from the model bench
-runs on the circuit of commit 0b97f91 (the final circuit, 11 of its 12
+runs on the circuit of commit 0b97f91 (before the mission-drift changes, 11 of its 12
 mismatch samples, one failing its law sweep), but the plots were not
 drawn again.
 
@@ -679,17 +679,19 @@ transistor figures of the flatness bench (marks).
 The trim search run on the tt model over 10,000 mismatch draws (seed
 20261224) with the sigmas of 11 mismatch samples of the block runs leaves
 the trimmed trip within -0.60 to +0.57 mVpp of 30 mVpp (model records of
-the final circuit).  That
+the circuit of commit 0b97f91, before the mission-drift changes).  That
 spread is the trim's quantisation and the noise estimate, because the
 search absorbs every offset it is given.  The threshold buffer's and the
 DAC's offsets are not in the model.  The trim bench's transistor record
-(doc/mismatch.rst, the same circuit, extracted core, ``make mismatch`` at
-commit 0b97f91, stopped after 10 of its 24 samples) has no wrong read at
-28, 29, 31 or 32 mVpp in any sample, trim codes 25 to 35, an untrimmed
-error of -3.84 to +3.05 mVpp (sigma 1.97 mVpp) and a trimmed trip of
-30.07 to 31.31 mVpp, read from each sample's settled 28 and 32 mVpp levels
-with the comparator's offset left out.  It is compared in the model
-records.
+(doc/mismatch.rst, extracted core, the trim bench of ``make mismatch``
+over its 24 fixed-seed samples at commit f2ea154, run seven at a time) has no wrong read at 28, 29, 31 or 32 mVpp in any
+sample, trim codes 19 to 31, an untrimmed error of -1.33 to +7.55 mVpp
+(sigma 2.40 mVpp) and a trimmed trip of 29.12 to 31.21 mVpp (sigma
+0.62 mVpp), read from each sample's settled 28 and 32 mVpp levels with the
+comparator's offset left out.  The untrimmed spread is wider than on the
+circuit before the mission-drift changes (sigma 1.97 mVpp over 10
+samples), because the threshold buffer's random offset grew (design note
+on the DAC, section 7).
 
 .. image:: plots/trip_spread.png
 
