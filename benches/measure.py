@@ -693,6 +693,7 @@ def trim_figures(log_text, level_tolerance=1e-3, zero_tolerance=1e-3):
 # ==============================================================================
 
 TRIM_POINT = (27.0, 1.8)
+TARGET_MVPP = 30.0
 
 
 def mission_point_name(temperature, rail):
@@ -814,7 +815,7 @@ def trim_point_trip(results, code):
     return results[key]["trip"]
 
 
-def mission_figures(log_text, target=30.0, points=((-40.0, 1.62), (-40.0, 1.98), (125.0, 1.62), (125.0, 1.98))):
+def mission_figures(log_text, target=TARGET_MVPP, points=((-40.0, 1.62), (-40.0, 1.98), (125.0, 1.62), (125.0, 1.98))):
     """Figures of the mission bench: the stored code at the trim point and at each read point.
 
     The trim point reads the stored code and the next one up, which gives
@@ -857,7 +858,7 @@ def mission_figures(log_text, target=30.0, points=((-40.0, 1.62), (-40.0, 1.98),
     return figures
 
 
-def round_up_code(trips, target=30.0):
+def round_up_code(trips, target=TARGET_MVPP):
     """The code that rounds up: the lowest that trips at or above TARGET while the one below trips under it.
 
     TRIPS maps code to its trip at the trim point, for the stored code and
@@ -869,7 +870,7 @@ def round_up_code(trips, target=30.0):
     raise MeasureError(f"the trim point's reads do not bracket {target:g} mVpp: {trips}")
 
 
-def mission_round_up_figures(log_text, point=(125.0, 1.62), target=30.0):
+def mission_round_up_figures(log_text, point=(125.0, 1.62), target=TARGET_MVPP):
     """Figures of the round-up reads: the code above the crossing and the next one, loaded at POINT.
 
     The trim point reads the stored code and its neighbour toward the

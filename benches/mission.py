@@ -32,7 +32,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from model import spice  # noqa: E402
 
-SEARCH_POINT = (27, 1.8)
+SEARCH_POINT = measure.TRIM_POINT
 READ_POINTS = [(-40, 1.62), (-40, 1.98), (125, 1.62), (125, 1.98)]
 ROUND_UP_POINT = (125, 1.62)
 RUN_US = {"search": 5.5, "read": 4.8}
@@ -149,6 +149,17 @@ def read(corner, code, temperature, rail):
     return run_deck(corner, name, read_deck(corner.root, code, temperature, rail))
 
 
+def trim_trip(log_text, code):
+    return measure.trim_point_trip(measure.mission_reads(log_text)[0], code)
+
+
+def checked(code):
+    """A code the bench must read beside the stored one, refused outside the DAC's range."""
+    if not 0 <= code <= 63:
+        raise measure.MeasureError(f"code {code} lies outside 0 to 63")
+    return code
+
+
 def main(argv):
     if argv[1:] not in ([], ["--round-up"]):
         print("usage: mission.py [--round-up]", file=sys.stderr)
@@ -160,17 +171,16 @@ def main(argv):
         logs = [search_log, read(corner, code, *SEARCH_POINT)]
         if argv[1:] == ["--round-up"]:
             # the neighbour toward 30 mVpp brackets the crossing
-            results, _ = measure.mission_reads(logs[1])
-            below = results[(*SEARCH_POINT, float(code))]["trip"] >= 30.0
-            logs.append(read(corner, code - 1 if below else code + 1, *SEARCH_POINT))
-            trips = {int(key[2]): result["trip"]
-                     for key, result in measure.mission_reads("\n".join(logs[1:]))[0].items()}
+            trips = {code: trim_trip(logs[-1], code)}
+            neighbour = code - 1 if trips[code] >= measure.TARGET_MVPP else code + 1
+            logs.append(read(corner, checked(neighbour), *SEARCH_POINT))
+            trips[neighbour] = trim_trip(logs[-1], neighbour)
             round_up = measure.round_up_code(trips)
-            for stored in (round_up, round_up + 1):
+            for stored in (round_up, checked(round_up + 1)):
                 logs.append(read(corner, stored, *ROUND_UP_POINT))
             figures = measure.mission_round_up_figures("\n".join(logs), ROUND_UP_POINT)
         else:
-            logs.append(read(corner, code + 1, *SEARCH_POINT))
+            logs.append(read(corner, checked(code + 1), *SEARCH_POINT))
             for temperature, rail in READ_POINTS:
                 logs.append(read(corner, code, temperature, rail))
             figures = measure.mission_figures("\n".join(logs), points=READ_POINTS)

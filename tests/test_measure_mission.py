@@ -181,3 +181,12 @@ def test_round_up_refuses_reads_that_do_not_bracket_or_a_missing_hot_read():
         measure.mission_round_up_figures("\n".join(line for line in lines if " 125 " not in f" {line} "))
     with pytest.raises(measure.MeasureError, match="expected reads"):
         measure.mission_round_up_figures(round_up_log({32: 0.129, 33: 0.135}, 32))
+
+
+def test_mission_bench_refuses_a_neighbour_outside_the_dac():
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+    import mission  # noqa: E402
+    assert mission.checked(0) == 0 and mission.checked(63) == 63
+    for code in (-1, 64):
+        with pytest.raises(measure.MeasureError, match="outside"):
+            mission.checked(code)
