@@ -394,7 +394,7 @@ lists the changes, with the bias and bench changes made at the same time.
 After section 5 the slow die still held the trip at 125 C and 1.62 V only
 with the code its search happened to give.  The next code up, which the
 comparator's offset or the tester's set-up can give the same die, tripped
-at 32.58 mVpp there (mission_slow bench, commit 24fa26c).  The plan
+at 32.58 mVpp there (mission_slow bench, commit 24fa26c, extracted core).  The plan
 budgets neither the trim's rounding nor the drift of the trip from the
 trim point.  The mission bench now prints that drift and the row
 mission_drift holds it, plus half a code, within 2 mVpp.  The following
@@ -425,7 +425,8 @@ before them.
      - pfet_01v8_lvt input pair (40/1) on an nfet_01v8 mirror in place of
        an nfet_01v8_lvt pair on a pfet_01v8_lvt mirror.  Both input drains
        sit at an nfet gate level, so the offset no longer moves with the
-       rail (2.6 to 2.9 mV before, at most 0.14 mV now).
+       rail (2.6 to 2.9 mV before, at most 0.14 mV now, schematic
+       operating points at ss and ff).
    * - benches
      - Trim at production test, reads at the stored code.
      - The mission bench reads the stored code and the next one up at the

@@ -428,7 +428,8 @@ following table gives the trip of the stored code in mVpp.
 
 The stage-2 tail at half density, the lower VB1, VB2 and VPLATE drops and
 the threshold buffer's new input stage change what the crossings see.
-The crossing, chain and start_up benches ran at commit e115f2b.  The
+The crossing, chain and start_up benches ran at commit e115f2b, with
+sense_core extracted and every other block as schematic.  The
 reference_loop, threshold_ripple and power benches ran at commit 94cd795,
 which differs from it only in the VB2 bars (6 against 8 um), with the
 buffer the same.  Every run is ``signoff sim build/crossings/crossings.toml

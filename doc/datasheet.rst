@@ -670,7 +670,10 @@ Records too long for CI come from the model (`make model-records`, doc/model_rec
 and the CSV files in doc/model/).  The following plots show the transfer of
 both ranges at 20 MHz (lines, model) with the transistor points of the
 model bench, and the flatness from 1 to 200 MHz (lines, model) with the
-transistor figures of the flatness bench (marks).
+transistor figures of the flatness bench (marks).  The model lines and the
+transfer plot's points come from the model records of commit 0b97f91,
+before the mission-drift changes, and the flatness marks from the CI run
+of commit f2ea154 (extracted core).
 
 .. image:: plots/transfer.png
 
@@ -943,7 +946,8 @@ the locked corners or beyond the specification.
 - At ss, 125 C, 1.62 V the coupled gates and Catt plates are 3.8 mV from
   their final level 1.5 us after EN, and DET - REP is 1.99 % from its
   settled level 3 us after EN (4.6 mV and 1.72 % at ff, 125 C, 1.98 V
-  with high R and C), against 2 mV and 1 % at the locked corners.
+  with high R and C), against 2 mV and 1 % at the locked corners
+  (crossing record, section 7, extracted core).
 - Started in the high range, the gates and plates settle through 57.5 kohm
   and were 2.6 mV off 1.5 us after EN at ss_cold (start_up bench with RANGE
   high, extracted core of commit c32eda8, not run again).  The start-up
@@ -961,7 +965,8 @@ the locked corners or beyond the specification.
 - sense_core measures 74,897 um2 against the plan's 0.07 mm2 (section 10).
 - In the 1.49 V trough of 250 mVpp at 5 MHz on a 1.62 V rail at ss, the
   amplifier tails fall short of saturation by 13 to 45 mV (with 6 um VB2
-  bars, review of the mission-drift changes), against the plan's every
+  bars, schematic decks of the review of the mission-drift changes),
+  against the plan's every
   device saturated there.  No row fails, and DET - REP at
   250 mVpp, 5 MHz reads 2.4 % low at -40 C.
 - sense_core is not yet ready to place: its pins are labels, its supplies

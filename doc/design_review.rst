@@ -787,7 +787,8 @@ finding, its severity, the fix and the run that covers it.
    * - Z1
      - chain at ss_cold: DET - REP at 20 mVpp moves 6.50 mV between the
        last two windows 2 us after a 250 mVpp overload of the low range,
-       against 6.38 mV allowed, so the chain's rows get no value.
+       against 6.38 mV allowed, so the chain's rows get no value
+       (extracted core).
      - serious
      - VB2 bars back from 6 to 8 um.  The chain at ss_cold then settles
        (settle ratio 0.72) with no wrong read, and the slow die's next
@@ -797,7 +798,7 @@ finding, its severity, the fix and the run that covers it.
      - With 250 mVpp at 5 MHz present from EN, high range, ss_cold, FOOT
        - REP is +116 mV 1.50 us after EN (+27 mV before) and settles
        within 1.5 mV at 1.8 us (1.6 us before).  A read at 1.50 us passes
-       at 250 mVpp.
+       at 250 mVpp (reviewer's deck, schematic core).
      - moderate
      - Not mended.  Reads are stated valid from 3 us after EN (datasheet
        section 4, row start_up).
@@ -806,7 +807,8 @@ finding, its severity, the fix and the run that covers it.
      - In the 1.494 V trough of 250 mVpp at 5 MHz on a 1.62 V rail at ss
        the stage-1 tail keeps 109 mV against its 133 mV VDSAT at -40 C
        and 168 against 181 mV at 125 C, and the stage-2 tail 75 against
-       97 and 91 against 136 mV (with 6 um VB2 bars).  The plan asks for
+       97 and 91 against 136 mV (with 6 um VB2 bars, reviewer's decks,
+       schematic).  The plan asks for
        every device saturated at 1.49 V.  DET - REP at 250 mVpp, 5 MHz
        falls 2.4 % at -40 C.
      - moderate
@@ -816,10 +818,12 @@ finding, its severity, the fix and the run that covers it.
      - slope_high, linearity_high and crossing_slope at the corners.
    * - Z4
      - The buffer's random offset grew from 3.2 to 4.1 mV sigma (40
-       samples at tt and ss), and its comment claimed the same matching.
+       samples at tt and ss, reviewer's decks, schematic), and its comment
+       claimed the same matching.
      - minor
      - Comment corrected.  The threshold_ripple bench over 12 samples at
-       tt gives 4.6 mV against 2.5 mV before, which the trim takes up.
+       tt (schematic, commits e115f2b and 2cc0c3b) gives 4.6 mV against
+       2.5 mV before, which the trim takes up.
        An 80/2 pair with a 4/2 mirror gave 2.1 mV but raised the slow
        die's next code to 32.03 mVpp at 125 C, 1.62 V, with 2 wrong
        reads, so it was not kept.

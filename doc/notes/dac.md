@@ -169,4 +169,4 @@ The following table gives the buffer's figures (schematic, commit 94cd795). The 
 | Rail to THR - REP, worst from 5 to 50 MHz (V/V) | 0.030 | 0.031 | 0.032 |
 | Rail to FOOT - REP, worst from 5 to 50 MHz (V/V) | 0.013 | 0.012 | 0.017 |
 
-At the crossing corners (make crossings, same commit) the buffer's phase margin is 81.5 to 88.7 degrees and its crossover falls to 4.7 to 4.8 MHz at ss, 125 C, 1.62 V. The offset no longer cancels part of the code drivers' rail ripple, so the rail reaches THR - REP about 40 % more than before (0.030 against 0.021 V/V at tt). At 30 mVpp that is under 1 mV peak on THR - REP, which the mission and trim reads include. The random offset is larger, because the kit's pfet_01v8_lvt matches about half as well as nfet_01v8_lvt: FOOT - REP has 4.6 mV sigma against 2.5 mV before (threshold_ripple bench, 12 fixed-seed samples at tt, commits e115f2b and 2cc0c3b). The trim takes it up, and three sigma is about 4.6 codes. An 80/2 pair on a 4/2 mirror gave 2.1 mV but raised the slow die's trip at 125 C, 1.62 V (attempts on the mission-mode trip, attempt 5). The systematic offset is now -0.2 to -0.6 mV, about 4 mV above the former one, which accounts for about 1.5 codes of the fall of the trimmed codes (mission bench: tt 26, ss 30 and ff 23 against 29, 32 and 26 before, together with the amplifier changes of the same commit).
+At the crossing corners (crossing record, section 7, same commit, schematic buffer) the buffer's phase margin is 81.5 to 88.7 degrees and its crossover falls to 4.7 to 4.8 MHz at ss, 125 C, 1.62 V. The offset no longer cancels part of the code drivers' rail ripple, so the rail reaches THR - REP about 40 % more than before (0.030 against 0.021 V/V at tt). At 30 mVpp that is under 1 mV peak on THR - REP, which the mission and trim reads include. The random offset is larger, because the kit's pfet_01v8_lvt matches about half as well as nfet_01v8_lvt: FOOT - REP has 4.6 mV sigma against 2.5 mV before (threshold_ripple bench, 12 fixed-seed samples at tt, commits e115f2b and 2cc0c3b). The trim takes it up, and three sigma is about 4.6 codes. An 80/2 pair on a 4/2 mirror gave 2.1 mV but raised the slow die's trip at 125 C, 1.62 V (attempts on the mission-mode trip, attempt 5). The systematic offset is now -0.2 to -0.6 mV, about 4 mV above the former one, which accounts for about 1.5 codes of the fall of the trimmed codes (mission bench: tt 26, ss 30 and ff 23 against 29, 32 and 26 before, together with the amplifier changes of the same commit).
