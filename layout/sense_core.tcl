@@ -48,7 +48,7 @@ set bar_size {
     rgate     10                 2     {amplifier_stage_bled RGA RGB, 20 um}
     rcoup2    15.02              10    {amplifier R2A R2B, 150.2 um}
     rfilt     10.525             8     {detector R2, 84.2 um}
-    rvb       7.35               2     {sense_core RV1A RVPA RVPB, 14.7 um}
+    rvb       7.35               2     {sense_core RV1A RV1B RVPA RVPB, 14.7 um}
     rvb2      4                  2     {sense_core RV2A RV2B, 8 um}
     rvpc      5.3                2     {sense_core RVPC, 10.6 um}
 }
