@@ -10,7 +10,9 @@ Each bench run is one single-threaded ngspice process.  The whole
 and an empty HOME, took 218.3 CPU minutes of user and system time
 (13,008 s and 91 s, as ``/usr/bin/time`` printed them for the whole run)
 and 38.8 minutes on 8 cores.  That is far over the 120 CPU minutes that a
-2-core machine needs to land it within CI's limit.
+2-core machine needs to land it within CI's limit.  A second clean-clone
+run at commit 43c0183, whose circuits and figures are the same, took
+227.8 CPU minutes (13,573 s and 97 s) and 38.4 minutes.
 
 The following spans, in minutes, are each taken as the span of the file
 times in a run folder of that run: trim 9 runs, 88.9 in all and 10.1 the
